@@ -1,0 +1,192 @@
+bagel_store architecture
+========================
+
+bagel_store is a 16-word by 16-bit gain-cell eDRAM line buffer on IHP SG13G2.
+A word is one row of the array. The macro is synchronous to one clock of
+100 MHz, reads in the high phase and writes in the low phase. Each bit is a
+three-transistor cell: an sg13_hv_nmos write device on a write wordline (WWL)
+that swings to VWL, an sg13_lv_nmos storage device whose gate holds the bit,
+and an sg13_lv_nmos read device on the read wordline (RWL) and a single-ended
+read bitline (rbl). The stored charge sits mostly on a kit MIM capacitor
+stacked over the cell, because the thin storage gate tunnels. A dummy column
+discharges rblref at half the rate of the weakest readable high, and a clocked
+latch in each column compares rbl with rblref. PD collapses the periphery
+supply vddp between frames, and the array contents are lost.
+
+This document describes the plan as built. It differs from the first plan in
+the data capture, the write window, the wake rule and the sense path, which are
+marked as changed.
+
+Pins
+----
+
+===========  =========  ======  ==============================================
+pin          direction  domain  function
+===========  =========  ======  ==============================================
+CLK          in         VDD     clock, 100 MHz, rising edge starts a cycle
+CE, WE       in         VDD     access enable and write select, sampled at the
+                                rising edge
+A3..A0       in         VDD     word address, sampled at the rising edge
+D15..D0      in         VDD     write data, sampled at the rising edge
+PD           in         VDD     power-down, high at power-up, resets the
+                                controller asynchronously
+Q15..Q0      out        VDD     read data, valid before the next rising edge,
+                                held until the next read and through
+                                power-down, undefined after power-up until the
+                                first read
+READY        out        VDD     high from the first rising edge that samples
+                                PD low, low while PD is high
+VDD          supply             core, 1.08 V to 1.32 V
+VWL          supply             write wordline, 3.0 V to 3.6 V
+VSS          supply             ground
+===========  =========  ======  ==============================================
+
+Input timing (changed). A, CE, WE and D need 1.5 ns of setup before the
+rising edge and 0.2 ns of hold after it, both at the CLK pin. Each of these
+pins passes a kit delay cell (sg13g2_dlygate4sd3_1) before its flop or clock
+gate enable, because the clock reaches the flops through the CLK gate later
+than 0.2 ns at the slow corner. The CLK gate's driver keeps the CLK pin to
+clkg insertion at or below 0.35 ns at ss. PD changes only while CLK is low
+and at least 1.0 ns before the next rising edge, so that the controller's
+asynchronous reset is released outside its flops' recovery window and the CLK
+gate makes no runt pulse. A command is accepted at a rising edge at which
+READY is already high, so the first access is sampled at the edge after the
+one that raised READY, at least 11 ns after release.
+
+Every input pin drives a gate first. Each Q is loaded by a kit flop's D pin
+and 8 fF of wire in the benches, and that flop, clocked by CLK, is the
+user's capture register that the benches check. Bench inputs come through
+50 ohm with 100 ps edges: A, CE, WE and D are launched 0.2 ns after the
+rising edge (the hold limit), and in the access bench at the 1.5 ns setup
+limit; PD is launched at the falling edge, and in the wake bench also at the
+1.0 ns setup limit.
+
+Cycle
+-----
+
+==============  =============================  ===============================
+phase           read cycle                     write cycle
+==============  =============================  ===============================
+rising edge     controller registers address   same; data flops clocked by
+                and command, precharge off     wclk (changed)
+high phase      RWL after the decode settles,  nothing in the array
+                SAE self-timed, Q latch set
+falling edge    RWL and SAE low, precharge on  wen rises, WBL driven from the
+                                               data flop, WWL pulse starts
+low phase       precharge, latch nodes reset   self-timed WWL pulse, then wen
+                                               and WBL low
+==============  =============================  ===============================
+
+A refresh cycle is a read that updates only the sense latch (sd), followed in
+the low phase by a write of sd back into the same row. The refresh timer is not
+built yet; the controller's ref output is held low until it is.
+
+Data capture (changed). The data flops in bagel_wdrv are clocked by wclk, a
+gated copy of the controller clock made by a kit clock-gating cell
+(sg13g2_lgcp_1) inside bagel_ctrl. Its enable, CE and WE and READY, is latched
+while CLK is low, so the data flops capture D at the same rising edge that
+samples WE, not after the registered write command appears. wclk is buffered
+in the controller and arrives 0.4 ns (ff) to 0.95 ns (ss) after the CLK pin's
+edge, so D passes through enough delay cells to keep 0.2 ns of hold margin at
+ss, tt and ff. The worst hold is at the slow corner, because the clock path
+grows faster than a delay cell.
+
+Write window (changed). bagel_rowdec makes one window signal, wen, for all
+columns. wen rises at the falling edge of a write or refresh cycle and falls
+only after a replica wordline, a copy of the level shifter and WWL driver with
+the load of a real row fired in every write or refresh cycle, has been sensed
+low by hv devices. wen therefore tracks the hv shifter, which is slowest at
+sf, and not a logic delay. Each column drives WBL = wen and (ref ? sd : dq),
+so WBL is low outside writes and in power-up, and floats with WWL held low in
+power-down. The WWL pulse lasts at most 3 ns at ss and at least 1.5 ns at ff,
+and the logic delay, shifter turn-on, pulse and shifter turn-off fit the 5 ns
+low phase at ss and sf, so a stopped clock never leaves a wordline high or a
+bitline driven.
+
+RWL is gated by a delayed clock so that no row sees the address change, and
+falls a set delay after SAE rises, so the bitlines and rblref are never fully
+discharged. The row select for writing is held by a latch that
+is transparent while CLK is high and closed for the whole low phase.
+
+Blocks
+------
+
+Each block is one hand-written SPICE file in cells/. Bus ports are written
+without brackets.
+
+===============  ============================================  ================
+block            ports                                         supply
+===============  ============================================  ================
+bagel_array      wwl0..15 rwl0..15 wbl0..15 rbl0..15 rblref    array
+                 vdd vss
+bagel_rowdec     ra0..3 rd wr ref clk pd wwl0..15 rwl0..15     vddp, VWL, VDD
+                 wen sae pclk vddp vwl vdd vss
+bagel_precharge  pclk rbl0..15 rblref vddp                     vddp
+bagel_wdrv       wclk d ref sd wen wbl vddp vss                vddp
+bagel_sa         rbl rblref sae rd sd q vddp vdd vss           vddp, VDD
+bagel_power      clk pd clkg pdb vddp vdd vss                  VDD
+bagel_ctrl       clk pd ce we a0..3 ra0..3 rd wr ref ready     VDD
+                 wclk (changed)
+===============  ============================================  ================
+
+bagel_ctrl is SystemVerilog synthesised by Yosys to kit standard cells and
+simulated as their transistors. Every flop is reset asynchronously by PD.
+All outputs into the periphery (ra, rd, wr, ref, wclk) are low in reset.
+READY is a flop with D tied high, reset by PD.
+
+The periphery runs from vddp behind a PMOS header in bagel_power. The
+controller, the CLK gate (clkg = CLK and not PD), the Q latches and drivers and
+the power-down devices stay on VDD. Every VDD gate that takes a signal from the
+vddp domain has a second input that is held low in power-down (rd in the Q
+latch's NAND gates), so no VDD gate sees a floating input with a path through
+it. The D pins feed delay cells on vddp, which only see their gate.
+
+Sense amplifier (changed)
+-------------------------
+
+Each column has two PMOS isolation devices between rbl and rblref and two
+private nodes. While sae is low the private nodes follow rbl and rblref. sae
+turns the isolation off and enables the NMOS tail of a full CMOS
+cross-coupled latch between the private nodes, so the sixteen latches on the
+shared rblref never kick it back, and the PMOS pair restores the winning node
+while sae is high. The resolved nodes, gated by sae, set and reset two SR
+latches: the sense latch (sd, vddp) on every read and refresh, and the Q
+latch (VDD, always on) through NAND gates also enabled by rd, so a refresh
+never changes Q. When sae falls at the falling edge the gating closes first,
+and only then does a delayed copy of sae reconnect the private nodes to the
+bitlines, which the precharge is restoring, so neither latch can be flipped
+by the reconnection.
+A stored high is data 1: it discharges rbl below rblref, and sd and Q read 1.
+
+SAE comes from a replica RWL driver with the load of a real row, followed by a
+delay sized so that rbl differs from rblref by at least 100 mV on both sides
+at every corner.
+
+Power-down and wake (changed)
+-----------------------------
+
+PD acts at once. It turns the header off, blocks CLK at the input, resets the
+controller, and turns every level shifter's WWL low through an hv NMOS inside
+the shifter, sized to win at sf (1.08 V gate, 3.6 V rail). A write in
+progress is abandoned. rd is low in reset before vddp decays, so Q keeps the
+last read.
+
+On release the header brings up vddp. With PD released 1.0 ns before a rising
+edge, that edge raises READY and the first access is sampled 11 ns after
+release, so the header is sized to settle vddp and precharge the bitlines
+within 11 ns at ss. Release to READY is at most the low phase plus the
+controller's clock-to-output, about 5.5 ns.
+
+Verification (changed)
+----------------------
+
+The pattern bench writes the checkerboard (0x5555 at even and 0xaaaa at odd
+addresses) to all sixteen words, then walks up the addresses reading each
+word and writing its inverse, walks down reading each word and restoring the
+checkerboard, and finally reads every word. Every word is therefore read as a
+checkerboard and as its inverse, and a decoder that merges two addresses
+fails the walk. It is about 100 cycles, with every input launched at the hold limit. A
+refresh case is added with the refresh controller, which must also serve a
+refresh only in a cycle without a user command. The access bench launches its
+inputs at the setup limit. The wake bench releases PD at the falling edge and
+at the 1.0 ns setup limit.

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was read against the specification three times before it was
+built. The first reading covered ordinary operation, limits and mode changes,
+and the budgets. The second and third took the changed plan, in which the data
+capture, the write window, the wake rule and the sense path had moved. No
+finding was simulated by the readers except where the table says so, so each
+figure is an estimate until the named bench has run. The benches print the
+figures named in the last column; the results table in the README gives what
+was run and where.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1.1
+     - At ff, 1.32 V and 85 C a large lv storage gate tunnels about 2 nA and
+       drops a 7 fF node by 0.3 V in 2 us.
+     - serious
+     - Storage device at minimum gate area, charge held on a kit MIM capacitor
+       stacked over the cell.
+     - cell_leak at every corner (gate, write-device and junction currents,
+       node after 10 us); retention
+   * - 1.2
+     - Continuous reads at tt clock every flop, about 2.5 uA each, and exceed
+       200 uA.
+     - serious
+     - Data flops clocked only in write cycles (wclk), Q held by a latch with
+       no clock.
+     - read_power, printing VDD, vddp and VWL currents apart
+   * - 1.3
+     - In power-down with CLK running, kit flops in reset still draw about
+       37 uA.
+     - serious
+     - CLK blocked at the input by an always-on gate while PD is high.
+     - standby with the clock running, and the clock-stopped figure beside it
+   * - 1.4
+     - At power-up with PD high, or PD raised in a write's low phase, a level
+       shifter can keep WWL high, and a WWL clamp fights the driver.
+     - serious
+     - PD turns each shifter off through an hv NMOS inside it, sized for sf;
+       the write pulse is self-timed.
+     - standby (from power-up with every WWL started high, and with PD raised
+       in a write's low phase); rowdec_pd at every corner
+   * - 1.5
+     - Sixteen gate-input latches kick back the shared rblref by about 0.28 V
+       against 55 mV on each rbl, and a weak 1 reads as 0.
+     - serious
+     - Matched isolation on both latch inputs; the rblref load of sixteen
+       latch sides counted in the dummy cell.
+     - sense, sixteen latches on one rblref, neighbours at all 0, all 1 and
+       checkerboard
+   * - 1.6
+     - PD raised at the falling edge of a read forces Q low before the user
+       samples it.
+     - serious
+     - Q held by an always-on latch through power-down.
+     - wake, read in the cycle that launches PD, Q checked at the next edge
+   * - 1.7
+     - Power-up with PD high and no clock edge leaves the controller's flops
+       and READY arbitrary.
+     - serious
+     - PD resets the controller asynchronously and is released
+       synchronously.
+     - standby, started with CLK held and no initial conditions, READY
+       checked low; the Icarus reset test is not built yet
+   * - 1.8
+     - Writing a high at ff and 3.6 V, the hv channel charge and overlap take
+       0.13 to 0.17 V off the node.
+     - minor
+     - The hold budget takes 0.17 V for coupling.
+     - cell_leak, node step at WWL fall at every corner
+   * - 1.9
+     - With the clock stopped after a refresh, WWL stayed high and WBL
+       driven through the hold.
+     - minor
+     - Self-timed write pulse and write window (1.4).
+     - retention, WWL and WBL low during the hold (refresh stop case not
+       built yet)
+   * - 1.10
+     - At ss the bitline needs 1.2 to 1.8 ns to clear rblref by 100 mV on
+       both sides, not 0.6 ns.
+     - minor
+     - Access budget counts 1.2 ns for the bitline; SAE delay set for the
+       margin on both sides.
+     - bitline at tt, ss and ff; access prints rbl minus rblref on both
+       sides at SAE
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 2.1
+     - The data flops were clocked from wr, which is registered at the same
+       edge that samples WE, so after an idle cycle the first write of a burst
+       stored the next word's data.
+     - serious
+     - The data flops are clocked by wclk from a kit clock-gating cell whose
+       enable (CE, WE, READY) is latched while CLK is low.
+     - pattern, whose writes follow idle cycles and each other with every
+       input launched 0.2 ns after the edge
+   * - 2.2
+     - No transistor bench refreshes a row, so a write-back of the wrong
+       latch side would pass every row.
+     - serious
+     - A refresh case in the pattern bench (CE low until a row is refreshed,
+       then read) comes with the refresh timer.
+     - not built yet, listed in signoff/pending
+   * - 2.3
+     - A checkerboard passes with a decoder that ignores A3 to A1, because it
+       has only two distinct words.
+     - serious
+     - The pattern bench walks the addresses up and down, reading each word
+       and writing its inverse.
+     - pattern
+   * - 2.4
+     - PD released just before a rising edge cut the header's settling time
+       and released the reset inside the flops' recovery time.
+     - serious
+     - PD needs 1.0 ns of setup to the rising edge; the header is sized for
+       release at that limit (11 ns to the first access).
+     - wake, released at the falling edge and at the setup limit
+
+Third reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 3.1
+     - At ss, wclk reaches the data flops 0.76 to 1.22 ns after the CLK pin
+       while a single delay cell gives D 0.78 ns, so D changed 0.2 ns after
+       the edge is captured (short kit-cell runs by the reader).
+     - serious
+     - wclk insertion bounded at 0.95 ns at ss; enough delay cells on D to
+       keep 0.2 ns of hold margin at ss, tt and ff.
+     - wdrv (hold and setup cases); pattern
+   * - 3.2
+     - The 0.2 ns pin hold did not cover the CLK gate's insertion into the
+       controller's flops at ss, and no setup time was given.
+     - serious
+     - A, CE and WE pass a delay cell inside the controller; CLK to clkg at
+       most 0.35 ns at ss; 1.5 ns setup and 0.2 ns hold published.
+     - power (t_clkg_ns); pattern at the hold limit; access at the setup
+       limit
+   * - 3.3
+     - With RWL on until the falling edge both bitlines discharge fully; an
+       NMOS-only latch lets the winning node sag, and reconnection at SAE
+       fall flips the sense latch, so a refresh would write back a 0.
+     - serious
+     - RWL ends a set delay after SAE; full CMOS latch; latch outputs gated by
+       SAE; isolation reconnects from a delayed SAE after the gating has
+       closed.
+     - sense; pattern; the refresh case when built
+   * - 3.4
+     - The hv level shifter takes up to 2.3 ns to turn off at sf, so a
+       logic-delay write window could end while WWL is still high.
+     - minor
+     - wen falls only after a replica wordline has been sensed low; WWL pulse
+       at most 3 ns at ss, whole chain within the 5 ns low phase at ss and
+       sf.
+     - rowdec at every corner (t_wen_after_wwl_ns, t_write_end_ns)
