@@ -7,6 +7,7 @@ PERIOD = 10e-9
 FIRST_EDGE = 10e-9
 EDGE = 100e-12
 LAUNCH = 0.2e-9
+SETUP = 1.5e-9
 BITS = 16
 CHECKER = 0x5555
 
@@ -38,14 +39,18 @@ class Sequence:
 
     def idle(self, count=1):
         for _ in range(count):
-            self.cycles.append(dict(ce=0, we=0, address=0, data=None))
+            self.cycles.append(dict(ce=0, we=0, address=0, data=None, late=False))
 
-    def write(self, address, word):
-        self.cycles.append(dict(ce=1, we=1, address=address, data=word))
+    def write(self, address, word, late=False):
+        self.cycles.append(dict(ce=1, we=1, address=address, data=word, late=late))
 
-    def read(self, address, expect):
-        self.reads.append((len(self.cycles), expect))
-        self.cycles.append(dict(ce=1, we=0, address=address, data=None))
+    def read(self, address, expect, late=False):
+        self.check(len(self.cycles) + 1, expect)
+        self.cycles.append(dict(ce=1, we=0, address=address, data=None, late=late))
+
+    def check(self, cycle, expect):
+        """Compare the user's capture register after rising edge `cycle`."""
+        self.reads.append((cycle, expect))
 
     def pd(self, time, level):
         self.pd_events.append((time, level))
@@ -63,6 +68,8 @@ class Sequence:
             new = value_of(values)
             if new != level:
                 start = self.edge(cycle - 1) + LAUNCH
+                if values["late"]:
+                    start = self.edge(cycle) - SETUP - EDGE / 2
                 points += [(start, level), (start + EDGE, new)]
                 level = new
         return points
@@ -136,11 +143,38 @@ def check_reads(sequence, step):
     """Control lines that count wrong captured bits, on a linearized plot."""
     lines = ["let errors = 0"]
     for cycle, expect in sequence.reads:
-        sample = round((sequence.edge(cycle + 1) + 2e-9) / step)
+        sample = round((sequence.edge(cycle) + 2e-9) / step)
         for bit, value in enumerate(word_bits(expect)):
-            test = f"v(captured{bit})[{sample}] {'<' if value else '>'} v(vbench)[{sample}]/2"
+            # lt and gt, since a bare < or > redirects a control line
+            test = f"v(captured{bit})[{sample}] {'lt' if value else 'gt'} v(vbench)[{sample}]/2"
             lines.append(f"let errors = errors + ({test})")
     return lines
+
+
+def crossing(name, vector, start, stop, step, threshold):
+    """Time from `start` until `vector` first crosses `threshold`, on a linearized plot.
+
+    Counts the samples that keep the starting side, so a signal that never
+    crosses gives the whole window.
+    """
+    first, last = round(start / step), round(stop / step)
+    return [
+        f"let side = ({vector}[{first},{last}] - {threshold}) * ({vector}[{first}] - {threshold})",
+        "let kept = side gt 0",
+        f"let {name} = mean(kept) * length(kept) * {step:.4g}",
+    ]
+
+
+def largest(vector, start, stop, step):
+    return f"vecmax({vector}[{round(start / step)},{round(stop / step)}])"
+
+
+def keep_largest(name, value):
+    return f"let {name} = {name} + ({value} gt {name}) * ({value} - {name})"
+
+
+def keep_smallest(name, value):
+    return f"let {name} = {name} + ({value} lt {name}) * ({value} - {name})"
 
 
 def header(title):
@@ -189,8 +223,228 @@ def pattern():
     return deck("pattern: checkerboard, address walk and inverse", sequence, control)
 
 
+def access():
+    sequence = Sequence()
+    wake_up(sequence)
+    sequence.write(0, CHECKER)
+    sequence.write(5, CHECKER ^ 0xFFFF)
+    sequence.idle()
+    measured = []
+    for address in (0, 5, 0, 5):
+        measured.append((len(sequence.cycles), address))
+        sequence.read(address, CHECKER if address == 0 else CHECKER ^ 0xFFFF, late=True)
+    sequence.idle(2)
+    step = 0.01e-9
+
+    def control(sequence, step):
+        nodes = " ".join(f"v(q{bit})" for bit in range(BITS))
+        rbl = " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS))
+        lines = [
+            f"save {nodes} {rbl} v(xdut.rblref) v(xdut.sae) v(vdd) v(captured0) v(vbench)",
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.2n",
+            "linearize",
+            "let half = v(vdd)[0] / 2",
+            "let t_access = 0",
+        ]
+        # the first measured read follows a write, so Q moves from its
+        # power-up state; only reads that toggle every bit are timed
+        for cycle, address in measured[1:]:
+            start, stop = sequence.edge(cycle), sequence.edge(cycle + 1)
+            for bit in range(BITS):
+                lines += crossing("t_bit", f"v(q{bit})", start, stop, step, "half")
+                lines.append(keep_largest("t_access", "t_bit"))
+        cycle, address = measured[2]
+        start, stop = sequence.edge(cycle), sequence.edge(cycle) + PERIOD / 2
+        lines += crossing("t_sae", "v(xdut.sae)", start, stop, step, "half")
+        lines.append(f"let at_sae = round(({start:.4g} + t_sae) / {step:.4g})")
+        lines += ["let dv_one = 10", "let dv_zero = 10"]
+        for bit in range(BITS):
+            value = f"(v(xdut.rblref)[at_sae] - v(xdut.rbl{bit})[at_sae])"
+            if (CHECKER >> bit) & 1:
+                lines.append(keep_smallest("dv_one", value))
+            else:
+                lines.append(keep_smallest("dv_zero", f"(-{value})"))
+        lines += check_reads(sequence, step)
+        lines += [
+            "let t_access_ns = t_access * 1e9",
+            "let t_sae_ns = t_sae * 1e9",
+            "let dv_one_mv = dv_one * 1e3",
+            "let dv_zero_mv = dv_zero * 1e3",
+            "print t_access_ns t_sae_ns dv_one_mv dv_zero_mv errors",
+        ]
+        return lines
+
+    return deck("access: clock to data out, inputs at the setup limit", sequence, control, step=0.01e-9)
+
+
+def wake():
+    first, second = 0x3C5A, 0x3C5A ^ 0xFFFF
+    sequence = Sequence()
+    sequence.idle(2)
+    release_falling = sequence.edge(1) + PERIOD / 2
+    sequence.pd(release_falling, 0)
+    sequence.idle(1)
+    sequence.write(2, first)
+    sequence.write(9, second)
+    sequence.read(2, first)
+    # pd launched at the falling edge of a read: q must hold that read
+    read_cycle = len(sequence.cycles)
+    sequence.read(9, second)
+    sequence.pd(sequence.edge(read_cycle) + PERIOD / 2, 1)
+    sequence.idle(4)
+    sequence.check(len(sequence.cycles), second)
+    release_setup = sequence.edge(len(sequence.cycles)) - 1.0e-9
+    sequence.pd(release_setup, 0)
+    sequence.idle(1)
+    sequence.write(7, first)
+    sequence.read(7, first)
+    sequence.idle(2)
+    step = 0.05e-9
+
+    def control(sequence, step):
+        lines = [
+            "save v(ready) v(vdd) v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.5n",
+            "linearize",
+            "let half = v(vdd)[0] / 2",
+        ]
+        lines += crossing("t_falling", "v(ready)", release_falling, release_falling + 30e-9, step, "half")
+        lines += crossing("t_setup", "v(ready)", release_setup, release_setup + 30e-9, step, "half")
+        lines += ["let t_ready = t_falling", keep_largest("t_ready", "t_setup")]
+        lines += check_reads(sequence, step)
+        lines += [
+            "let t_ready_ns = t_ready * 1e9",
+            "let t_ready_falling_ns = t_falling * 1e9",
+            "let t_ready_setup_ns = t_setup * 1e9",
+            "print t_ready_ns t_ready_falling_ns t_ready_setup_ns errors",
+        ]
+        return lines
+
+    return deck("wake: release at the falling edge and at the setup limit", sequence, control, step=step)
+
+
+def read_power():
+    sequence = Sequence()
+    wake_up(sequence)
+    sequence.write(0, CHECKER)
+    sequence.write(1, CHECKER ^ 0xFFFF)
+    first = len(sequence.cycles)
+    for index in range(24):
+        sequence.read(index % 2, CHECKER if index % 2 == 0 else CHECKER ^ 0xFFFF)
+    sequence.idle(2)
+    start, stop = sequence.edge(first + 4), sequence.edge(first + 24)
+
+    def control(sequence, step):
+        return [
+            "save i(vdd) i(vvwl) v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.2n",
+            f"meas tran i_vdd avg i(vdd) from={start * 1e9:.2f}n to={stop * 1e9:.2f}n",
+            f"meas tran i_vwl avg i(vvwl) from={start * 1e9:.2f}n to={stop * 1e9:.2f}n",
+            "linearize",
+            *check_reads(sequence, step),
+            "let i_vdd_ua = -i_vdd * 1e6",
+            "let i_vwl_ua = -i_vwl * 1e6",
+            "let i_total_ua = i_vdd_ua + i_vwl_ua",
+            "print i_total_ua i_vdd_ua i_vwl_ua errors",
+        ]
+
+    return deck("read_power: continuous reads at 100 MHz", sequence, control, step=0.05e-9)
+
+
+def standby():
+    sequence = Sequence()
+    # clock held, then running, with pd high from power-up
+    sequence.idle(30)
+    sequence.stop_clock(0, 8)
+    running = (sequence.edge(19), sequence.edge(29))
+    # clock stopped
+    sequence.idle(10)
+    sequence.stop_clock(30, 39)
+    stopped = (sequence.edge(32), sequence.edge(39))
+    sequence.pd(sequence.edge(40) + PERIOD / 2, 0)
+    sequence.idle(2)
+    # pd raised in the low phase of a write, while its wordline is high
+    write_cycle = len(sequence.cycles)
+    sequence.write(3, 0xFFFF)
+    sequence.pd(sequence.edge(write_cycle) + PERIOD / 2 + 1e-9, 1)
+    sequence.idle(20)
+    after_write = (sequence.edge(write_cycle + 10), sequence.edge(write_cycle + 20))
+    wordlines = " ".join(f"v(xdut.wwl{row})" for row in range(16))
+
+    def control(sequence, step):
+        def window(name, span):
+            return [
+                f"meas tran {name}_vdd avg i(vdd) from={span[0] * 1e9:.2f}n to={span[1] * 1e9:.2f}n",
+                f"meas tran {name}_vwl avg i(vvwl) from={span[0] * 1e9:.2f}n to={span[1] * 1e9:.2f}n",
+                f"let {name}_ua = -({name}_vdd + {name}_vwl) * 1e6",
+            ]
+
+        lines = [
+            f"save i(vdd) i(vvwl) v(ready) {wordlines}",
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 2n",
+            *window("i_powerup", running),
+            *window("i_stopped", stopped),
+            *window("i_after_write", after_write),
+            "linearize",
+            f"let ready_max_v = {largest('v(ready)', 0, sequence.edge(40), step)}",
+            "let wwl_max_v = 0",
+        ]
+        for row in range(16):
+            for span in ((running[0], stopped[1]), after_write):
+                lines.append(keep_largest("wwl_max_v", largest(f"v(xdut.wwl{row})", *span, step)))
+        lines += [
+            "let i_total_ua = i_powerup_ua",
+            keep_largest("i_total_ua", "i_after_write_ua"),
+            "let i_clock_stopped_ua = i_stopped_ua",
+            "print i_total_ua i_clock_stopped_ua i_powerup_ua i_after_write_ua ready_max_v wwl_max_v",
+        ]
+        return lines
+
+    extra = ["", "* every shifter starts with its wordline high"]
+    extra += [f".ic v(xdut.wwl{row})={{vwl}}" for row in range(16)]
+    return deck("standby: power-down current with the clock running", sequence, control, step=0.5e-9, extra=extra)
+
+
+def retention():
+    sequence = Sequence()
+    wake_up(sequence)
+    sequence.write(4, 0xFFFF)
+    sequence.write(5, 0x0000)
+    hold_start = len(sequence.cycles)
+    # the clock stops for 10 us after the write's low phase
+    sequence.idle(1000)
+    sequence.stop_clock(hold_start, hold_start + 999)
+    sequence.read(4, 0xFFFF)
+    sequence.read(5, 0x0000)
+    sequence.idle(2)
+    span = (sequence.edge(hold_start), sequence.edge(hold_start + 1000))
+    wordlines = " ".join(f"v(xdut.wwl{row})" for row in range(16))
+    bitlines = " ".join(f"v(xdut.wbl{bit})" for bit in range(BITS))
+
+    def control(sequence, step):
+        lines = [
+            f"save v(vbench) {wordlines} {bitlines} " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 20n",
+            "linearize",
+            "let hold_max_v = 0",
+        ]
+        for node in [f"wwl{row}" for row in range(16)] + [f"wbl{bit}" for bit in range(BITS)]:
+            lines.append(keep_largest("hold_max_v", largest(f"v(xdut.{node})", *span, step)))
+        lines += [*check_reads(sequence, step), "print errors hold_max_v"]
+        return lines
+
+    return deck("retention: stored high read after 10 us with the clock stopped", sequence, control, step=0.5e-9)
+
+
 def main(directory):
-    decks = {"pattern.sp": pattern()}
+    decks = {
+        "pattern.sp": pattern(),
+        "access.sp": access(),
+        "wake.sp": wake(),
+        "read_power.sp": read_power(),
+        "standby.sp": standby(),
+        "retention.sp": retention(),
+    }
     for name, text in decks.items():
         with open(os.path.join(directory, name), "w") as handle:
             handle.write(text)
