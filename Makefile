@@ -29,6 +29,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: ctrl test
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

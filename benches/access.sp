@@ -93,7 +93,7 @@ xready ready_captured ready_captured_n clk ready vbench vbench 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(xdut.rblref) v(xdut.sae) v(vdd) v(captured0) v(vbench)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rbl0) v(xdut.rbl1) v(xdut.rbl2) v(xdut.rbl3) v(xdut.rbl4) v(xdut.rbl5) v(xdut.rbl6) v(xdut.rbl7) v(xdut.rbl8) v(xdut.rbl9) v(xdut.rbl10) v(xdut.rbl11) v(xdut.rbl12) v(xdut.rbl13) v(xdut.rbl14) v(xdut.rbl15) v(xdut.rblref) v(xdut.sae) v(vdd) v(vbench) v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7) v(captured8) v(captured9) v(captured10) v(captured11) v(captured12) v(captured13) v(captured14) v(captured15)
 tran 0.010n 133.0n 0 0.2n
 linearize
 let half = v(vdd)[0] / 2
@@ -293,7 +293,7 @@ let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(xdut.sae)[9000,9500] - half) * (v(xdut.sae)[9000] - half)
 let kept = side gt 0
 let t_sae = mean(kept) * length(kept) * 1e-11
-let at_sae = round((9e-08 + t_sae) / 1e-11)
+let at_sae = nint((9e-08 + t_sae) / 1e-11)
 let dv_one = 10
 let dv_zero = 10
 let dv_one = dv_one + ((v(xdut.rblref)[at_sae] - v(xdut.rbl0)[at_sae]) lt dv_one) * ((v(xdut.rblref)[at_sae] - v(xdut.rbl0)[at_sae]) - dv_one)

@@ -122,6 +122,10 @@ let i_stopped_ua = -(i_stopped_vdd + i_stopped_vwl) * 1e6
 meas tran i_after_write_vdd avg i(vdd) from=530.00n to=630.00n
 meas tran i_after_write_vwl avg i(vvwl) from=530.00n to=630.00n
 let i_after_write_ua = -(i_after_write_vdd + i_after_write_vwl) * 1e6
+let i_total_ua = i_powerup_ua
+let i_total_ua = i_total_ua + (i_after_write_ua gt i_total_ua) * (i_after_write_ua - i_total_ua)
+let i_clock_stopped_ua = i_stopped_ua
+print i_total_ua i_clock_stopped_ua i_powerup_ua i_after_write_ua
 linearize
 let ready_max_v = vecmax(v(ready)[0,820])
 let wwl_max_v = 0
@@ -157,9 +161,6 @@ let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl14)[400,800]) gt wwl_max_v) * (vec
 let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl14)[1060,1260]) gt wwl_max_v) * (vecmax(v(xdut.wwl14)[1060,1260]) - wwl_max_v)
 let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl15)[400,800]) gt wwl_max_v) * (vecmax(v(xdut.wwl15)[400,800]) - wwl_max_v)
 let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl15)[1060,1260]) gt wwl_max_v) * (vecmax(v(xdut.wwl15)[1060,1260]) - wwl_max_v)
-let i_total_ua = i_powerup_ua
-let i_total_ua = i_total_ua + (i_after_write_ua gt i_total_ua) * (i_after_write_ua - i_total_ua)
-let i_clock_stopped_ua = i_stopped_ua
-print i_total_ua i_clock_stopped_ua i_powerup_ua i_after_write_ua ready_max_v wwl_max_v
+print ready_max_v wwl_max_v
 .endc
 .end

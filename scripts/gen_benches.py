@@ -10,6 +10,7 @@ LAUNCH = 0.2e-9
 SETUP = 1.5e-9
 BITS = 16
 CHECKER = 0x5555
+HEADER_CURRENT = "@n.xdut.xpower.xheader.nsg13_hv_pmos[ids]"
 
 
 def word_bits(word):
@@ -240,7 +241,7 @@ def access():
         nodes = " ".join(f"v(q{bit})" for bit in range(BITS))
         rbl = " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS))
         lines = [
-            f"save {nodes} {rbl} v(xdut.rblref) v(xdut.sae) v(vdd) v(captured0) v(vbench)",
+            f"save {nodes} {rbl} v(xdut.rblref) v(xdut.sae) v(vdd) v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
             f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.2n",
             "linearize",
             "let half = v(vdd)[0] / 2",
@@ -256,7 +257,7 @@ def access():
         cycle, address = measured[2]
         start, stop = sequence.edge(cycle), sequence.edge(cycle) + PERIOD / 2
         lines += crossing("t_sae", "v(xdut.sae)", start, stop, step, "half")
-        lines.append(f"let at_sae = round(({start:.4g} + t_sae) / {step:.4g})")
+        lines.append(f"let at_sae = nint(({start:.4g} + t_sae) / {step:.4g})")
         lines += ["let dv_one = 10", "let dv_zero = 10"]
         for bit in range(BITS):
             value = f"(v(xdut.rblref)[at_sae] - v(xdut.rbl{bit})[at_sae])"
@@ -336,16 +337,21 @@ def read_power():
 
     def control(sequence, step):
         return [
-            "save i(vdd) i(vvwl) v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
+            f"save i(vdd) i(vvwl) {HEADER_CURRENT} v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
             f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.2n",
             f"meas tran i_vdd avg i(vdd) from={start * 1e9:.2f}n to={stop * 1e9:.2f}n",
             f"meas tran i_vwl avg i(vvwl) from={start * 1e9:.2f}n to={stop * 1e9:.2f}n",
-            "linearize",
-            *check_reads(sequence, step),
+            f"meas tran i_vddp avg {HEADER_CURRENT} from={start * 1e9:.2f}n to={stop * 1e9:.2f}n",
+            # vddp is fed from vdd through the header, so it is part of i_vdd
             "let i_vdd_ua = -i_vdd * 1e6",
+            "let i_vddp_ua = abs(i_vddp) * 1e6",
             "let i_vwl_ua = -i_vwl * 1e6",
             "let i_total_ua = i_vdd_ua + i_vwl_ua",
-            "print i_total_ua i_vdd_ua i_vwl_ua errors",
+            # a linearized plot no longer holds these scalars, so they are printed first
+            "print i_total_ua i_vdd_ua i_vddp_ua i_vwl_ua",
+            "linearize",
+            *check_reads(sequence, step),
+            "print errors",
         ]
 
     return deck("read_power: continuous reads at 100 MHz", sequence, control, step=0.05e-9)
@@ -385,6 +391,10 @@ def standby():
             *window("i_powerup", running),
             *window("i_stopped", stopped),
             *window("i_after_write", after_write),
+            "let i_total_ua = i_powerup_ua",
+            keep_largest("i_total_ua", "i_after_write_ua"),
+            "let i_clock_stopped_ua = i_stopped_ua",
+            "print i_total_ua i_clock_stopped_ua i_powerup_ua i_after_write_ua",
             "linearize",
             f"let ready_max_v = {largest('v(ready)', 0, sequence.edge(40), step)}",
             "let wwl_max_v = 0",
@@ -392,12 +402,7 @@ def standby():
         for row in range(16):
             for span in ((running[0], stopped[1]), after_write):
                 lines.append(keep_largest("wwl_max_v", largest(f"v(xdut.wwl{row})", *span, step)))
-        lines += [
-            "let i_total_ua = i_powerup_ua",
-            keep_largest("i_total_ua", "i_after_write_ua"),
-            "let i_clock_stopped_ua = i_stopped_ua",
-            "print i_total_ua i_clock_stopped_ua i_powerup_ua i_after_write_ua ready_max_v wwl_max_v",
-        ]
+        lines.append("print ready_max_v wwl_max_v")
         return lines
 
     extra = ["", "* every shifter starts with its wordline high"]
