@@ -93,11 +93,11 @@ xready ready_captured ready_captured_n clk ready vbench vbench 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save i(vdd) i(vvwl) @n.xdut.xpower.xheader.nsg13_hv_pmos[ids] v(vbench) v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7) v(captured8) v(captured9) v(captured10) v(captured11) v(captured12) v(captured13) v(captured14) v(captured15)
+save i(vdd) i(vvwl) @n.xdut.xpower.xheader.nsg13_lv_pmos[ids] v(vbench) v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7) v(captured8) v(captured9) v(captured10) v(captured11) v(captured12) v(captured13) v(captured14) v(captured15)
 tran 0.050n 323.0n 0 0.2n
 meas tran i_vdd avg i(vdd) from=100.00n to=300.00n
 meas tran i_vwl avg i(vvwl) from=100.00n to=300.00n
-meas tran i_vddp avg @n.xdut.xpower.xheader.nsg13_hv_pmos[ids] from=100.00n to=300.00n
+meas tran i_vddp avg @n.xdut.xpower.xheader.nsg13_lv_pmos[ids] from=100.00n to=300.00n
 let i_vdd_ua = -i_vdd * 1e6
 let i_vddp_ua = abs(i_vddp) * 1e6
 let i_vwl_ua = -i_vwl * 1e6

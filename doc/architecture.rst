@@ -124,7 +124,7 @@ bagel_rowdec     ra0..3 rd wr ref clk pd wwl0..15 rwl0..15     vddp, VWL, VDD
 bagel_precharge  pclk rbl0..15 rblref vddp                     vddp
 bagel_wdrv       wclk d ref sd wen wbl vddp vss                vddp
 bagel_sa         rbl rblref sae rd sd q vddp vdd vss           vddp, VDD
-bagel_power      clk pd clkg pdb vddp vdd vss                  VDD
+bagel_power      clk pd clkg pdi vddp vdd vss                  VDD
 bagel_ctrl       clk pd ce we a0..3 ra0..3 rd wr ref ready     VDD
                  wclk (changed)
 ===============  ============================================  ================

@@ -14,6 +14,42 @@ Reset test saw unknown outputs
    the kit flops in the netlist reset on the level. The testbench now drives PD
    high from an initial block at time zero, as a reset source does.
 
+Write driver and power block
+----------------------------
+
+Hold at sf with two delay cells
+   The wdrv bench at sf counted four errors, because the data flop took the
+   new D at both hold edges. D reached the flop only 0.07 ns after a wclk that
+   was already at its 0.95 ns bound plus the 0.2 ns margin, since the delay
+   cells are faster at sf than at ss while the bound is the slow corner's. D
+   now passes three sg13g2_dlygate4sd3_1 cells, which leaves 0.24 ns of hold
+   slack at sf and 0.42 ns at ss (wdrv, schematic).
+
+Wake missed at ss with a thick-oxide header
+   The first power bench at ss brought vddp up in 9.2 ns and the bitlines in
+   11.46 ns, over the 11 ns that the wake rule allows. A thick-oxide PMOS with
+   1.08 V of gate drive is weak, and 1600 um of it with a three-stage
+   thick-oxide driver was still too slow. The header is now a 60 um thin-oxide
+   PMOS driven by one inverter, which gives 3.0 ns and 7.56 ns at ss.
+
+Standby figure held the header's turn-off
+   The same run read 283 nA in power-down at ss. The old driver needed about
+   30 ns to turn the header off, so header and clamp current still flowed
+   inside the measurement window. The fast driver and a window that starts
+   38.5 ns after PD rises fixed it; the leak is taken between clock edges.
+
+Droop after the header change
+   With a 40 um thin-oxide header and the old 500 um2 decoupling device, the
+   vddp droop at ss rose from 22 mV to 51 mV, because the gate of the large
+   old header had acted as about 3 pF of decoupling. The decoupling device is
+   now 750 um2 and the header 60 um, for 35 mV to 46 mV of droop under a load
+   about twice the expected read current.
+
+Slow power bench
+   The power bench took 193 s at tt because it ran 200 ns at a 5 ps step. It
+   now runs 165 ns at 50 ps, in 34 s, and its figures agree with a 20 ps run
+   to 1.5 ps.
+
 Testbenches
 -----------
 

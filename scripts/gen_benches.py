@@ -10,7 +10,7 @@ LAUNCH = 0.2e-9
 SETUP = 1.5e-9
 BITS = 16
 CHECKER = 0x5555
-HEADER_CURRENT = "@n.xdut.xpower.xheader.nsg13_hv_pmos[ids]"
+HEADER_CURRENT = "@n.xdut.xpower.xheader.nsg13_lv_pmos[ids]"
 
 
 def word_bits(word):
