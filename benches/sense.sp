@@ -1,75 +1,144 @@
 sense
 .include ../cells/bagel_array.spice
+.include ../cells/bagel_rowdec.spice
 .include ../cells/bagel_precharge.spice
 .include ../cells/bagel_sa.spice
 
-.param t_sae = 1n
+* damped trapezoidal integration, as in the whole-macro benches, because gear stopped on the clock
+* pin with timestep too small in some mismatch runs
+.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 * supplies
 vvdd vdd 0 {vdd}
 vvddp vddp 0 {vdd}
+vvwl vwl 0 {vwl}
 vvss vss 0 0
 
-* clocks, rising edges at 5 ns and every 10 ns
-vpclk pclk_in 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-rpclk pclk_in pclk 50
-vrwl rwl_in 0 pulse(0 {vdd} 5.3n 100p 100p 4.6n 10n)
-rrwl rwl_in rwl 50
-vsae sae_in 0 pulse(0 {vdd} {5.3n + t_sae} 100p 100p {4.6n - t_sae} 10n)
-rsae sae_in sae 50
+* clock, rising edges at 5 ns and every 10 ns, reading row 0 in every cycle
+* the row decoder times precharge, rwl and sae exactly as in the macro
+vclk clk_in 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk clk_in clk 50
 vrd rd_in 0 {vdd}
 rrd rd_in rd 50
+rra0 vss ra0 50
+rra1 vss ra1 50
+rra2 vss ra2 50
+rra3 vss ra3 50
+rwr vss wr 50
+rref vss ref 50
+rpd vss pd 50
 
 * wire
-cpclk pclk 0 12f
-crwl rwl 0 12f
-csae sae 0 12f
-crblref rblref 0 10f
+cw_clk clk 0 17f
+cw_ra0 ra0 0 17f
+cw_ra1 ra1 0 17f
+cw_ra2 ra2 0 17f
+cw_ra3 ra3 0 17f
+cw_wr wr 0 17f
+cw_rd rd 0 11.9f
+cw_ref ref 0 11.9f
+cw_sae sae 0 11.9f
+cw_pclk pclk 0 11.9f
+cw_rwl0 rwl0 0 11.9f
+cw_wwl0 wwl0 0 11.9f
+cw_rwl1 rwl1 0 11.9f
+cw_wwl1 wwl1 0 11.9f
+cw_rwl2 rwl2 0 11.9f
+cw_wwl2 wwl2 0 11.9f
+cw_rwl3 rwl3 0 11.9f
+cw_wwl3 wwl3 0 11.9f
+cw_rwl4 rwl4 0 11.9f
+cw_wwl4 wwl4 0 11.9f
+cw_rwl5 rwl5 0 11.9f
+cw_wwl5 wwl5 0 11.9f
+cw_rwl6 rwl6 0 11.9f
+cw_wwl6 wwl6 0 11.9f
+cw_rwl7 rwl7 0 11.9f
+cw_wwl7 wwl7 0 11.9f
+cw_rwl8 rwl8 0 11.9f
+cw_wwl8 wwl8 0 11.9f
+cw_rwl9 rwl9 0 11.9f
+cw_wwl9 wwl9 0 11.9f
+cw_rwl10 rwl10 0 11.9f
+cw_wwl10 wwl10 0 11.9f
+cw_rwl11 rwl11 0 11.9f
+cw_wwl11 wwl11 0 11.9f
+cw_rwl12 rwl12 0 11.9f
+cw_wwl12 wwl12 0 11.9f
+cw_rwl13 rwl13 0 11.9f
+cw_wwl13 wwl13 0 11.9f
+cw_rwl14 rwl14 0 11.9f
+cw_wwl14 wwl14 0 11.9f
+cw_rwl15 rwl15 0 11.9f
+cw_wwl15 wwl15 0 11.9f
+cw_rbl0 rbl0 0 9.5f
+cw_rbl1 rbl1 0 9.5f
+cw_rbl2 rbl2 0 9.5f
+cw_rbl3 rbl3 0 9.5f
+cw_rbl4 rbl4 0 9.5f
+cw_rbl5 rbl5 0 9.5f
+cw_rbl6 rbl6 0 9.5f
+cw_rbl7 rbl7 0 9.5f
+cw_rbl8 rbl8 0 9.5f
+cw_rbl9 rbl9 0 9.5f
+cw_rbl10 rbl10 0 9.5f
+cw_rbl11 rbl11 0 9.5f
+cw_rbl12 rbl12 0 9.5f
+cw_rbl13 rbl13 0 9.5f
+cw_rbl14 rbl14 0 9.5f
+cw_rbl15 rbl15 0 9.5f
+cw_rblref rblref 0 9.5f
 
-* dummy column, row 0 read
-xref0 rwl rblref vddp vss bagel_dummy
-xref1 vss rblref vddp vss bagel_dummy
-xref2 vss rblref vddp vss bagel_dummy
-xref3 vss rblref vddp vss bagel_dummy
-xref4 vss rblref vddp vss bagel_dummy
-xref5 vss rblref vddp vss bagel_dummy
-xref6 vss rblref vddp vss bagel_dummy
-xref7 vss rblref vddp vss bagel_dummy
-xref8 vss rblref vddp vss bagel_dummy
-xref9 vss rblref vddp vss bagel_dummy
-xref10 vss rblref vddp vss bagel_dummy
-xref11 vss rblref vddp vss bagel_dummy
-xref12 vss rblref vddp vss bagel_dummy
-xref13 vss rblref vddp vss bagel_dummy
-xref14 vss rblref vddp vss bagel_dummy
-xref15 vss rblref vddp vss bagel_dummy
+xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss bagel_rowdec
 
-* column under test, 60 mv above then below rblref
+* dummy column
+xref0 rwl0 rblref vddp vss bagel_dummy
+xref1 rwl1 rblref vddp vss bagel_dummy
+xref2 rwl2 rblref vddp vss bagel_dummy
+xref3 rwl3 rblref vddp vss bagel_dummy
+xref4 rwl4 rblref vddp vss bagel_dummy
+xref5 rwl5 rblref vddp vss bagel_dummy
+xref6 rwl6 rblref vddp vss bagel_dummy
+xref7 rwl7 rblref vddp vss bagel_dummy
+xref8 rwl8 rblref vddp vss bagel_dummy
+xref9 rwl9 rblref vddp vss bagel_dummy
+xref10 rwl10 rblref vddp vss bagel_dummy
+xref11 rwl11 rblref vddp vss bagel_dummy
+xref12 rwl12 rblref vddp vss bagel_dummy
+xref13 rwl13 rblref vddp vss bagel_dummy
+xref14 rwl14 rblref vddp vss bagel_dummy
+xref15 rwl15 rblref vddp vss bagel_dummy
+
+* column under test, 60 mv above then below rblref from just after rwl rises to the falling edge
 * the follower copies rblref, so the offset holds at the moment sae rises whatever rblref does
 efollow follow 0 rblref 0 1
-voffset test_in follow pwl(0n 0 5.3n 0 5.6n 60m 12n 60m 12.3n 0 15.3n 0 15.6n -60m 22n -60m 22.3n 0 25.3n 0 25.6n 60m 32n 60m 32.3n 0 35.3n 0 35.6n -60m 42n -60m 42.3n 0 45.3n 0 45.6n 60m 52n 60m 52.3n 0 55.3n 0 55.6n -60m 62n -60m 62.3n 0)
+voffset test_in follow pwl(0n 0 6.2n 0 6.4n 60m 10n 60m 10.2n 0 16.2n 0 16.4n -60m 20n -60m 20.2n 0 26.2n 0 26.4n 60m 30n 60m 30.2n 0 36.2n 0 36.4n -60m 40n -60m 40.2n 0 46.2n 0 46.4n 60m 50n 60m 50.2n 0 56.2n 0 56.4n -60m 60n -60m 60.2n 0)
 rtest test_in rbl7 50
-crbl7 rbl7 0 10f
-xcell0 vss vss vss rbl7 vss bagel_bitcell
-xcell1 vss vss vss rbl7 vss bagel_bitcell
-xcell2 vss vss vss rbl7 vss bagel_bitcell
-xcell3 vss vss vss rbl7 vss bagel_bitcell
-xcell4 vss vss vss rbl7 vss bagel_bitcell
-xcell5 vss vss vss rbl7 vss bagel_bitcell
-xcell6 vss vss vss rbl7 vss bagel_bitcell
-xcell7 vss vss vss rbl7 vss bagel_bitcell
-xcell8 vss vss vss rbl7 vss bagel_bitcell
-xcell9 vss vss vss rbl7 vss bagel_bitcell
-xcell10 vss vss vss rbl7 vss bagel_bitcell
-xcell11 vss vss vss rbl7 vss bagel_bitcell
-xcell12 vss vss vss rbl7 vss bagel_bitcell
-xcell13 vss vss vss rbl7 vss bagel_bitcell
-xcell14 vss vss vss rbl7 vss bagel_bitcell
-xcell15 rwl vss vss rbl7 vss bagel_bitcell
+xcell0 wwl0 rwl0 vss rbl7 vss bagel_bitcell
+xcell1 wwl1 rwl1 vss rbl7 vss bagel_bitcell
+xcell2 wwl2 rwl2 vss rbl7 vss bagel_bitcell
+xcell3 wwl3 rwl3 vss rbl7 vss bagel_bitcell
+xcell4 wwl4 rwl4 vss rbl7 vss bagel_bitcell
+xcell5 wwl5 rwl5 vss rbl7 vss bagel_bitcell
+xcell6 wwl6 rwl6 vss rbl7 vss bagel_bitcell
+xcell7 wwl7 rwl7 vss rbl7 vss bagel_bitcell
+xcell8 wwl8 rwl8 vss rbl7 vss bagel_bitcell
+xcell9 wwl9 rwl9 vss rbl7 vss bagel_bitcell
+xcell10 wwl10 rwl10 vss rbl7 vss bagel_bitcell
+xcell11 wwl11 rwl11 vss rbl7 vss bagel_bitcell
+xcell12 wwl12 rwl12 vss rbl7 vss bagel_bitcell
+xcell13 wwl13 rwl13 vss rbl7 vss bagel_bitcell
+xcell14 wwl14 rwl14 vss rbl7 vss bagel_bitcell
+xcell15 wwl15 rwl15 vss rbl7 vss bagel_bitcell
 
-* neighbours, 100 mv from rblref: all 0, all 1, then checkerboard
-voffset_even even_in follow pwl(0n 0 5.3n 0 5.6n 100m 12n 100m 12.3n 0 15.3n 0 15.6n 100m 22n 100m 22.3n 0 25.3n 0 25.6n -100m 32n -100m 32.3n 0 35.3n 0 35.6n -100m 42n -100m 42.3n 0 45.3n 0 45.6n -100m 52n -100m 52.3n 0 55.3n 0 55.6n -100m 62n -100m 62.3n 0)
-voffset_odd odd_in follow pwl(0n 0 5.3n 0 5.6n 100m 12n 100m 12.3n 0 15.3n 0 15.6n 100m 22n 100m 22.3n 0 25.3n 0 25.6n -100m 32n -100m 32.3n 0 35.3n 0 35.6n -100m 42n -100m 42.3n 0 45.3n 0 45.6n 100m 52n 100m 52.3n 0 55.3n 0 55.6n 100m 62n 100m 62.3n 0)
+* the storage nodes start at the stored 0. left free, only femtoampere leaks set them, and the
+* operating point failed at ss for some mismatch draws.
+.ic v(xcell0.sn)=0 v(xcell1.sn)=0 v(xcell2.sn)=0 v(xcell3.sn)=0 v(xcell4.sn)=0 v(xcell5.sn)=0 v(xcell6.sn)=0 v(xcell7.sn)=0
+.ic v(xcell8.sn)=0 v(xcell9.sn)=0 v(xcell10.sn)=0 v(xcell11.sn)=0 v(xcell12.sn)=0 v(xcell13.sn)=0 v(xcell14.sn)=0 v(xcell15.sn)=0
+
+* neighbours, 100 mv from rblref over the same time: all 0, all 1, then checkerboard
+voffset_even even_in follow pwl(0n 0 6.2n 0 6.4n 100m 10n 100m 10.2n 0 16.2n 0 16.4n 100m 20n 100m 20.2n 0 26.2n 0 26.4n -100m 30n -100m 30.2n 0 36.2n 0 36.4n -100m 40n -100m 40.2n 0 46.2n 0 46.4n -100m 50n -100m 50.2n 0 56.2n 0 56.4n -100m 60n -100m 60.2n 0)
+voffset_odd odd_in follow pwl(0n 0 6.2n 0 6.4n 100m 10n 100m 10.2n 0 16.2n 0 16.4n 100m 20n 100m 20.2n 0 26.2n 0 26.4n -100m 30n -100m 30.2n 0 36.2n 0 36.4n -100m 40n -100m 40.2n 0 46.2n 0 46.4n 100m 50n 100m 50.2n 0 56.2n 0 56.4n 100m 60n 100m 60.2n 0)
 rrbl0 even_in rbl0 50
 rrbl1 odd_in rbl1 50
 rrbl2 even_in rbl2 50
@@ -85,21 +154,6 @@ rrbl12 even_in rbl12 50
 rrbl13 odd_in rbl13 50
 rrbl14 even_in rbl14 50
 rrbl15 odd_in rbl15 50
-crbl0 rbl0 0 10f
-crbl1 rbl1 0 10f
-crbl2 rbl2 0 10f
-crbl3 rbl3 0 10f
-crbl4 rbl4 0 10f
-crbl5 rbl5 0 10f
-crbl6 rbl6 0 10f
-crbl8 rbl8 0 10f
-crbl9 rbl9 0 10f
-crbl10 rbl10 0 10f
-crbl11 rbl11 0 10f
-crbl12 rbl12 0 10f
-crbl13 rbl13 0 10f
-crbl14 rbl14 0 10f
-crbl15 rbl15 0 10f
 
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp bagel_precharge
 
@@ -121,30 +175,81 @@ xsa13 rbl13 rblref sae rd sd13 q13 vddp vdd vss bagel_sa
 xsa14 rbl14 rblref sae rd sd14 q14 vddp vdd vss bagel_sa
 xsa15 rbl15 rblref sae rd sd15 q15 vddp vdd vss bagel_sa
 
-* output loads, a flop on the column under test and wire plus a d pin elsewhere
-xflop flop_q flop_qn vss q7 vdd vdd vss sg13g2_dfrbp_1
-cq7 q7 0 8f
-csd7 sd7 0 3f
-cq0 q0 0 10f
-cq1 q1 0 10f
-cq2 q2 0 10f
-cq3 q3 0 10f
-cq4 q4 0 10f
-cq5 q5 0 10f
-cq6 q6 0 10f
-cq8 q8 0 10f
-cq9 q9 0 10f
-cq10 q10 0 10f
-cq11 q11 0 10f
-cq12 q12 0 10f
-cq13 q13 0 10f
-cq14 q14 0 10f
-cq15 q15 0 10f
+* loads, the refresh mux and a capture flop on the column under test, their input capacitance
+* elsewhere
+xsd_load7 sd_mux7 vss sd7 ref vddp vss sg13g2_mux2_1
+xcapture7 captured7 captured_n7 clk q7 vdd vdd vss sg13g2_dfrbp_1
+cw_sd0 sd0 0 3.5f
+cw_q0 q0 0 10f
+cw_sd1 sd1 0 3.5f
+cw_q1 q1 0 10f
+cw_sd2 sd2 0 3.5f
+cw_q2 q2 0 10f
+cw_sd3 sd3 0 3.5f
+cw_q3 q3 0 10f
+cw_sd4 sd4 0 3.5f
+cw_q4 q4 0 10f
+cw_sd5 sd5 0 3.5f
+cw_q5 q5 0 10f
+cw_sd6 sd6 0 3.5f
+cw_q6 q6 0 10f
+cw_sd7 sd7 0 1.7f
+cw_q7 q7 0 8f
+cw_sd8 sd8 0 3.5f
+cw_q8 q8 0 10f
+cw_sd9 sd9 0 3.5f
+cw_q9 q9 0 10f
+cw_sd10 sd10 0 3.5f
+cw_q10 q10 0 10f
+cw_sd11 sd11 0 3.5f
+cw_q11 q11 0 10f
+cw_sd12 sd12 0 3.5f
+cw_q12 q12 0 10f
+cw_sd13 sd13 0 3.5f
+cw_q13 q13 0 10f
+cw_sd14 sd14 0 3.5f
+cw_q14 q14 0 10f
+cw_sd15 sd15 0 3.5f
+cw_q15 q15 0 10f
 
 .control
 set num_threads=1
-save v(rblref) v(rbl7) v(sae) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref) v(rwl) v(pclk) v(rbl0) v(rbl1) v(q0) v(q1)
-tran 10p 65n
-wrdata /tmp/sense_tt.txt v(rblref) v(rbl7) v(sae) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref) v(q0) v(q1)
+save v(vdd) v(rwl0) v(sae) v(rblref) v(rbl7) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref)
+tran 10p 65n 0 0.2n
+let split = v(xsa7.bit) - v(xsa7.ref)
+let half = v(vdd)[0] / 2
+
+* decisions, read 0.15 ns after sae on the private nodes and before the next edge on q and sd
+* odd cycles put rbl7 above rblref and read 0, even cycles read 1
+* every sum starts from a measured value, so a failed run leaves the figures undefined
+let wrong = 0 * half
+let resolved_mv = 1000 + 0 * half
+let checked = 0 * half
+let t_rwl_sae = 0 * half
+foreach cycle 1 2 3 4 5 6
+  meas tran t_rwl_$cycle when v(rwl0)=$&half rise=$cycle
+  meas tran t_sae_$cycle when v(sae)=$&half rise=$cycle
+  let t_resolve = t_sae_$cycle + 0.15e-9
+  let t_sample = 4.8e-9 + 10e-9 * $cycle
+  meas tran q_$cycle find v(q7) at=$&t_sample
+  meas tran sd_$cycle find v(sd7) at=$&t_sample
+  meas tran split_$cycle find split at=$&t_resolve
+  let t_rwl_sae = max(t_rwl_sae, t_sae_$cycle - t_rwl_$cycle)
+  let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle
+end
+foreach cycle 1 3 5
+  let wrong = wrong + ((q_$cycle gt half) or (sd_$cycle gt half))
+  let resolved_mv = min(resolved_mv, split_$cycle * 1000)
+end
+foreach cycle 2 4 6
+  let wrong = wrong + ((q_$cycle lt half) or (sd_$cycle lt half))
+  let resolved_mv = min(resolved_mv, -split_$cycle * 1000)
+end
+if checked eq 6
+  let t_rwl_sae_ns = t_rwl_sae * 1e9
+  print wrong resolved_mv t_rwl_sae_ns
+else
+  echo only $&checked of 6 decisions were measured
+end
 .endc
 .end

@@ -7,33 +7,40 @@ xisolate_rbl rbl sae bit vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.10
 xisolate_ref rblref sae ref vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * latch
-* the pair is 0.8 x 0.25 um for an input offset sigma near 12 mv
-xpull_bit bit ref tail vss sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xpull_ref ref bit tail vss sg13_lv_nmos w=0.8u l=0.25u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-xtail tail sae vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the pair is 1.0 x 0.3 um for an input offset sigma near 11 mv
+xpull_bit bit ref tail vss sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpull_ref ref bit tail vss sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtail tail sae_late vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * the loads hang from a header that opens one gate after the tail, so they draw nothing from the
 * bitlines while sampling and the nmos pair alone sets the offset
 xload_bit bit ref head vddp sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xload_ref ref bit head vddp sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xhead head sae_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xhead head sae_late_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xsae_bn sae_b sae vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsae_bp sae_b sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* the tail waits two gates for the isolation devices, so no latch draws on rbl or the shared rblref
+xsae_ln sae_late sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xsae_lp sae_late sae_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsae_lbn sae_late_b sae_late vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsae_lbp sae_late_b sae_late vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* sense latch, bit and ref are active-low set and reset
-xsd_p1 sd bit vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsd_p2 sd sd_b vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsd_n1 sd bit sd_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u
-xsd_n2 sd_m sd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u
-xsdb_p1 sd_b ref vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsdb_p2 sd_b sd vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsdb_n1 sd_b ref sdb_m vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.98u
-xsdb_n2 sdb_m sd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.98u ps=1.28u
-
-* set and reset for the q latch
+* set and reset
+* only these inverters load the private nodes, because a nand latch on them loads each side by its
+* state and gave the latch a hysteresis of some 20 mv toward the last decision
 xset_n set bit vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xset_p set bit vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xreset_n reset ref vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xreset_p reset ref vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* sense latch
+xsd_n1 sd reset vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsd_n2 sd sd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsd_p1 sd_m reset vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
+xsd_p2 sd sd_b sd_m vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
+xsdb_n1 sd_b set vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsdb_n2 sd_b sd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsdb_p1 sdb_m set vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
+xsdb_p2 sd_b sd sdb_m vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
 
 * read gates on vdd
 * rd sits at the bottom of each stack and is low in power-down, so a floating vddp input finds no path.

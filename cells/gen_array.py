@@ -13,8 +13,9 @@ BITCELL = """\
 xwrite wbl wwl sn vss sg13_hv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * storage and read stack
+* the long read device slows rbl so that a gate chain can time sae at every corner
 xstore mid sn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0.68u ps=0.98u
-xread rbl rwl mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.051p as=0.057p pd=0.94u ps=0.98u
+xread rbl rwl mid vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 
 * storage capacitor, 12 ff
 xcap sn vss cap_cmim w=2.83u l=2.83u
@@ -24,16 +25,17 @@ xcap sn vss cap_cmim w=2.83u l=2.83u
 DUMMY = """\
 .subckt bagel_dummy rwl rblref vdd vss
 * reference read path
-* sized so that rblref falls at half the rate of rbl reading the weakest high, with 16
-* sense amplifier inputs on rblref
+* a wider storage device on vdd and the cell's long read device. with the sixteen sense amplifier
+* inputs and the wider precharge device on rblref it falls at about half the rate of a stored high.
 xstore mid vdd vss vss sg13_lv_nmos w={store_w}u l={store_l}u ng=1 ad={store_ad}p as={store_as}p pd={store_pd}u ps={store_ps}u
-xread rblref rwl mid vss sg13_lv_nmos w={read_w}u l=0.13u ng=1 ad={read_ad}p as={read_as}p pd={read_pd}u ps={read_ps}u
+xread rblref rwl mid vss sg13_lv_nmos w={read_w}u l={read_l}u ng=1 ad={read_ad}p as={read_as}p pd={read_pd}u ps={read_ps}u
 .ends bagel_dummy
 """
 
-DUMMY_STORE_W = 0.15
+DUMMY_STORE_W = 0.4
 DUMMY_STORE_L = 0.13
 DUMMY_READ_W = 0.3
+DUMMY_READ_L = 0.8
 
 
 def junction(width):
@@ -47,7 +49,7 @@ def dummy():
     return DUMMY.format(
         store_w=DUMMY_STORE_W, store_l=DUMMY_STORE_L,
         store_ad=store_area, store_as=store_area, store_pd=store_perimeter, store_ps=store_perimeter,
-        read_w=DUMMY_READ_W,
+        read_w=DUMMY_READ_W, read_l=DUMMY_READ_L,
         read_ad=read_area, read_as=read_area, read_pd=read_perimeter, read_ps=read_perimeter,
     )
 

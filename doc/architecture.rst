@@ -30,7 +30,7 @@ A3..A0       in         VDD     word address, sampled at the rising edge
 D15..D0      in         VDD     write data, sampled at the rising edge
 PD           in         VDD     power-down, high at power-up, resets the
                                 controller asynchronously
-Q15..Q0      out        VDD     read data, valid before the next rising edge,
+Q15..Q0      out        VDD     read data, valid 5 ns after the rising edge,
                                 held until the next read and through
                                 power-down, undefined after power-up until the
                                 first read
@@ -158,9 +158,28 @@ bitlines, which the precharge is restoring, so neither latch can be flipped
 by the reconnection.
 A stored high is data 1: it discharges rbl below rblref, and sd and Q read 1.
 
-SAE comes from a replica RWL driver with the load of a real row, followed by a
-delay sized so that rbl differs from rblref by at least 100 mV on both sides
-at every corner.
+Sense timing (changed). A PMOS isolation device passes a bitline level only
+down to about one threshold above ground, near 0.65 V at ss, so at 1.08 V SAE
+must rise while a stored high has taken between 0.2 V and about 0.4 V off rbl.
+With a minimum-length read device a stored high discharged rbl by 1 V within
+0.35 ns at ss, a window of about 0.07 ns that a chain of gates cannot hit at
+every corner. The read device is therefore 0.15 um wide and 0.8 um long, which
+slows the bitline about fivefold and adds nothing to the storage node's
+leakage, since its gate is the read wordline. SAE comes from a replica bitline
+in bagel_rowdec: three copies of the read stack, with their storage gates at
+vddp, on a copy of a read bitline that carries the drains of thirteen
+unselected cells, a sense amplifier input, a precharge device and the bitline
+wire. The replica RWL fires it with the selected row, so it falls at about
+three times the rate of a stored high and tracks the cell current over
+process, supply and temperature. A plain inverter, whose trip point near half
+of vddp does not depend on a PMOS close to its threshold, senses the replica
+and sets the SAE latch. The delay from that trip to SAE is counted in the
+window. RWL falls a few gate delays after SAE rises, so the bitlines stop
+discharging once the latch has sampled.
+
+Inside each sense amplifier, SAE turns the isolation devices off directly and
+enables the latch tail two gate delays later, so no latch draws current while
+it is still joined to rbl and to the shared rblref.
 
 Power-down and wake (changed)
 -----------------------------

@@ -14,6 +14,30 @@ Reset test saw unknown outputs
    the kit flops in the netlist reset on the level. The testbench now drives PD
    high from an initial block at time zero, as a reset source does.
 
+Read path
+---------
+
+SAE long after the bitlines had discharged
+   The first whole-macro read at tt fired SAE 0.9 ns after RWL, from a replica
+   wordline and four long-channel inverters, while a stored high had already
+   pulled rbl to ground within 0.7 ns and rblref had fallen to 0.2 V. The PMOS
+   isolation devices then held both private nodes near one threshold above
+   ground and left the latch 80 mV to decide on. The same bitline at ss lost
+   1 V within 0.35 ns of RWL, so no gate chain could hit the window at every
+   corner. The read device is now 0.8 um long, SAE comes from a replica
+   bitline, and the latch tail follows the isolation devices by two gates.
+
+Whole-macro runs stopped with timestep too small
+   The pattern and read_power benches stopped at tt with "timestep too small"
+   about 2 ns after a clock edge, and shorter copies stopped in a write cycle
+   and just after wake, always naming the clock pin. Gear integration failed
+   at the same instant with rshunt, a smaller gmin or 50 NR iterations a
+   step. Plain trapezoidal integration rang by a fraction of a millivolt from
+   step to step on the 50 ohm input nodes and failed at wake. Damped
+   trapezoidal integration (xmu 0.45) with a 1 nA current tolerance ran every
+   case, and the whole-macro benches use it. A copy with reltol 1e-4 also ran,
+   at 2.3 times the cost.
+
 Write driver and power block
 ----------------------------
 

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read against the specification three times before it was
-built. The first reading covered ordinary operation, limits and mode changes,
+built, and a fourth time after the first whole-macro runs changed the sense
+timing. The first reading covered ordinary operation, limits and mode changes,
 and the budgets. The second and third took the changed plan, in which the data
-capture, the write window, the wake rule and the sense path had moved. No
+capture, the write window, the wake rule and the sense path had moved. The
+fourth took the replica-bitline sense timing. No
 finding was simulated by the readers except where the table says so, so each
 figure is an estimate until the named bench has run. The benches print the
 figures named in the last column; the results table in the README gives what
@@ -183,3 +185,65 @@ Third reading
        at most 3 ns at ss, whole chain within the 5 ns low phase at ss and
        sf.
      - rowdec at every corner (t_wen_after_wwl_ns, t_write_end_ns)
+
+Fourth reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 4.1
+     - At 1.08 V the isolation devices stop passing rbl once it has fallen
+       about 0.43 V, not 0.6 V, so the sense window at ss is 0.2 V to 0.4 V of
+       bitline swing.
+     - serious
+     - The window is stated for 1.08 V, and the read device is 0.8 um long
+       rather than 0.5 um, so the bitline falls about fivefold slower than
+       with a minimum-length device.
+     - access at every corner of the sense timing change (rbl against rblref
+       at SAE); bitline
+   * - 4.2
+     - An inverter skewed to trip at 0.65 of vddp rests on a PMOS below its
+       threshold at 1.08 V, and the 0.3 ns from its trip to SAE lets a stored
+       high fall past the window at ss and fs.
+     - serious
+     - A plain inverter near half of vddp on a replica with three read stacks,
+       and a larger SAE latch gate; the delay after the trip is counted in the
+       window.
+     - access and bitline; rowdec (t_sae_ns)
+   * - 4.3
+     - Isolation off and latch tail on came from one SAE edge, so at sf the
+       latches drew current while still joined to the shared rblref, pushing
+       every column toward a 0.
+     - serious
+     - The tail and the latch loads are enabled two gates after the
+       isolation devices turn off.
+     - sense (neighbours all 0, all 1 and checkerboard); walking-one words in
+       the pattern bench are not added yet
+   * - 4.4
+     - "Valid before the next rising edge" allowed 10 ns for Q where the
+       specification allows 5 ns at ss.
+     - minor
+     - The pin table gives 5 ns; the access bench measures from the CLK pin
+       edge to the Q crossing.
+     - access
+   * - 4.5
+     - With PD released at the setup limit, precharge is on for only one low
+       phase before the first read, so the bitlines have about 5 ns, not
+       11 ns.
+     - minor
+     - None needed: at ss the bitlines are within 2% of VDD 7.6 ns after
+       release, before the first read at 11 ns.
+     - power (t_bitline_ns); wake at the setup limit
+   * - 4.6
+     - The sense latch's write-back is never exercised while ref is tied low,
+       and refreshing only in idle cycles can starve under continuous reads.
+     - minor
+     - Comes with the refresh timer.
+     - not built yet, listed in signoff/pending

@@ -96,7 +96,8 @@ class Sequence:
 
 def pwl(name, node, points):
     body = " ".join(f"{time * 1e9:.3f}n {{vdd*{level}}}" for time, level in points)
-    return f"v{name} {node}_source 0 pwl({body})\nr{name} {node}_source {node} 50"
+    # 100 um of route to the pin
+    return f"v{name} {node}_source 0 pwl({body})\nr{name} {node}_source {node} 50\ncw{name} {node} 0 17f"
 
 
 def bit_of(values, bit):
@@ -109,6 +110,8 @@ def sources(sequence):
         "vvwl vwl 0 {vwl}",
         "vbench vbench 0 {vdd}",
         pwl("clk", "clk", sequence.clock_pwl()),
+        # the user's registers hang on their own branch of the clock tree, not on the macro's pin
+        "rclk_user clk_source clk_user 50",
         pwl("pd", "pd", sequence.pd_pwl()),
         pwl("ce", "ce", sequence.pin_pwl(lambda values: values["ce"])),
         pwl("we", "we", sequence.pin_pwl(lambda values: values["we"])),
@@ -134,9 +137,9 @@ def macro():
     q = " ".join(f"q{bit}" for bit in range(BITS))
     lines = [f"xdut clk ce we {address} {data} pd {q} ready vdd vwl 0 bagel_store", "", "* user's capture register"]
     for bit in range(BITS):
-        lines.append(f"xcapture{bit} captured{bit} captured_n{bit} clk q{bit} vbench vbench 0 sg13g2_dfrbp_1")
+        lines.append(f"xcapture{bit} captured{bit} captured_n{bit} clk_user q{bit} vbench vbench 0 sg13g2_dfrbp_1")
         lines.append(f"cq{bit} q{bit} 0 8f")
-    lines.append("xready ready_captured ready_captured_n clk ready vbench vbench 0 sg13g2_dfrbp_1")
+    lines.append("xready ready_captured ready_captured_n clk_user ready vbench vbench 0 sg13g2_dfrbp_1")
     return "\n".join(lines)
 
 
@@ -179,7 +182,10 @@ def keep_smallest(name, value):
 
 
 def header(title):
-    return [title, ".include ../cells/bagel_store.spice", ".option method=gear reltol=1e-3 klu", ""]
+    # gear stopped the whole macro with "timestep too small" in a write cycle, and plain
+    # trapezoidal rang on the 50 ohm input nodes until the same happened on wake; damped
+    # trapezoidal with a 1 na current tolerance ran every case
+    return [title, ".include ../cells/bagel_store.spice", ".option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu", ""]
 
 
 def deck(title, sequence, body_control, step=0.5e-9, extra=()):
@@ -242,7 +248,7 @@ def access():
         rbl = " ".join(f"v(xdut.rbl{bit})" for bit in range(BITS))
         lines = [
             f"save {nodes} {rbl} v(xdut.rblref) v(xdut.sae) v(vdd) v(vbench) " + " ".join(f"v(captured{bit})" for bit in range(BITS)),
-            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.2n",
+            f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n 0 0.05n",
             "linearize",
             "let half = v(vdd)[0] / 2",
             "let t_access = 0",
