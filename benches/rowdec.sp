@@ -1,4 +1,5 @@
 rowdec
+* the flop input sources were typed out by scripts/rowdec_stimulus.py, the rest is hand-written
 .include ../cells/bagel_rowdec.spice
 
 .csparam supply = {vdd}

@@ -1,4 +1,5 @@
 rowdec_pd
+* typed out by scripts/gen_rowdec_pd.py
 .include ../cells/bagel_rowdec.spice
 
 .csparam supply = {vdd}

@@ -185,8 +185,10 @@ Power-down and wake (changed)
 -----------------------------
 
 PD acts at once. It turns the header off, blocks CLK at the input, resets the
-controller, and turns every level shifter's WWL low through an hv NMOS inside
-the shifter, sized to win at sf (1.08 V gate, 3.6 V rail). A write in
+controller, and turns every level shifter's WWL low: an hv NMOS inside each
+shifter pulls its y node low, sized to win at sf (1.08 V gate, 3.6 V rail),
+and a shared power-down level shifter drives an hv PMOS that pulls each x
+node to VWL, so WWL falls within 1 ns whatever vddp does. A write in
 progress is abandoned. rd is low in reset before vddp decays, so Q keeps the
 last read.
 

@@ -38,6 +38,37 @@ Whole-macro runs stopped with timestep too small
    case, and the whole-macro benches use it. A copy with reltol 1e-4 also ran,
    at 2.3 times the cost.
 
+Row decoder
+-----------
+
+Power-down did not turn the wordline off at once
+   With the first shifter, WWL fell 1.1 ns (tt) and 1.23 ns (sf) after PD
+   rose, no sooner than the pulse timer would have ended it (rowdec_pd at tt
+   and sf). PD pulled only the shifter's y node low, while WWL follows x,
+   which rose through the weak 0.3/0.6 um load. At ss and 85 C the set
+   device also stayed on for 465 ps until PD had passed the NOR and NAND of
+   the pulse path. A shared power-down level shifter now drives an hv PMOS
+   pull-up on every x node, PD is buffered on VDD, and pd_b gates the pulse,
+   which brings PD to WWL low to 0.41 ns to 0.95 ns (rowdec_pd, every corner
+   and ss at 85 C). Driving WWL from y through two stages was also tried: it
+   turned off in 0.4 ns to 0.7 ns but turned on up to 0.55 ns later, which
+   would have pushed the write end at ss and 85 C past the 5 ns low phase.
+   Stronger cross-coupled loads failed at sf, where a 1.08 V NMOS gate could
+   no longer flip a 0.5/0.45 um load.
+
+Write window past the next edge at ss and 85 C
+   After the power-down change, wen stayed high past the next rising edge at
+   ss and 85 C, for 16 errors and a write end of 4.93 ns (rowdec). The start
+   of the pulse was slowed by the series PMOS of a NOR gate (225 ps), the row
+   NAND (250 ps) and a slow replica sense. A NAND3 and inverter, larger row
+   gates, a new wen path and a retuned pulse timer give 4.65 ns.
+
+Row decoder bench too weak
+   The first rowdec bench walked only four rows, drove its inputs from ideal
+   sources at a fixed delay and loaded pclk with 34 um of gate against 6.3 um
+   in the macro. It now walks all sixteen addresses from kit flops clocked by
+   the bench clock, with the real loads of every output.
+
 Write driver and power block
 ----------------------------
 

@@ -62,7 +62,33 @@ the table, on the schematic with estimated wire loads (no block is drawn yet).
 A row that is not met, or has no bench yet, is in `signoff/pending` with its
 reason, and the run therefore ends with SIGNOFF OPEN.
 
-RESULTS
+| row | limit | figure | corners run | met? |
+|---|---|---|---|---|
+| function_tt | 0 bits | not measured: ngspice stops with "timestep too small" at 741.6 ns | tt | no, pending |
+| function | 0 bits | not measured: same stop at every corner | tt ss ff sf fs | no, pending |
+| access_time | at most 5 ns | 3.32 ns | ss | yes |
+| access_time_stretch | at most 3 ns | 3.32 ns | ss | no (stretch) |
+| retention | 0 bits | 0 bits | ff | yes |
+| retention_stretch | at least 100 us | no bench figure yet | ff | no (stretch) |
+| sense_tt | 0 decisions, 40 samples | 0 in 39 samples, 1 sample stopped in ngspice | tt | no, pending |
+| sense_ss | 0 decisions, 40 samples | 0 in 36 samples, 4 samples stopped in ngspice | ss | no, pending |
+| wake_time | at most 20 ns | 5.35 ns (tt), 5.25 ns (ff), 5.45 ns (sf); ss and fs stopped in ngspice | every corner | no, pending |
+| wake_function | 0 bits | 0 (tt, ff, sf); ss and fs stopped in ngspice | every corner | no, pending |
+| read_current | at most 200 uA | not measured: ngspice stops at 291.7 ns | tt | no, pending |
+| standby_current | at most 1 uA | 0.146 uA | tt, 85 C | yes |
+| model_agreement | at most 25 % | no model yet | tt, 85 C | no, pending |
+| logic_bench | 0 checks | no refresh timer bench yet | tt | no, pending |
+| logic_reset | 0 outputs | 0 | tt | yes |
+| flow_violations | 0 | no flow script yet | tt | no, pending |
+| flow_slack_slow | at least 0 ns | no flow script yet | tt | no, pending |
+| flow_slack_fast | at least 0 ns | no flow script yet | tt | no, pending |
+
+Every figure comes from `signoff run signoff/bagel_store.toml` of the commit
+that holds this table, on the schematic. The block benches (bitline,
+cell_leak, rowdec, rowdec_pd, wdrv, power) have no rows of their own and are
+run one corner at a time with `make sim-NAME CORNER=...`; their figures are in
+doc/design_notes.rst. No feedback amplifier or self-biased block is in the
+macro, so no stability or start-up row applies.
 
 ## Building and testing
 
