@@ -146,16 +146,18 @@ Sense amplifier (changed)
 
 Each column has two PMOS isolation devices between rbl and rblref and two
 private nodes. While sae is low the private nodes follow rbl and rblref. sae
-turns the isolation off and enables the NMOS tail of a full CMOS
-cross-coupled latch between the private nodes, so the sixteen latches on the
-shared rblref never kick it back, and the PMOS pair restores the winning node
-while sae is high. The resolved nodes, gated by sae, set and reset two SR
-latches: the sense latch (sd, vddp) on every read and refresh, and the Q
-latch (VDD, always on) through NAND gates also enabled by rd, so a refresh
-never changes Q. When sae falls at the falling edge the gating closes first,
-and only then does a delayed copy of sae reconnect the private nodes to the
-bitlines, which the precharge is restoring, so neither latch can be flipped
-by the reconnection.
+turns the isolation off, and two gate delays later it enables the NMOS tail
+and the PMOS load header of a full CMOS cross-coupled latch between the
+private nodes, so the sixteen latches on the shared rblref never kick it
+back. The resolved nodes drive one inverter each and nothing else, because a
+gate latch loaded directly on them gave a hysteresis of some 20 mV toward the
+last decision. The inverters set and reset two SR latches: the sense latch
+(sd, vddp) on every read and refresh, and the Q latch (VDD, always on)
+through NAND gates also enabled by rd, so a refresh never changes Q. While
+both private nodes are high, between reads, both inverter outputs are low and
+both latches hold. When sae falls the private nodes are pulled up toward the
+precharging bitlines, which can only raise the losing node, so neither latch
+is flipped.
 A stored high is data 1: it discharges rbl below rblref, and sd and Q read 1.
 
 Sense timing (changed). A PMOS isolation device passes a bitline level only

@@ -26,17 +26,67 @@ SAE long after the bitlines had discharged
    1 V within 0.35 ns of RWL, so no gate chain could hit the window at every
    corner. The read device is now 0.8 um long, SAE comes from a replica
    bitline, and the latch tail follows the isolation devices by two gates.
+   The access deck, run directly in ngspice at the five corners on the
+   schematic with these cells, gave 0 errors and access times of 2.18 ns
+   (tt), 3.30 ns (ss), 1.68 ns (ff), 2.62 ns (sf) and 2.00 ns (fs); at SAE
+   rbl and rblref differed by 150 mV to 330 mV on both sides, and the latch's
+   private nodes by about 150 mV at ss, sf and ff. The signoff run gave
+   3.32 ns at ss.
 
-Whole-macro runs stopped with timestep too small
+Whole-macro runs stop with timestep too small (open)
    The pattern and read_power benches stopped at tt with "timestep too small"
    about 2 ns after a clock edge, and shorter copies stopped in a write cycle
-   and just after wake, always naming the clock pin. Gear integration failed
-   at the same instant with rshunt, a smaller gmin or 50 NR iterations a
-   step. Plain trapezoidal integration rang by a fraction of a millivolt from
-   step to step on the 50 ohm input nodes and failed at wake. Damped
-   trapezoidal integration (xmu 0.45) with a 1 nA current tolerance ran every
-   case, and the whole-macro benches use it. A copy with reltol 1e-4 also ran,
-   at 2.3 times the cost.
+   and just after wake, always naming the clock pin. These attempts were made
+   on a 60 ns to 90 ns copy of the failing deck, each run once:
+
+   * gear integration with rshunt 1e12, with gmin 1e-15, or with 50 NR
+     iterations a step: stopped at the same instant;
+   * plain trapezoidal integration: the 50 ohm input nodes rang by a fraction
+     of a millivolt from step to step and the run stopped at wake;
+   * damped trapezoidal integration (xmu 0.45) with a 1 nA current tolerance:
+     passed the short copies, and the whole-macro benches use it;
+   * the capture flops on their own branch of the clock, or 50 fF on the
+     clock pin: each passed the read_power copy that had stopped, and the
+     benches now have both (the flops on their own 50 ohm branch and 17 fF of
+     route on every pin);
+   * gear or damped trapezoidal integration at reltol 1e-4: passed the
+     short copies at 2.3 times the cost, but a whole pattern run at tt had
+     not finished after 40 minutes on a loaded machine.
+
+   With all of this the first whole signoff run still stopped in every
+   pattern run (tt at 741.6 ns, ff 781.3 ns, ss 222.6 ns, sf 125.6 ns, fs
+   261.6 ns), in read_power at tt, in wake at ss and fs, and in 5 of the 80
+   sense samples, each time naming the clock pin and each time close to a
+   sense event. The rows are in signoff/pending. The cause is not found yet;
+   the next step is to find the device whose convergence fails, by saving
+   every node over the last steps before a stop.
+
+Sense bench operating point failed at ss
+   In the first sense runs at ss, 9 of 40 samples failed at the operating
+   point with every node at nan, and the bench still printed wrong = 0 for
+   them. Only femtoampere leakage sets the storage nodes' level, so the
+   operating point had no well-defined solution; runs without the bit cells
+   converged. The bench now sets the storage nodes to 0 with .ic, and every
+   figure is built only from measured values, so a failed run prints none.
+
+A weak high read as 0 at ss with the fast cell
+   With the minimum-length read device and SAE from the replica wordline,
+   one of 40 sense samples at ss decided wrongly (sample 26, a latch split of
+   8.7 mV), because rblref sat near 0.58 V at SAE, where the isolation devices
+   stop passing. A MIM capacitor on each dummy cell fixed that case, and the
+   delayed latch tail made it worse (4 wrong in 13 samples) on the fast cell.
+   Both were superseded by the long read device, on which the delayed tail
+   passes: the bitline bench gives at least 111 mV between rbl and rblref on
+   both sides at SAE at the five corners, ss at 85 C and ff at 1.08 V, and
+   neither sd nor Q moves by more than 4.2 mV when SAE falls.
+
+Offsets held through the precharge stopped the sense bench
+   With the sense bench's offsets held through the low phase, the bitlines sat
+   100 mV above vdd and samples stopped with "timestep too small". The offsets
+   now apply only from RWL to the falling edge. A copy of the bench at
+   reltol 1e-4 ran 40 of 40 samples at tt and at ss with no wrong decision
+   (resolved 116 mV to 162 mV at tt and 51 mV to 56 mV at ss), at about 65 s
+   a sample against 40 s; it is not the committed bench yet.
 
 Row decoder
 -----------
@@ -133,3 +183,14 @@ thread. A chain of 120 toggling kit flops took 284 s for 100 ns with the time
 step held at 20 ps, and 36 s for 30 ns with a 0.1 ns step. The whole-macro
 benches therefore use the coarsest print step that their measurements allow
 and give ngspice a larger maximum step where the circuit is quiet.
+
+The whole macro is about 4000 PSP devices, and device evaluation takes about
+90% of each run (ngspice's rusage on a 60 ns copy of read_power: 74.7 s of
+82.4 s loading the matrix, 3025 iterations for 752 time points). In the CI run
+of the commit that lists these rows, on a clean clone with 8 cores shared by
+every bench, the pattern bench at tt ran for 26.1 minutes of wall time and
+reached 741.6 ns of its 1023 ns before ngspice stopped, so a whole pattern run
+at one corner would take about 36 minutes there, against the 10 minutes a
+corner that the plan allows. That CI run took 1653 s (27.6 minutes) from
+``make clean`` to the verdict and ended SIGNOFF OPEN.
+

@@ -173,9 +173,9 @@ Third reading
        NMOS-only latch lets the winning node sag, and reconnection at SAE
        fall flips the sense latch, so a refresh would write back a 0.
      - serious
-     - RWL ends a set delay after SAE; full CMOS latch; latch outputs gated by
-       SAE; isolation reconnects from a delayed SAE after the gating has
-       closed.
+     - RWL ends a few gates after SAE; full CMOS latch; the private nodes
+       drive only inverters, which hold both latches while both nodes are
+       high, so reconnection at SAE fall can only raise the losing node.
      - sense; pattern; the refresh case when built
    * - 3.4
      - The hv level shifter takes up to 2.3 ns to turn off at sf, so a
