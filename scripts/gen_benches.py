@@ -183,8 +183,9 @@ def keep_smallest(name, value):
 
 def header(title):
     # gear stopped the whole macro with "timestep too small" in a write cycle, and plain
-    # trapezoidal rang on the 50 ohm input nodes until the same happened on wake; damped
-    # trapezoidal with a 1 na current tolerance ran every case
+    # trapezoidal rang on the 50 ohm input nodes until the same happened on wake. damped
+    # trapezoidal with a 1 na current tolerance passed those short cases, but the whole
+    # benches still stop near sense events (see the design notes)
     return [title, ".include ../cells/bagel_store.spice", ".option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu", ""]
 
 
