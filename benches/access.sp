@@ -1,6 +1,5 @@
 access: clock to data out, inputs at the setup limit
 .include ../cells/bagel_store.spice
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
@@ -407,5 +406,6 @@ let t_sae_ns = t_sae * 1e9
 let dv_one_mv = dv_one * 1e3
 let dv_zero_mv = dv_zero * 1e3
 print t_access_ns t_sae_ns dv_one_mv dv_zero_mv errors
+rusage all
 .endc
 .end

@@ -4,10 +4,6 @@ bitline
 .include ../cells/bagel_precharge.spice
 .include ../cells/bagel_sa.spice
 
-* damped trapezoidal integration, as in the whole-macro benches, because gear stopped on the clock
-* pin with timestep too small in some mismatch runs
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
-
 * weak high, 100 mv below vdd
 * the wordline step and 10 us of leakage at ff and 85 c take 100 mv from a written high.
 .param weak_high = {vdd - 0.1}

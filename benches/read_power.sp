@@ -1,6 +1,5 @@
 read_power: continuous reads at 100 MHz
 .include ../cells/bagel_store.spice
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
@@ -515,5 +514,6 @@ let errors = errors + (v(captured13)[6040] lt v(vbench)[6040]/2)
 let errors = errors + (v(captured14)[6040] gt v(vbench)[6040]/2)
 let errors = errors + (v(captured15)[6040] lt v(vbench)[6040]/2)
 print errors
+rusage all
 .endc
 .end

@@ -1,6 +1,5 @@
 retention: stored high read after 10 us with the clock stopped
 .include ../cells/bagel_store.spice
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
@@ -188,5 +187,6 @@ let errors = errors + (v(captured13)[20164] gt v(vbench)[20164]/2)
 let errors = errors + (v(captured14)[20164] gt v(vbench)[20164]/2)
 let errors = errors + (v(captured15)[20164] gt v(vbench)[20164]/2)
 print errors hold_max_v
+rusage all
 .endc
 .end

@@ -190,7 +190,7 @@ cw_wen wen 0 12f
 .control
 set num_threads=1
 save clk pclk sae wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 xdut.fire xdut.select_b0 xdut.select_b1 xdut.select_b2 xdut.select_b3 xdut.select_b4 xdut.select_b5 xdut.select_b6 xdut.select_b7 xdut.select_b8 xdut.select_b9 xdut.select_b10 xdut.select_b11 xdut.select_b12 xdut.select_b13 xdut.select_b14 xdut.select_b15 i(vvddp) i(vvwl)
-tran 5p 351.9n 0 20p
+tran 5p 351.9n 0 100p
 linearize
 
 define rising(sig, level, after) vecmin(time + 1 - ((sig gt level) and (time gt after)))

@@ -4,10 +4,6 @@ sense
 .include ../cells/bagel_precharge.spice
 .include ../cells/bagel_sa.spice
 
-* damped trapezoidal integration, as in the whole-macro benches, because gear stopped on the clock
-* pin with timestep too small in some mismatch runs
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
-
 * supplies
 vvdd vdd 0 {vdd}
 vvddp vddp 0 {vdd}
@@ -217,6 +213,7 @@ set num_threads=1
 save v(vdd) v(rwl0) v(sae) v(rblref) v(rbl7) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref)
 tran 10p 65n 0 0.2n
 let split = v(xsa7.bit) - v(xsa7.ref)
+let applied = v(rbl7) - v(rblref)
 let half = v(vdd)[0] / 2
 
 * decisions, read 0.15 ns after sae on the private nodes and before the next edge on q and sd
@@ -224,6 +221,8 @@ let half = v(vdd)[0] / 2
 * every sum starts from a measured value, so a failed run leaves the figures undefined
 let wrong = 0 * half
 let resolved_mv = 1000 + 0 * half
+let applied_min_mv = 1000 + 0 * half
+let applied_max_mv = 0 * half
 let checked = 0 * half
 let t_rwl_sae = 0 * half
 foreach cycle 1 2 3 4 5 6
@@ -234,20 +233,33 @@ foreach cycle 1 2 3 4 5 6
   meas tran q_$cycle find v(q7) at=$&t_sample
   meas tran sd_$cycle find v(sd7) at=$&t_sample
   meas tran split_$cycle find split at=$&t_resolve
+  let t_at_sae = t_sae_$cycle
+  meas tran applied_$cycle find applied at=$&t_at_sae
   let t_rwl_sae = max(t_rwl_sae, t_sae_$cycle - t_rwl_$cycle)
-  let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle
+  let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle * applied_$cycle
 end
 foreach cycle 1 3 5
   let wrong = wrong + ((q_$cycle gt half) or (sd_$cycle gt half))
   let resolved_mv = min(resolved_mv, split_$cycle * 1000)
+  let applied_min_mv = min(applied_min_mv, applied_$cycle * 1000)
+  let applied_max_mv = max(applied_max_mv, applied_$cycle * 1000)
 end
 foreach cycle 2 4 6
   let wrong = wrong + ((q_$cycle lt half) or (sd_$cycle lt half))
   let resolved_mv = min(resolved_mv, -split_$cycle * 1000)
+  let applied_min_mv = min(applied_min_mv, -applied_$cycle * 1000)
+  let applied_max_mv = max(applied_max_mv, -applied_$cycle * 1000)
 end
+
+* a sample whose applied difference left 60 mv +- 5 mv at sae gives no decision figure
 if checked eq 6
   let t_rwl_sae_ns = t_rwl_sae * 1e9
-  print wrong resolved_mv t_rwl_sae_ns
+  print applied_min_mv applied_max_mv resolved_mv t_rwl_sae_ns
+  if (applied_min_mv ge 55) and (applied_max_mv le 65)
+    print wrong
+  else
+    echo applied difference outside 55 mV to 65 mV at sae
+  end
 else
   echo only $&checked of 6 decisions were measured
 end

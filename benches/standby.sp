@@ -1,6 +1,5 @@
 standby: power-down current with the clock running
 .include ../cells/bagel_store.spice
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
@@ -187,5 +186,6 @@ let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl14)[1060,1260]) gt wwl_max_v) * (v
 let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl15)[400,800]) gt wwl_max_v) * (vecmax(v(xdut.wwl15)[400,800]) - wwl_max_v)
 let wwl_max_v = wwl_max_v + (vecmax(v(xdut.wwl15)[1060,1260]) gt wwl_max_v) * (vecmax(v(xdut.wwl15)[1060,1260]) - wwl_max_v)
 print ready_max_v wwl_max_v
+rusage all
 .endc
 .end

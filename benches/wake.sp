@@ -1,6 +1,5 @@
 wake: release at the falling edge and at the setup limit
 .include ../cells/bagel_store.spice
-.option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu
 
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
@@ -199,5 +198,6 @@ let t_ready_ns = t_ready * 1e9
 let t_ready_falling_ns = t_falling * 1e9
 let t_ready_setup_ns = t_setup * 1e9
 print t_ready_ns t_ready_falling_ns t_ready_setup_ns errors
+rusage all
 .endc
 .end

@@ -6,6 +6,7 @@ wdrv
 .param t_late = {vdd < 1.14 ? 0.95n : (vdd < 1.26 ? 0.6n : 0.4n)}
 .param t_early = 0.4n
 .param t_margin = 0.2n
+.csparam t_margin_ns = {t_margin * 1e9}
 
 * hold edges at 10 and 60 ns run wclk this much past its latest, so a kept bit there shows the margin
 .param t10 = {10n + t_late + t_margin}
@@ -78,7 +79,7 @@ vrbl rbl 0 {vdd}
 
 .control
 set num_threads=1
-save v(vddp) v(wbl) v(wen) v(wclk) v(xdriver.dq) v(xdriver.d_flop)
+save v(vddp) v(wbl) v(wen) v(wclk) v(xdriver.wclk_b) v(xdriver.dq) v(xdriver.d_flop)
 tran 5p 90n
 meas tran vdd find v(vddp) at=1n
 
@@ -116,6 +117,7 @@ meas tran idle50 max v(wbl) from=50.1n to=55.4n
 meas tran idle60 max v(wbl) from=60.1n to=65.4n
 meas tran idle70 max v(wbl) from=70.1n to=75.4n
 meas tran idle80 max v(wbl) from=80.1n to=85.4n
+let v_wbl_idle_mv = max(max(max(idle0, idle20), max(idle30, idle40)), max(max(idle50, idle60), max(idle70, idle80))) * 1e3
 let idle_errors = (idle0 gt low) + (idle20 gt low) + (idle30 gt low) + (idle40 gt low) + (idle50 gt low) + (idle60 gt low) + (idle70 gt low) + (idle80 gt low)
 
 let errors = bit_errors + window_errors + idle_errors
@@ -136,18 +138,21 @@ meas tran off30 trig v(wen) val={vdd/2} td=35n fall=1 targ v(wbl) val={0.02*vdd}
 let t_wbl_on_ns = max(on10, on30) * 1e9
 let t_wbl_off_ns = max(off10, off30) * 1e9
 
-* d at the flop after the late wclk of the hold edges, and ahead of the early wclk of the setup edges
-meas tran wclk10 when v(wclk)={vdd/2} td=10n rise=1
+* d at the master after it has closed on the late wclk of the hold edges, and ahead of the early wclk of the setup edges
+meas tran close10 when v(xdriver.wclk_b)={vdd/2} td=10n fall=1
 meas tran dflop10 when v(xdriver.d_flop)={vdd/2} td=10n fall=1
-meas tran wclk60 when v(wclk)={vdd/2} td=60n rise=1
+meas tran close60 when v(xdriver.wclk_b)={vdd/2} td=60n fall=1
 meas tran dflop60 when v(xdriver.d_flop)={vdd/2} td=60n rise=1
 meas tran wclk40 when v(wclk)={vdd/2} td=40n rise=1
 meas tran dflop40 when v(xdriver.d_flop)={vdd/2} td=38n rise=1
 meas tran wclk80 when v(wclk)={vdd/2} td=80n rise=1
 meas tran dflop80 when v(xdriver.d_flop)={vdd/2} td=78n fall=1
-let t_hold_slack_ns = min(dflop10 - wclk10, dflop60 - wclk60) * 1e9
+let t_hold_slack_ns = min(dflop10 - close10, dflop60 - close60) * 1e9
 let t_setup_slack_ns = min(wclk40 - dflop40, wclk80 - dflop80) * 1e9
 
-print errors bit_errors window_errors idle_errors t_wbl_rise_ns t_wbl_fall_ns t_wbl_on_ns t_wbl_off_ns t_hold_slack_ns t_setup_slack_ns
+* the hold edges already run t_margin past the latest wclk
+let t_hold_margin_ns = t_margin_ns + t_hold_slack_ns
+
+print errors bit_errors window_errors idle_errors t_hold_margin_ns t_wbl_rise_ns t_wbl_fall_ns t_wbl_on_ns t_wbl_off_ns t_hold_slack_ns t_setup_slack_ns v_wbl_idle_mv
 .endc
 .end

@@ -87,9 +87,13 @@ gated copy of the controller clock made by a kit clock-gating cell
 while CLK is low, so the data flops capture D at the same rising edge that
 samples WE, not after the registered write command appears. wclk is buffered
 in the controller and arrives 0.4 ns (ff) to 0.95 ns (ss) after the CLK pin's
-edge, so D passes through enough delay cells to keep 0.2 ns of hold margin at
-ss, tt and ff. The worst hold is at the slow corner, because the clock path
-grows faster than a delay cell.
+edge. Each column's flop is a hand-written master-slave flop of pass gates
+and long weak keepers, with the master open while wclk is low. D reaches it
+through three long-channel inverters and a short output stage, about 1.0 ns
+at tt and 1.5 ns at ss and 85 C, which keeps 0.2 ns of hold margin at every
+corner. The tightest hold is at sf, where the delay stages are fast while
+wclk is still slow, and the tightest setup is at ss and 85 C. A column is 34
+devices, against 74 for the kit-cell column it replaced.
 
 Write window (changed). bagel_rowdec makes one window signal, wen, for all
 columns. wen rises at the falling edge of a write or refresh cycle and falls

@@ -123,12 +123,42 @@ Write driver and power block
 ----------------------------
 
 Hold at sf with two delay cells
-   The wdrv bench at sf counted four errors, because the data flop took the
-   new D at both hold edges. D reached the flop only 0.07 ns after a wclk that
-   was already at its 0.95 ns bound plus the 0.2 ns margin, since the delay
-   cells are faster at sf than at ss while the bound is the slow corner's. D
-   now passes three sg13g2_dlygate4sd3_1 cells, which leaves 0.24 ns of hold
-   slack at sf and 0.42 ns at ss (wdrv, schematic).
+   With the kit-cell column, the wdrv bench at sf counted four errors, because
+   the data flop took the new D at both hold edges. D reached the flop only
+   0.07 ns after a wclk that was already at its 0.95 ns bound plus the 0.2 ns
+   margin, since the delay cells are faster at sf than at ss while the bound
+   is the slow corner's. Three sg13g2_dlygate4sd3_1 cells then left 0.24 ns
+   of hold slack at sf and 0.42 ns at ss (wdrv, schematic). The hand-written
+   column below replaced them.
+
+Kit-cell write driver too costly to simulate
+   The kit-cell column (three delay cells, a reset flop with its reset tied
+   off, a mux, a NAND and an inverter) was 74 devices, 1184 of the macro's
+   whole-macro simulation cost. It is now 34 hand-written devices: a hold
+   delay of three 0.8 um inverters and a short output stage, a master-slave
+   flop of pass gates with 1 um keepers, a pass-gate refresh select, and a
+   NAND and four-finger inverter at the kit inv_4's strength. The wdrv bench
+   ran in 15.5 s at tt against 22.7 s, at the same number of time points.
+
+Slave not written at ss
+   The first hand-written flop (30 devices) held dq high at ss, for 7 errors
+   in the wdrv bench. The slave node reached only 0.34 V, because the master
+   inverter's 0.3 um PMOS, through the slave's pass gate, could not overcome
+   a 0.15/0.5 um slave keeper at 1.08 V and 0 C. The master inverter is now
+   0.3/0.6 um, the pass PMOS 0.45 um and the keepers 1 um long.
+
+Data window shrank at ss and 85 C
+   With two long delay stages the first stage's output took about 1.5 ns to
+   swing, so the 1.7 ns data window came out short and late, and the bit
+   captured at the setup edge was lost (wdrv at ss with temp=85, 3 errors).
+   Shorter gates did not help. Three 0.8 um stages and a short output stage
+   keep the window, at four more devices.
+
+Operating point failed for one delay sizing
+   A trial two-stage delay with 1.15 um gates stopped at sf with "Transient
+   op failed, timestep too small" and every node at nan. The same circuit
+   with 1.2 um to 1.3 um gates converged, and so did the final netlist in
+   every run. The cause was not found.
 
 Wake missed at ss with a thick-oxide header
    The first power bench at ss brought vddp up in 9.2 ns and the bitlines in

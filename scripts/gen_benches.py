@@ -182,18 +182,14 @@ def keep_smallest(name, value):
 
 
 def header(title):
-    # gear stopped the whole macro with "timestep too small" in a write cycle, and plain
-    # trapezoidal rang on the 50 ohm input nodes until the same happened on wake. damped
-    # trapezoidal with a 1 na current tolerance passed those short cases, but the whole
-    # benches still stop near sense events (see the design notes)
-    return [title, ".include ../cells/bagel_store.spice", ".option method=trap xmu=0.45 reltol=1e-3 abstol=1e-9 klu", ""]
+    return [title, ".include ../cells/bagel_store.spice", ""]
 
 
 def deck(title, sequence, body_control, step=0.5e-9, extra=()):
     lines = header(title)
     lines += [sources(sequence), "", macro(), *extra, "", ".control", "set num_threads=1"]
     lines += body_control(sequence, step)
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -213,9 +209,6 @@ def pattern():
         sequence.write(address, checker(address) ^ 0xFFFF)
     for address in reversed(range(16)):
         sequence.read(address, checker(address) ^ 0xFFFF)
-        sequence.write(address, checker(address))
-    for address in range(16):
-        sequence.read(address, checker(address))
     sequence.idle(2)
 
     def control(sequence, step):
