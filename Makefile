@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl check test clean sim-%
+.PHONY: all ctrl layout check test clean sim-%
 
 all: ctrl
 
@@ -21,6 +21,21 @@ build/ctrl/bagel_ctrl.json: rtl/bagel_ctrl.sv rtl/synth.ys build/ctrl/typ.lib
 build/ctrl/bagel_ctrl.spice: build/ctrl/bagel_ctrl.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice bagel_ctrl -o $@
 
+layout: build/layout/bagel_array.gds
+
+# magic exits 0 after a failed script, so the log must reach its end
+build/layout/bagel_array.gds: layout/bagel_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/layout/bagel_array.tcl </dev/null >magic.log 2>&1
+	grep -q "^layout written$$" $(@D)/magic.log
+	test -s $@
+
+doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py \
+		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # one bench at one corner, e.g. make sim-pattern CORNER=ss
 sim-%: ctrl
 	signoff sim signoff/bagel_store.toml $* --corner $(CORNER)
@@ -28,7 +43,7 @@ sim-%: ctrl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: ctrl test
+check: ctrl layout test
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

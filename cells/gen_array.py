@@ -18,7 +18,8 @@ xstore mid sn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0
 xread rbl rwl mid vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 
 * storage capacitor, 12 ff
-xcap sn vss cap_cmim w=2.83u l=2.83u
+* the top plate is on vss so that one topmetal1 strip serves a row, and sn gets the metal5 plate
+xcap vss sn cap_cmim w=2.83u l=2.83u
 .ends bagel_bitcell
 """
 

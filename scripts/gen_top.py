@@ -3,12 +3,10 @@
 import sys
 
 BITS = range(16)
-ROWS = range(16)
 
 # kit wire capacitance, metal2/metal3 at about 0.17 fF/um
 WIRE_FF_PER_UM = 0.17
 ROW_UM = 70
-COLUMN_UM = 56
 CONTROL_UM = 100
 
 
@@ -48,15 +46,10 @@ def top():
     for bit in BITS:
         lines.append(f"xsa{bit} rbl{bit} rblref sae rd sd{bit} q{bit} vddp vdd vss bagel_sa")
 
+    # the array's own wordlines and bitlines come from its extraction
     lines += ["", "* estimated wire loads"]
-    for row in ROWS:
-        lines.append(wire(f"wwl{row}", ROW_UM))
-        lines.append(wire(f"rwl{row}", ROW_UM))
     for bit in BITS:
-        lines.append(wire(f"wbl{bit}", COLUMN_UM))
-        lines.append(wire(f"rbl{bit}", COLUMN_UM))
         lines.append(wire(f"sd{bit}", 10))
-    lines.append(wire("rblref", COLUMN_UM))
     for name in ("sae", "pclk", "wen", "wclk", "rd", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
