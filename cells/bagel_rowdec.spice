@@ -188,8 +188,8 @@ xreplica_rwl13 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102
 xreplica_rwl14 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xreplica_rwl15 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xreplica_rwl16 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* the mim stands in for the 70 um of row wire, so the replica keeps a real row's load once drawn
-xreplica_rwl_wire replica_rwl vss cap_cmim w=2.83u l=2.83u
+* the mim stands in for the 17.9 fF that a drawn read wordline carries
+xreplica_rwl_wire replica_rwl vss cap_cmim w=3.4u l=3.4u
 
 * replica bitline
 * three read stacks holding a full high pull a copy of rbl down at three times the rate of a
@@ -201,10 +201,10 @@ xreplica_store1 replica_mid1 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0
 xreplica_rwl1 replica_rbl replica_rwl replica_mid1 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 xreplica_store2 replica_mid2 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0.68u ps=0.98u
 xreplica_rwl2 replica_rbl replica_rwl replica_mid2 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
-* thirteen unselected cells, a sense amplifier input and 56 um of bitline wire
+* thirteen unselected cells, a sense amplifier input and the 15.4 fF that a drawn read bitline carries
 xreplica_idle replica_rbl vss replica_idle_mid vss sg13_lv_nmos w=1.95u l=0.8u ng=13 ad=0.663p as=0.377p pd=12.74u ps=8.84u
 xreplica_sa replica_rbl vddp replica_sa vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xreplica_rbl_wire replica_rbl vss cap_cmim w=2.5u l=2.5u
+xreplica_rbl_wire replica_rbl vss cap_cmim w=3.15u l=3.15u
 
 * replica bitline sense
 * a plain inverter, since a trip point above half of vddp would rest on a pmos near threshold at 1.08 v

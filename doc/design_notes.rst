@@ -185,6 +185,61 @@ Slow power bench
    now runs 165 ns at 50 ps, in 34 s, and its figures agree with a 20 ps run
    to 1.5 ps.
 
+Array layout
+------------
+
+The array is drawn by layout/bagel_array.tcl from Magic's kit device
+generators. The cell is 4.3 um by 4.3 um, the array with its reference column
+and a ring of edge dummy cells 84.9 um by 77.4 um. The figures below come from
+`signoff run signoff/bagel_array.toml` on the extracted layout.
+
+LVS mismatch on every capacitor
+   The schematic put the storage node on the MIM top plate, but TopMetal1's
+   1.64 um width and space leave no room inside the pitch to bring each
+   cell's top plate down to its devices. The storage node is now the Metal5
+   bottom plate and vss the TopMetal1 strip of each row, and the schematic
+   names the plates in that order. The kit's cap_cmim model is a series R and
+   C, so no simulation changed.
+
+Cell larger than planned
+   The plan estimated 4.0 um by 3.5 um. The Metal5 plate must reach 0.6 um
+   past the MIM (MIM.c), which makes it 4.03 um square, and wide Metal5
+   plates need 0.24 um between them (Mn.e), so the pitch is 4.3 um both ways.
+   The extracted lines carry 15.9 fF (wwl), 17.9 fF (rwl), 15.3 fF (wbl) and
+   15.4 fF (rbl and rblref) against the 11.9 fF and 9.5 fF that the schematic
+   benches had assumed. The sense and bitline benches now load their lines
+   with the extracted figures. The replica bitline in bagel_rowdec still
+   carries the earlier 9.4 fF wire estimate, so SAE fires somewhat early
+   against the drawn bitlines. The array bench still measured at least
+   139 mV between rbl and rblref on both sides 0.5 ns after RWL at every
+   corner (139.0 mV at sf, 141.5 mV at ss).
+
+Neighbouring storage plates couple
+   Each Metal5 plate couples about 0.76 fF to each vertical neighbour, about
+   4 % of the node. A neighbour written from 1 to 0 moves a held node by about
+   50 mV by this estimate. The retention and pattern benches, which run the
+   extracted array, include the effect.
+
+Substrate tie under the minimum area
+   A 0.3 um square tie failed Act.d and pSD.k. The tie is now 0.7 um by
+   0.3 um.
+
+Strap vias at the bottom row
+   The TopVia1 stack of the vss strap sat 0.39 um from the TopMetal1 edge
+   (TV1.d) and its TopMetal1 stuck out of the bar (TM1.a). The stacks moved
+   0.65 um up.
+
+Magic exits 0 after a failed script
+   A script error left an old GDS in place and a zero exit. The layout target
+   now removes the GDS first and requires the script's closing line in the
+   log.
+
+Rule measurement missed a notch
+   The first wide-line spacing measurement, a two-layer separation check as
+   in the kit's deck, missed a notch inside one wide line. It is now a
+   single-layer space check that counts only pairs whose run beside the wide
+   part is above the limit.
+
 Testbenches
 -----------
 

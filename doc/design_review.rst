@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was read against the specification three times before it was
-built, and a fourth time after the first whole-macro runs changed the sense
-timing. The first reading covered ordinary operation, limits and mode changes,
+built, a fourth time after the first whole-macro runs changed the sense
+timing, and a fifth time before the corners, layout, model and refresh work. The first reading covered ordinary operation, limits and mode changes,
 and the budgets. The second and third took the changed plan, in which the data
 capture, the write window, the wake rule and the sense path had moved. The
-fourth took the replica-bitline sense timing. No
+fourth took the replica-bitline sense timing. The fifth took the design as
+built with the plan for the corners, the layout, the error model and the
+refresh timer. The table of the fifth reading also holds two repairs that
+followed the first whole signoff run (5.1 and 5.2). No
 finding was simulated by the readers except where the table says so, so each
 figure is an estimate until the named bench has run. The benches print the
 figures named in the last column; the results table in the README gives what
@@ -247,3 +250,83 @@ Fourth reading
      - minor
      - Comes with the refresh timer.
      - not built yet, listed in signoff/pending
+
+Fifth reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 5.1
+     - Every whole-macro transient could stop with "timestep too small" near a
+       sense event (pattern at tt at 741.6 ns, read_power, wake at ss and fs,
+       5 of 80 sense samples). With the default trtol of 7 the step control
+       let a regenerating latch's edge through in one or two steps.
+     - serious
+     - Damped trapezoidal integration with trtol=1, set once in the
+       configuration's simulator options; no deck sets its own.
+     - every whole-macro bench and every sense sample at every corner that
+       judges it, in signoff run
+   * - 5.2
+     - The pattern bench took 52 minutes a corner, so the five corners alone
+       used about 200 CPU-minutes, the whole budget of a CI run on a
+       two-core machine.
+     - serious
+     - Hand-written write driver (34 devices a column against 74), a pattern
+       of 64 user cycles after wake, and a coarser maximum step in the
+       rowdec bench.
+     - pattern run time and Newton iterations, and the CI wall and CPU time,
+       in the design notes
+   * - 5.3
+     - A decoder fault aimed at the pattern row adds a whole pattern run in
+       series after every other check.
+     - serious
+     - The fault is aimed at the rowdec bench, which walks all sixteen
+       addresses on the decoder alone, through the project's row
+       rowdec_wordlines.
+     - rowdec_wordlines at every corner; the ra2 fault caught there
+   * - 5.4
+     - A write driver built on a latch stores the next word (open in the
+       high phase) or reopens inside the WWL pulse (open in the low phase).
+     - serious
+     - Master-slave flop on wclk with a sized hold delay on D.
+     - wdrv at every corner, D changed at the hold limit; pattern
+   * - 5.5
+     - A storage gate set near threshold as the 60 mV source spreads the
+       applied difference over 25 to 63 mV under mismatch.
+     - serious
+     - The bench source stays. Each sample prints the difference applied at
+       the instant SAE rises, and gives no decision figure outside 55 to
+       65 mV.
+     - sense at tt and ss, 40 samples each
+   * - 5.6
+     - Small GDS test cases committed for the rule measurements.
+     - minor
+     - The tests build their layouts at run time from typed rectangles.
+     - tests/test_kit_rules.py
+   * - 5.7
+     - A schematic patch of the array as the fault that moves the model
+       changes nothing once the extracted array is simulated.
+     - serious
+     - The model-moving fault will patch a block still simulated as its
+       schematic.
+     - comes with the error model, listed in signoff/pending
+   * - 5.8
+     - A refresh case that reads only the refreshed row passes a write-back
+       into the wrong row or of the wrong data.
+     - serious
+     - A request waits until served, and one idle cycle between the walks
+       serves it, so the walk down reads every word after a refresh.
+     - comes with the refresh timer, listed in signoff/pending
+   * - 5.9
+     - A transistor retention measured on the whole macro with no bound costs
+       minutes for each 100 us of hold.
+     - minor
+     - Measured on one column with its sense path over a bounded window.
+     - comes with the error model, listed in signoff/pending
