@@ -30,7 +30,7 @@ rwr vss wr 50
 rref vss ref 50
 rpd vss pd 50
 
-* wire, the array's lines as extracted from its layout
+* wire, the array's own lines come from its extraction
 cw_clk clk 0 17f
 cw_ra0 ra0 0 17f
 cw_ra1 ra1 0 17f
@@ -41,55 +41,6 @@ cw_rd rd 0 11.9f
 cw_ref ref 0 11.9f
 cw_sae sae 0 11.9f
 cw_pclk pclk 0 11.9f
-cw_rwl0 rwl0 0 17.9f
-cw_wwl0 wwl0 0 15.9f
-cw_rwl1 rwl1 0 17.9f
-cw_wwl1 wwl1 0 15.9f
-cw_rwl2 rwl2 0 17.9f
-cw_wwl2 wwl2 0 15.9f
-cw_rwl3 rwl3 0 17.9f
-cw_wwl3 wwl3 0 15.9f
-cw_rwl4 rwl4 0 17.9f
-cw_wwl4 wwl4 0 15.9f
-cw_rwl5 rwl5 0 17.9f
-cw_wwl5 wwl5 0 15.9f
-cw_rwl6 rwl6 0 17.9f
-cw_wwl6 wwl6 0 15.9f
-cw_rwl7 rwl7 0 17.9f
-cw_wwl7 wwl7 0 15.9f
-cw_rwl8 rwl8 0 17.9f
-cw_wwl8 wwl8 0 15.9f
-cw_rwl9 rwl9 0 17.9f
-cw_wwl9 wwl9 0 15.9f
-cw_rwl10 rwl10 0 17.9f
-cw_wwl10 wwl10 0 15.9f
-cw_rwl11 rwl11 0 17.9f
-cw_wwl11 wwl11 0 15.9f
-cw_rwl12 rwl12 0 17.9f
-cw_wwl12 wwl12 0 15.9f
-cw_rwl13 rwl13 0 17.9f
-cw_wwl13 wwl13 0 15.9f
-cw_rwl14 rwl14 0 17.9f
-cw_wwl14 wwl14 0 15.9f
-cw_rwl15 rwl15 0 17.9f
-cw_wwl15 wwl15 0 15.9f
-cw_rbl0 rbl0 0 15.4f
-cw_rbl1 rbl1 0 15.4f
-cw_rbl2 rbl2 0 15.4f
-cw_rbl3 rbl3 0 15.4f
-cw_rbl4 rbl4 0 15.4f
-cw_rbl5 rbl5 0 15.4f
-cw_rbl6 rbl6 0 15.4f
-cw_rbl7 rbl7 0 15.4f
-cw_rbl8 rbl8 0 15.4f
-cw_rbl9 rbl9 0 15.4f
-cw_rbl10 rbl10 0 15.4f
-cw_rbl11 rbl11 0 15.4f
-cw_rbl12 rbl12 0 15.4f
-cw_rbl13 rbl13 0 15.4f
-cw_rbl14 rbl14 0 15.4f
-cw_rbl15 rbl15 0 15.4f
-cw_rblref rblref 0 15.4f
 
 xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss bagel_rowdec
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp vss bagel_array

@@ -58,7 +58,7 @@ cwwl wwl 0 12f
 xdriver wclk d ref sd wen wbl vddp vss bagel_wdrv
 
 * column of cells and wire
-cwbl wbl 0 10f
+cwbl wbl 0 15.3f
 xcell0 wwl vss wbl rbl vss bagel_bitcell
 xcell1 vss vss wbl rbl vss bagel_bitcell
 xcell2 vss vss wbl rbl vss bagel_bitcell
