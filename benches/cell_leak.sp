@@ -15,13 +15,16 @@ rrwl rwl_in rwl 50
 vrbl rbl_in 0 {vdd}
 rrbl rbl_in rbl 50
 
-* wire
-cwwl wwl 0 12f
-crwl rwl 0 12f
-cwbl wbl 0 10f
-crbl rbl 0 10f
+* wire, as extracted from the drawn array
+cwwl wwl 0 15.9f
+crwl rwl 0 17.9f
+cwbl wbl 0 15.3f
+crbl rbl 0 15.4f
 
 xcell wwl rwl wbl rbl vss bagel_bitcell
+
+* only femtoampere leaks define the storage node before the write, so it starts at the stored 0
+.ic v(xcell.sn)=0
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ SAE long after the bitlines had discharged
    private nodes by about 150 mV at ss, sf and ff. The signoff run gave
    3.32 ns at ss.
 
-Whole-macro runs stop with timestep too small (open)
+Whole-macro runs stop with timestep too small
    The pattern and read_power benches stopped at tt with "timestep too small"
    about 2 ns after a clock edge, and shorter copies stopped in a write cycle
    and just after wake, always naming the clock pin. These attempts were made
@@ -57,9 +57,26 @@ Whole-macro runs stop with timestep too small (open)
    pattern run (tt at 741.6 ns, ff 781.3 ns, ss 222.6 ns, sf 125.6 ns, fs
    261.6 ns), in read_power at tt, in wake at ss and fs, and in 5 of the 80
    sense samples, each time naming the clock pin and each time close to a
-   sense event. The rows are in signoff/pending. The cause is not found yet;
-   the next step is to find the device whose convergence fails, by saving
-   every node over the last steps before a stop.
+   sense event.
+
+   The stop was then reproduced at the same instants and traced. It is not a
+   matter of the solver or of leakage: the stopping sense sample stopped at
+   the same instant with KLU and with the sparse solver, with gmin 1e-10 and
+   with the kit's induced gate noise switched off. The last accepted step
+   carried every sense amplifier's sae_late_b from 1.06 V to 0.13 V and its
+   tail from 1.07 V to 0.03 V in one 51 ps step while the latch had begun to
+   regenerate, and from that state no step converged. With the default trtol
+   of 7 the step control lets such an edge through in one or two steps, and
+   Newton needed 10 to 27 iterations a point there. With trtol=1 the damped
+   trapezoidal rule takes 4 to 5 iterations a point, so a run costs about
+   the same number of iterations a nanosecond. trtol=3 still stopped the ss
+   pattern at 31.9 ns.
+
+   Damped trapezoidal integration with trtol=1 is now the one simulator
+   setting, in the configuration's [spice] options, and no deck sets its
+   own. With it every stopping case that was tried ran to its end, and the
+   64-cycle pattern bench ran with 0 errors at tt and ss (signoff sim, the
+   schematic array).
 
 Sense bench operating point failed at ss
    In the first sense runs at ss, 9 of 40 samples failed at the operating

@@ -132,11 +132,14 @@ deck = f"""rowdec_pd
 .csparam rail = {{vwl}}
 
 * shared stimulus
-* pd rises again 1.8 ns after the falling edge of the write to row 5, when wwl5 is fully high at every corner
+* pd rises again in the write to row 5 while wwl5 is fully high. the rise follows the supply, because
+* at 1.32 v and 0 c the pulse has ended 1.8 ns after the falling edge, and at 1.08 v it has not yet
+* risen at 1.6 ns.
+.param t_pd_rise = {{vdd > 1.25 ? 56.35n : 56.75n}}
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 vclk clk_in 0 pwl(0 0 49.95n 0 50.05n {{vdd}} 54.95n {{vdd}} 55.05n 0)
-vpd_b pd_b_in 0 pwl(0 0 39.95n 0 40.05n {{vdd}} 56.75n {{vdd}} 56.85n 0)
+vpd_b pd_b_in 0 pwl(0 0 39.95n 0 40.05n {{vdd}} {{t_pd_rise}} {{vdd}} {{t_pd_rise + 0.1n}} 0)
 vra0 ra0_in 0 pwl(0 0 50.35n 0 50.45n {{vdd}} 56.95n {{vdd}} 57.05n 0)
 vra1 ra1_in 0 0
 vra2 ra2_in 0 pwl(0 0 50.35n 0 50.45n {{vdd}} 56.95n {{vdd}} 57.05n 0)
