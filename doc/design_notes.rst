@@ -257,6 +257,94 @@ Rule measurement missed a notch
    single-layer space check that counts only pairs whose run beside the wide
    part is above the limit.
 
+Block bench figures
+-------------------
+
+These come from `signoff sim signoff/bagel_store.toml BENCH --corner C` on
+the commit that adds them. The bitline bench simulates the extracted array,
+the others the schematic.
+
+Cell leakage (cell_leak, schematic cell with the extracted line loads):
+
+======  ========  ==========  ==========  ==========  ==========  =========
+corner  stored    after WWL   after       step        gate leak   write
+        (V)       falls (V)   10 us (V)   (mV)        (pA)        leak (pA)
+======  ========  ==========  ==========  ==========  ==========  =========
+tt      1.1998    1.1256      1.1251      74.1        0.66        0.0012
+ss      1.0788    1.0232      1.0231      55.6        0.080       0.00002
+ff      1.3199    1.2218      1.2163      98.2        6.0         0.44
+sf      1.0800    0.9893      0.9892      90.7        0.12        0.00005
+fs      1.3099    1.2540      1.2507      55.9        4.0         0.25
+======  ========  ==========  ==========  ==========  ==========  =========
+
+The junction leak is at most 2.2 fA. At ff the hold budget (1.32 V stored,
+170 mV of coupling, 300 mV lost in 10 us) is met with a 98 mV step and 5.5 mV
+lost.
+
+Write driver (wdrv, hand-written column):
+
+======  ======  ============  ============  =========  =========
+corner  errors  hold margin   setup slack   WBL rise   WBL fall
+                (ns)          (ns)          (ps)       (ps)
+======  ======  ============  ============  =========  =========
+tt      0       0.537         0.893         57.4       42.3
+ss      0       0.399         0.649         82.9       61.6
+ff      0       0.694         0.942         46.2       33.4
+sf      0       0.268         0.784         70.6       50.2
+fs      0       0.762         0.870         53.0       39.5
+======  ======  ============  ============  =========  =========
+
+Read path (bitline, extracted array, a high 100 mV below VDD):
+
+======  ===========  ===========  ===========  ======
+corner  RWL to SAE   low margin   high margin  errors
+        (ns)         (mV)         (mV)
+======  ===========  ===========  ===========  ======
+tt      0.537        177.3        206.5        0
+ss      0.900        222.7        179.5        0
+ff      0.389        135.3        213.0        0
+sf      0.656        160.7        178.8        0
+fs      0.498        183.3        228.2        0
+======  ===========  ===========  ===========  ======
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench (rowdec, rowdec_pd, power,
+bitline, cell_leak, wdrv) at six crossings of the specification's ranges:
+ss at 1.08 V and 0 C and at 1.08 V and 85 C, ff at 1.08 V and 85 C and at
+1.32 V and 0 C, and the kit's passives at their worst with ff transistors and
+at their best with ss transistors. It writes build/crossings/table.md. The
+row decoder ran at VWL 3.0 V and 3.6 V, the power-down and read paths at
+3.6 V, the write driver at 3.0 V and the cell at both. Every case passed on
+the commit that adds the crossing rows, except the two below before their
+fixes. The nearest figures were a write window ending 4.65 ns after the
+falling edge at ss, 1.08 V and 85 C (rowdec, 5 ns allowed), a write-driver
+hold slack of 0.161 ns at ff and 1.08 V, and a low-side read margin of
+119.2 mV at ff and 1.08 V (bitline, extracted array). The last is kept as the
+row read_margin_low_supply.
+
+Read margin at the fast, low-supply crossing
+   At ff, 1.08 V and 85 C, rblref had fallen only 85 mV when SAE rose, which
+   left 79 mV between a stored-low bitline and the reference. The replica
+   bitline still carried the 9.4 fF wire estimate against the 15.4 fF of
+   the drawn lines, so SAE fired early. With the replica loaded like the
+   drawn lines, the margin is 119.2 mV on the extracted array.
+
+Power-down bench missed its write at ff and 0 C
+   The rowdec_pd bench raised PD 1.8 ns after the falling edge, when the
+   write pulse to row 5 had already ended at ff and 0 C, so the bench voided
+   its figures. At ss the pulse has not yet risen 1.6 ns after the edge. PD
+   now rises 1.4 ns after the edge above 1.25 V and 1.8 ns below it, and WWL
+   falls 0.37 ns after PD at ff and 0 C. The case is kept as the row
+   wordline_power_down_cold.
+
+Cell bench operating point at 0 C
+   With the storage node on the MIM top plate, the cell bench's operating
+   point failed at ss and sf, since only femtoampere leakage defines the
+   floating node. The node now starts at 0 V, which changes the figures by
+   less than 0.2 mV.
+
 Testbenches
 -----------
 

@@ -57,38 +57,67 @@ already high. The array contents are lost in power-down.
 ## Results
 
 Every row of the specification's limits is listed below with the figure that
-`signoff run signoff/bagel_store.toml` printed for it in the CI run named in
-the table, on the schematic with estimated wire loads (no block is drawn yet).
-A row that is not met, or has no bench yet, is in `signoff/pending` with its
-reason, and the run therefore ends with SIGNOFF OPEN.
+`signoff run signoff/bagel_store.toml` printed for it in the CI run named
+below the table. The array is drawn (layout/bagel_array.tcl), and every bench
+that holds it simulates its extraction (capacitance only). The other blocks
+are simulated as their schematics with estimated wire loads. A row that is not
+met, or has no bench yet, is in `signoff/pending` with its reason, and the run
+therefore ends with SIGNOFF OPEN.
 
-| row | limit | figure | corners run | met? |
-|---|---|---|---|---|
-| function_tt | 0 bits | not measured: ngspice stops with "timestep too small" at 741.6 ns | tt | no, pending |
-| function | 0 bits | not measured: same stop at every corner | tt ss ff sf fs | no, pending |
-| access_time | at most 5 ns | 3.32 ns | ss | yes |
-| access_time_stretch | at most 3 ns | 3.32 ns | ss | no (stretch) |
-| retention | 0 bits | 0 bits | ff | yes |
-| retention_stretch | at least 100 us | no bench figure yet | ff | no (stretch) |
-| sense_tt | 0 decisions, 40 samples | 0 in 39 samples, 1 sample stopped in ngspice | tt | no, pending |
-| sense_ss | 0 decisions, 40 samples | 0 in 36 samples, 4 samples stopped in ngspice | ss | no, pending |
-| wake_time | at most 20 ns | 5.35 ns (tt), 5.25 ns (ff), 5.45 ns (sf); ss and fs stopped in ngspice | every corner | no, pending |
-| wake_function | 0 bits | 0 (tt, ff, sf); ss and fs stopped in ngspice | every corner | no, pending |
-| read_current | at most 200 uA | not measured: ngspice stops at 291.7 ns | tt | no, pending |
-| standby_current | at most 1 uA | 0.146 uA | tt, 85 C | yes |
-| model_agreement | at most 25 % | no model yet | tt, 85 C | no, pending |
-| logic_bench | 0 checks | no refresh timer bench yet | tt | no, pending |
-| logic_reset | 0 outputs | 0 | tt | yes |
-| flow_violations | 0 | no flow script yet | tt | no, pending |
-| flow_slack_slow | at least 0 ns | no flow script yet | tt | no, pending |
-| flow_slack_fast | at least 0 ns | no flow script yet | tt | no, pending |
+| row | limit | figure | corners | circuit | met? |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | FIG_FUNCTION_TT | tt | extracted array | MET_FUNCTION_TT |
+| function | 0 bits | FIG_FUNCTION | tt ss ff sf fs | extracted array | MET_FUNCTION |
+| access_time | at most 5 ns | 3.53 ns | ss | extracted array | yes |
+| access_time_stretch | at most 3 ns | 3.53 ns | ss | extracted array | no (stretch) |
+| retention | 0 bits | 0 bits | ff | extracted array | yes |
+| retention_stretch | at least 100 us | no figure yet | ff | | no (stretch) |
+| sense_tt | 0 decisions, 40 samples | 0 in 40 samples | tt | schematic | yes |
+| sense_ss | 0 decisions, 40 samples | 0 in 40 samples | ss | schematic | yes |
+| wake_time | at most 20 ns | 5.35 (tt), 5.55 (ss), 5.25 (ff), 5.45 (sf), 5.30 ns (fs) | every corner | extracted array | yes |
+| wake_function | 0 bits | 0 at every corner | every corner | extracted array | yes |
+| read_current | at most 200 uA | 166.2 uA (VDD 166.2 uA, of it 113.7 uA through the header; VWL below 0.1 nA) | tt | extracted array | yes |
+| standby_current | at most 1 uA | 0.145 uA with the clock running, 0.115 uA with it stopped | tt, 85 C | extracted array | yes |
+| model_agreement | at most 25 % | no model yet | tt, 85 C | | no, pending |
+| logic_bench | 0 checks | no refresh timer bench yet | tt | | no, pending |
+| logic_reset | 0 outputs | 0 | tt | RTL | yes |
+| flow_violations | 0 | no flow script yet | tt | | no, pending |
+| flow_slack_slow | at least 0 ns | no flow script yet | tt | | no, pending |
+| flow_slack_fast | at least 0 ns | no flow script yet | tt | | no, pending |
 
-Every figure comes from `signoff run signoff/bagel_store.toml` of the commit
-that holds this table, on the schematic. The block benches (bitline,
-cell_leak, rowdec, rowdec_pd, wdrv, power) have no rows of their own and are
-run one corner at a time with `make sim-NAME CORNER=...`; their figures are in
-doc/design_notes.rst. No feedback amplifier or self-biased block is in the
-macro, so no stability or start-up row applies.
+The project adds rows of its own in the same configuration, and the array has
+a configuration of its own, signoff/bagel_array.toml (kind analog), which
+requires zero DRC errors in the kit's KLayout deck and an LVS match.
+
+| configuration | row | limit | figure | corners | met? |
+|---|---|---|---|---|---|
+| bagel_store | rowdec_wordlines | 0 missing or stray wordlines | 0 | every corner | yes |
+| bagel_store | read_margin_low_supply | at least 100 mV | FIG_MARGIN_LOW | ff at 1.08 V | MET_MARGIN_LOW |
+| bagel_store | wordline_power_down_cold | 0 errors | FIG_PD_COLD | ff at 0 C | MET_PD_COLD |
+| bagel_array | drc, lvs | 0 errors, match | 0 errors, match | | yes |
+| bagel_array | read_margin | at least 100 mV | 139.0 mV (sf) to 243.0 mV (fs) | every corner | yes |
+| bagel_array | latchup_ties (LU.b) | 0 areas | 0 | | yes |
+| bagel_array | wide-line spacing, four rows | 0 violations | 0 | | yes |
+
+Two planted faults are caught: an address buffer of the row decoder wired to
+the wrong pin (rowdec_wordlines, 40 wordlines at tt) and the reference
+column's read device drawn at the bit cell's width (lvs).
+
+The sense bench sets the column under test 60 mV above and below rblref
+through a bench source (a follower on rblref with a step behind 50 ohm),
+because a cell set near threshold cannot hold a defined difference under
+mismatch (about 28 mV of storage-device sigma). The column's sixteen cells,
+its precharge device and wire stay in place, and the dummy column makes
+rblref. Each sample prints the difference at the instant SAE rises (59.8 mV to
+60.3 mV over the 80 samples) and gives no decision figure outside 55 mV to
+65 mV.
+
+The run named here is CI_RUN_NAME. The block benches (bitline, cell_leak,
+rowdec, rowdec_pd, wdrv, power) are run one corner at a time with
+`make sim-NAME CORNER=...` and at the crossings of the specification's ranges
+with `make crossings`; their figures are in doc/design_notes.rst, which also
+records the run time of each whole-macro bench. No feedback amplifier or
+self-biased block is in the macro, so no stability or start-up row applies.
 
 ## Building and testing
 
@@ -106,14 +135,18 @@ make check
 ```
 
 It synthesises the controller to kit cells (`build/ctrl/bagel_ctrl.spice`),
-runs the Python tests and then `signoff run` on every configuration in
-`signoff/`. One bench at one corner is `make sim-pattern CORNER=ss`.
+draws the array with Magic (`build/layout/bagel_array.gds`), runs the Python
+tests and then `signoff run` on every configuration in `signoff/`. One bench
+at one corner is `make sim-pattern CORNER=ss`. The project also needs Magic
+and KLayout with its Python module.
 
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; `bagel_store.spice` and `bagel_array.spice` are typed out by the scripts beside them |
+| layout/ | the Magic script that draws the array and its reference column |
+| crossings/ | the configuration and script that run the block benches at the crossings |
 | rtl/ | the controller in SystemVerilog and its Yosys script |
 | benches/ | ngspice testbenches; the whole-macro decks are typed out by `scripts/gen_benches.py` |
-| scripts/ | netlist and testbench generators |
+| scripts/ | netlist and testbench generators, the kit-rule measurement and the layout plot |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| tests/ | Python tests of the generators and measurements |
+| tests/ | Python tests of the generators and measurements, and the planted faults (tests/faults/) |
