@@ -174,8 +174,9 @@ slows the bitline about fivefold and adds nothing to the storage node's
 leakage, since its gate is the read wordline. SAE comes from a replica bitline
 in bagel_rowdec: three copies of the read stack, with their storage gates at
 vddp, on a copy of a read bitline that carries the drains of thirteen
-unselected cells, a sense amplifier input, a precharge device and the bitline
-wire. The replica RWL fires it with the selected row, so it falls at about
+unselected cells, a sense amplifier input, a precharge device and a MIM
+capacitor for the 15.4 fF that a drawn read bitline carries. The replica
+read wordline likewise carries 17.9 fF, as a drawn one does. The replica RWL fires it with the selected row, so it falls at about
 three times the rate of a stored high and tracks the cell current over
 process, supply and temperature. A plain inverter, whose trip point near half
 of vddp does not depend on a PMOS close to its threshold, senses the replica
@@ -204,16 +205,34 @@ release, so the header is sized to settle vddp and precharge the bitlines
 within 11 ns at ss. Release to READY is at most the low phase plus the
 controller's clock-to-output, about 5.5 ns.
 
+Array layout
+------------
+
+layout/bagel_array.tcl draws the array with Magic's kit device generators.
+The bit cell is drawn once and arrayed at a 4.3 um pitch in both directions,
+which the Metal5 plate of the storage capacitor sets (0.6 um past the MIM and
+0.24 um between wide Metal5 plates). The storage node is the Metal5 bottom
+plate, and a TopMetal1 strip on vss covers each row's capacitors as their
+top plates. Wordlines run on Metal2 to the left edge, and the bitlines,
+rblref and the reference column's vdd on Metal3 to the bottom edge. The
+reference column sits at the data pitch with the same tracks and
+neighbours as a data column, and its cells keep a write device and
+capacitor tied to vss, so that the read devices see the same surroundings.
+A ring of edge dummy cells, every terminal on vss, surrounds the array, and
+every tile has a substrate tie. The array is 84.9 um by 77.4 um.
+
 Verification (changed)
 ----------------------
 
 The pattern bench writes the checkerboard (0x5555 at even and 0xaaaa at odd
-addresses) to all sixteen words, then walks up the addresses reading each
-word and writing its inverse, walks down reading each word and restoring the
-checkerboard, and finally reads every word. Every word is therefore read as a
-checkerboard and as its inverse, and a decoder that merges two addresses
-fails the walk. It is about 100 cycles, with every input launched at the hold limit. A
-refresh case is added with the refresh controller, which must also serve a
-refresh only in a cycle without a user command. The access bench launches its
+addresses) to all sixteen words, walks up the addresses reading each word
+and writing its inverse, and walks down reading every word. Every word is
+therefore read as a checkerboard and as its inverse, and a decoder that
+merges two addresses fails the walk up. It is 64 user cycles after wake (69
+in all), with every input launched at the hold limit. The decoder is also
+checked on its own bench, which walks all sixteen addresses and counts any
+missing or stray wordline. A refresh case is added with the refresh
+controller, which must also serve a refresh only in a cycle without a user
+command. The access bench launches its
 inputs at the setup limit. The wake bench releases PD at the falling edge and
 at the 1.0 ns setup limit.

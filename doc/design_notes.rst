@@ -78,6 +78,29 @@ Whole-macro runs stop with timestep too small
    64-cycle pattern bench ran with 0 errors at tt and ss (signoff sim, the
    schematic array).
 
+Pattern at ss stops on the extracted array (open)
+   In the CI run of a80d21f the pattern bench at ss, with the extracted array
+   and the replica loads of the drawn lines, stopped with "timestep too
+   small" at 542.6 ns, 2.6 ns after the rising edge of the third read of the
+   walk down, which is where SAE fires at ss. The other four corners ran to
+   their end with 0 errors, and so did the same bench at ss on the schematic
+   array with the earlier replica loads. As before, ngspice named the clock pin, and the steps just before
+   the stop reported singular matrices at a write driver's select node, a
+   cell's read-stack node and a shifter's internal node. Copies of the
+   failing run, each once at ss:
+
+   * rshunt 1e12 added to the committed options: stopped at the same instant;
+   * abstol 1e-10 and vntol 1e-7: stopped earlier, at 242.7 ns, again at the
+     SAE of a read;
+   * gear integration with trtol=1 and reltol 1e-3: ran to its end with 0
+     errors, in 98 709 iterations against about 70 000, 41 % more;
+   * damped trapezoidal integration at reltol 1e-4: had not finished when the
+     bench's 60-minute limit ended it.
+
+   The row function stays in signoff/pending for ss. Gear with trtol=1 is the
+   next candidate for the one simulator setting, once it has run every
+   whole-macro bench and sense sample at every corner.
+
 Sense bench operating point failed at ss
    In the first sense runs at ss, 9 of 40 samples failed at the operating
    point with every node at nan, and the bench still printed wrong = 0 for
@@ -374,13 +397,36 @@ step held at 20 ps, and 36 s for 30 ns with a 0.1 ns step. The whole-macro
 benches therefore use the coarsest print step that their measurements allow
 and give ngspice a larger maximum step where the circuit is quiet.
 
-The whole macro is about 4000 PSP devices, and device evaluation takes about
-90% of each run (ngspice's rusage on a 60 ns copy of read_power: 74.7 s of
-82.4 s loading the matrix, 3025 iterations for 752 time points). In the CI run
-of the commit that lists these rows, on a clean clone with 8 cores shared by
-every bench, the pattern bench at tt ran for 26.1 minutes of wall time and
-reached 741.6 ns of its 1023 ns before ngspice stopped, so a whole pattern run
-at one corner would take about 36 minutes there, against the 10 minutes a
-corner that the plan allows. That CI run took 1653 s (27.6 minutes) from
-``make clean`` to the verdict and ended SIGNOFF OPEN.
+Device evaluation takes about 90% of each whole-macro run, so its cost
+follows the device count. The macro is now 3143 MOS devices (array 800, row
+decoder 725, sense amplifiers 704, write drivers 544, controller 334, power
+19, precharge 17) against 3783 with the kit-cell write driver, and the
+whole-macro benches add 578 for the capture flops. The pattern bench is
+69 cycles (703 ns) against 101.
+
+=====================================  ==========  ============  ===========
+pattern run (ngspice rusage)           iterations  time points   analysis
+                                                   (accepted)    time (s)
+=====================================  ==========  ============  ===========
+tt, kit-cell write driver, schematic   72 969      13 673        2232
+array, signoff sim
+tt, hand-written driver, schematic     70 304      13 345        1718
+array, signoff sim
+ss, same                               72 633      13 389        1723
+tt, extracted array, CI run of a80d21f 69 635      about 13 300  2139
+ss, same, stopped at 542.6 ns          58 177      10 643        1829
+=====================================  ==========  ============  ===========
+
+A run costs about 100 Newton iterations a simulated nanosecond. The signoff
+sim runs shared the 8 cores with three to six other simulations, at 24 ms
+an iteration, and the CI runs with eight, at 31 ms. The aim of 20 minutes
+for one pattern run on a loaded machine is therefore not met. The CI run of
+a80d21f took about 53 minutes of wall time to its verdict, and the
+simulations in it added up to about 340 CPU-minutes: 174 for the five
+pattern runs, about 80 for the 80 sense samples, 25 for wake, 12 for
+read_power, 8 for access, 5 each for retention and standby, and about 30 for
+the row decoder bench with its fault. That is well over the 200 CPU-minutes
+that a two-core CI machine allows. The levers left are fewer devices in the
+sense amplifier and the row decoder, and a cheaper sense bench, whose
+samples each simulate the whole row decoder for its timing.
 

@@ -272,7 +272,8 @@ Fifth reading
      - Damped trapezoidal integration with trtol=1, set once in the
        configuration's simulator options; no deck sets its own.
      - every whole-macro bench and every sense sample at every corner that
-       judges it, in signoff run
+       judges it, in signoff run; the pattern at ss on the extracted array
+       still stops at 542.6 ns and is listed in signoff/pending
    * - 5.2
      - The pattern bench took 52 minutes a corner, so the five corners alone
        used about 200 CPU-minutes, the whole budget of a CI run on a
