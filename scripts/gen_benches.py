@@ -221,7 +221,14 @@ def pattern():
             "print errors reads",
         ]
 
-    return deck("pattern: checkerboard, address walk and inverse", sequence, control)
+    # The one bench with its own integration method: with the committed damped
+    # trapezoidal setting, this run at ss on the extracted array stops with
+    # "timestep too small" at 542.6 ns (doc/design_notes.rst); gear with the
+    # same trtol runs it to its end at about 41 % more Newton iterations.
+    gear = ["* gear in place of damped trapezoidal integration: with it this run stops at ss",
+            "* (timestep too small at 542.6 ns, doc/design_notes.rst); gear, same trtol, runs to the end",
+            ".option method=gear"]
+    return deck("pattern: checkerboard, address walk and inverse", sequence, control, extra=gear)
 
 
 def access():
