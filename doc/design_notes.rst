@@ -78,16 +78,16 @@ Whole-macro runs stop with timestep too small
    64-cycle pattern bench ran with 0 errors at tt and ss (signoff sim, the
    schematic array).
 
-Pattern at ss stops on the extracted array (open)
+Pattern at ss stops on the extracted array
    In the CI run of a80d21f the pattern bench at ss, with the extracted array
    and the replica loads of the drawn lines, stopped with "timestep too
    small" at 542.6 ns, 2.6 ns after the rising edge of the third read of the
    walk down, which is where SAE fires at ss. The other four corners ran to
    their end with 0 errors, and so did the same bench at ss on the schematic
-   array with the earlier replica loads. As before, ngspice named the clock pin, and the steps just before
-   the stop reported singular matrices at a write driver's select node, a
-   cell's read-stack node and a shifter's internal node. Copies of the
-   failing run, each once at ss:
+   array with the earlier replica loads. As before, ngspice named the clock
+   pin, and the steps just before the stop reported singular matrices at a
+   write driver's select node, a cell's read-stack node and a shifter's
+   internal node. Copies of the failing run, each once at ss:
 
    * rshunt 1e12 added to the committed options: stopped at the same instant;
    * abstol 1e-10 and vntol 1e-7: stopped earlier, at 242.7 ns, again at the
@@ -97,9 +97,11 @@ Pattern at ss stops on the extracted array (open)
    * damped trapezoidal integration at reltol 1e-4: had not finished when the
      bench's 60-minute limit ended it.
 
-   The row function stays in signoff/pending for ss. Gear with trtol=1 is the
-   next candidate for the one simulator setting, once it has run every
-   whole-macro bench and sense sample at every corner.
+   Fix: the pattern deck alone sets gear integration, with the reason beside
+   the option, and its time-out is 80 minutes. The other benches keep the
+   damped trapezoidal setting of the configuration, under which every one of
+   them ran to its end at every corner. In the CI run of 5b9d71e the pattern
+   ran to its end at all five corners with 0 errors.
 
 Sense bench operating point failed at ss
    In the first sense runs at ss, 9 of 40 samples failed at the operating
@@ -415,18 +417,27 @@ array, signoff sim
 ss, same                               72 633      13 389        1723
 tt, extracted array, CI run of a80d21f 69 635      about 13 300  2139
 ss, same, stopped at 542.6 ns          58 177      10 643        1829
+tt, gear, CI run of 5b9d71e            94 842                    2741
+ss, same                               98 709                    2841
+ff, same                               89 169                    2619
+sf, same                               95 435                    2759
+fs, same                               93 141                    2717
 =====================================  ==========  ============  ===========
 
-A run costs about 100 Newton iterations a simulated nanosecond. The signoff
-sim runs shared the 8 cores with three to six other simulations, at 24 ms
-an iteration, and the CI runs with eight, at 31 ms. The aim of 20 minutes
-for one pattern run on a loaded machine is therefore not met. The CI run of
-a80d21f took about 53 minutes of wall time to its verdict, and the
-simulations in it added up to about 340 CPU-minutes: 174 for the five
-pattern runs, about 80 for the 80 sense samples, 25 for wake, 12 for
-read_power, 8 for access, 5 each for retention and standby, and about 30 for
-the row decoder bench with its fault. That is well over the 200 CPU-minutes
-that a two-core CI machine allows. The levers left are fewer devices in the
-sense amplifier and the row decoder, and a cheaper sense bench, whose
-samples each simulate the whole row decoder for its timing.
+A run costs about 100 Newton iterations a simulated nanosecond with damped
+trapezoidal integration and about 135 with gear. The signoff sim runs shared
+the 8 cores with three to six other simulations, at 24 ms an iteration, and
+the CI runs with eight, at 29 to 31 ms. The aim of 20 minutes for one
+pattern run on a loaded machine is therefore not met. The CI run of a80d21f
+took about 53 minutes of wall time to its verdict, and the simulations in it
+added up to about 340 CPU-minutes: 174 for the five pattern runs, about 80
+for the 80 sense samples, 25 for wake, 12 for read_power, 8 for access, 5
+each for retention and standby, and about 30 for the row decoder bench with
+its fault. The CI run of 5b9d71e, with gear in the pattern bench, took
+3279 s (54.7 minutes) from ``make clean`` to the verdict and 323 CPU-minutes
+in all (the shell's ``times`` for its children), of which the five pattern
+runs took 228 (ngspice's analysis time). That is well over the 200
+CPU-minutes that a two-core CI machine allows. The levers left are fewer
+devices in the sense amplifier and the row decoder, and a cheaper sense
+bench, whose samples each simulate the whole row decoder for its timing.
 

@@ -254,6 +254,9 @@ Fourth reading
 Fifth reading
 -------------
 
+Lines 5.3 to 5.9 are the findings numbered 11 to 17 in the review of the
+corners, layout, model and refresh work, in that order.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 8 28 20
@@ -270,10 +273,11 @@ Fifth reading
        let a regenerating latch's edge through in one or two steps.
      - serious
      - Damped trapezoidal integration with trtol=1, set once in the
-       configuration's simulator options; no deck sets its own.
+       configuration's simulator options. The pattern bench alone sets gear
+       integration, with its reason in the deck: with the damped trapezoidal
+       setting it stopped at ss on the extracted array at 542.6 ns.
      - every whole-macro bench and every sense sample at every corner that
-       judges it, in signoff run; the pattern at ss on the extracted array
-       still stops at 542.6 ns and is listed in signoff/pending
+       judges it, in signoff run
    * - 5.2
      - The pattern bench took 52 minutes a corner, so the five corners alone
        used about 200 CPU-minutes, the whole budget of a CI run on a

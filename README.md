@@ -66,8 +66,8 @@ therefore ends with SIGNOFF OPEN.
 
 | row | limit | figure | corners | circuit | met? |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | FIG_FUNCTION_TT | tt | extracted array | MET_FUNCTION_TT |
-| function | 0 bits | FIG_FUNCTION | tt ss ff sf fs | extracted array | MET_FUNCTION |
+| function_tt | 0 bits | 0 bits in 32 reads | tt | extracted array | yes |
+| function | 0 bits | 0 bits at every corner | tt ss ff sf fs | extracted array | yes |
 | access_time | at most 5 ns | 3.53 ns | ss | extracted array | yes |
 | access_time_stretch | at most 3 ns | 3.53 ns | ss | extracted array | no (stretch) |
 | retention | 0 bits | 0 bits | ff | extracted array | yes |
@@ -92,8 +92,8 @@ requires zero DRC errors in the kit's KLayout deck and an LVS match.
 | configuration | row | limit | figure | corners | met? |
 |---|---|---|---|---|---|
 | bagel_store | rowdec_wordlines | 0 missing or stray wordlines | 0 | every corner | yes |
-| bagel_store | read_margin_low_supply | at least 100 mV | FIG_MARGIN_LOW | ff at 1.08 V | MET_MARGIN_LOW |
-| bagel_store | wordline_power_down_cold | 0 errors | FIG_PD_COLD | ff at 0 C | MET_PD_COLD |
+| bagel_store | read_margin_low_supply | at least 100 mV | 119.2 mV | ff at 1.08 V | yes |
+| bagel_store | wordline_power_down_cold | 0 errors | 0 | ff at 0 C | yes |
 | bagel_array | drc, lvs | 0 errors, match | 0 errors, match | | yes |
 | bagel_array | read_margin | at least 100 mV | 139.0 mV (sf) to 243.0 mV (fs) | every corner | yes |
 | bagel_array | latchup_ties (LU.b) | 0 areas | 0 | | yes |
@@ -112,7 +112,7 @@ rblref. Each sample prints the difference at the instant SAE rises (59.8 mV to
 60.3 mV over the 80 samples) and gives no decision figure outside 55 mV to
 65 mV.
 
-The run named here is CI_RUN_NAME. The block benches (bitline, cell_leak,
+The run named here is the CI run of commit 5b9d71e on a clean clone (`.ci/run`, 54.7 minutes on 8 cores). The block benches (bitline, cell_leak,
 rowdec, rowdec_pd, wdrv, power) are run one corner at a time with
 `make sim-NAME CORNER=...` and at the crossings of the specification's ranges
 with `make crossings`; their figures are in doc/design_notes.rst, which also
