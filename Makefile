@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout check test clean crossings sim-%
+.PHONY: all ctrl layout check test clean crossings flow sim-%
 
 all: ctrl
 
@@ -39,6 +39,10 @@ doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
 # block benches at the crossings of the supply, rail and temperature ranges, outside CI
 crossings: ctrl layout
 	bash crossings/run.sh
+
+# the controller through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 # one bench at one corner, e.g. make sim-pattern CORNER=ss
 sim-%: ctrl

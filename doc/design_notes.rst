@@ -227,6 +227,43 @@ Slow power bench
    now runs 165 ns at 50 ps, in 34 s, and its figures agree with a 20 ps run
    to 1.5 ps.
 
+Controller flow
+---------------
+
+The controller is taken through the stock OpenROAD flow by flow/run.sh. One
+run took 37 s of wall time with two threads on an otherwise idle machine, and
+48 s to 56 s on one thread beside a CI run. The two timing sessions take about
+a second of it, and two runs gave the same routed layout. The routed block
+has 30 cells on a core 58 um wide, inside a die of 95 um that leaves room
+for the power ring.
+
+Power grid did not fit the core
+   At 30 % utilisation the core was 41.8 um wide, and the platform's grid
+   stopped with PDN-0185, because its pair of TopMetal1 straps spans 40 um
+   from an offset of 13.6 um. The core is now set by 15 % utilisation.
+
+Cells kept with dont_touch broke three steps
+   Marking the RTL's delay cells, clock gate and write clock driver
+   dont_touch left their supply pins out of global_connect (ODB-0383), stopped
+   the tree builder from moving the clock gate's CLK pin (ODB-0370), and
+   stopped hold repair with RSZ-3009 when it tried to buffer an input port
+   whose only load was a kept delay cell. Without it, timing-driven global
+   placement removed all eight buffers (RSZ-0026), the six delay cells and
+   the write clock driver among them. The flow now runs without dont_touch,
+   with timing-driven placement and port buffering off. The repair after
+   global routing still replaces the ce and we delay cells with its own hold
+   buffers, so the routed netlist differs from the Yosys netlist that the
+   benches simulate, while meeting the same constraints.
+
+Clock tree latency against the row decoder
+   The first routed block missed the decode budget on rd by 0.09 ns at the
+   slow corner, because the tree builder put three buf_2 stages, 0.33 ns,
+   ahead of the registers: a root and two leaves, behind a buffer that gives
+   the registers a branch apart from the clock gate. With
+   -no_insertion_delay the registers and the gate share one tree, which
+   left -0.04 ns with buf_2 stages. With buf_8 stages the slack is 0.016 ns
+   at the slow corner (rd) and 0.048 ns at the fast one (wclk).
+
 Array layout
 ------------
 

@@ -81,9 +81,9 @@ therefore ends with SIGNOFF OPEN.
 | model_agreement | at most 25 % | no model yet | tt, 85 C | | no, pending |
 | logic_bench | 0 checks | no refresh timer bench yet | tt | | no, pending |
 | logic_reset | 0 outputs | 0 | tt | RTL | yes |
-| flow_violations | 0 | no flow script yet | tt | | no, pending |
-| flow_slack_slow | at least 0 ns | no flow script yet | tt | | no, pending |
-| flow_slack_fast | at least 0 ns | no flow script yet | tt | | no, pending |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed controller | yes |
+| flow_slack_slow | at least 0 ns | 0.016 ns | slow Liberty | routed controller | yes |
+| flow_slack_fast | at least 0 ns | 0.048 ns | fast Liberty | routed controller | yes |
 
 The project adds rows of its own in the same configuration, and the array has
 a configuration of its own, signoff/bagel_array.toml (kind analog), which
@@ -140,12 +140,20 @@ tests and then `signoff run` on every configuration in `signoff/`. One bench
 at one corner is `make sim-pattern CORNER=ss`. The project also needs Magic
 and KLayout with its Python module.
 
+The controller is also taken through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD and Yosys) by
+`make flow`, which works in `build/flow` and prints the detailed-route
+violations of the routed block and its worst setup or hold slack at the slow
+and fast Liberty corners, with a 5 % derate. Its constraints are in
+`flow/constraint.sdc`, and the flow bench runs the same script in CI.
+
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; `bagel_store.spice` and `bagel_array.spice` are typed out by the scripts beside them |
 | layout/ | the Magic script that draws the array and its reference column |
 | crossings/ | the configuration and script that run the block benches at the crossings |
 | rtl/ | the controller in SystemVerilog and its Yosys script |
+| flow/ | the controller's OpenROAD flow: configuration, constraints, timing report and figure reader |
 | benches/ | ngspice testbenches; the whole-macro decks are typed out by `scripts/gen_benches.py` |
 | scripts/ | netlist and testbench generators, the kit-rule measurement and the layout plot |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
