@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout check test clean crossings flow sim-%
+.PHONY: all ctrl layout check test clean crossings flow plots sim-%
 
 all: ctrl
 
@@ -35,6 +35,10 @@ build/layout/bagel_array.gds: layout/bagel_array.tcl
 doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py \
 		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# datasheet curves, each from a run of the bench it names
+plots: ctrl layout
+	$(PYTHON) scripts/plot_datasheet.py
 
 # block benches at the crossings of the supply, rail and temperature ranges, outside CI
 crossings: ctrl layout

@@ -343,6 +343,11 @@ The junction leak is at most 2.2 fA. At ff the hold budget (1.32 V stored,
 170 mV of coupling, 300 mV lost in 10 us) is met with a 98 mV step and 5.5 mV
 lost.
 
+The cell_core bench holds the same cell with a thin-oxide write device of
+minimum size (W 0.15 um, L 0.13 um) on a wordline at VDD instead. At ff it
+stored 0.895 V, leaked 0.43 nA through the write device and held 0.550 V
+after 10 us, 337 mV below its level after the wordline fell.
+
 Write driver (wdrv, hand-written column):
 
 ======  ======  ============  ============  =========  =========
