@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all ctrl layout check test clean crossings flow plots sim-%
+.PHONY: all ctrl layout check test clean crossings flow plots plot-error sim-%
 
 all: ctrl
 
@@ -47,6 +47,10 @@ crossings: ctrl layout
 # the controller through the stock OpenROAD flow, in build/flow
 flow:
 	bash flow/run.sh
+
+# bit-error plot from a run of the model bench at tt and 85 c, outside CI
+plot-error: ctrl layout
+	$(PYTHON) scripts/plot_error.py --run build/model_plot --png doc/bit_error.png
 
 # one bench at one corner, e.g. make sim-pattern CORNER=ss
 sim-%: ctrl

@@ -32,13 +32,13 @@ cwa3 a3 0 17f
 vd0 d0_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd0 d0_source d0 50
 cwd0 d0 0 17f
-vd1 d1_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd1 d1_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd1 d1_source d1 50
 cwd1 d1 0 17f
 vd2 d2_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd2 d2_source d2 50
 cwd2 d2 0 17f
-vd3 d3_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd3 d3_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd3 d3_source d3 50
 cwd3 d3 0 17f
 vd4 d4_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
@@ -47,7 +47,7 @@ cwd4 d4 0 17f
 vd5 d5_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd5 d5_source d5 50
 cwd5 d5 0 17f
-vd6 d6_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd6 d6_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd6 d6_source d6 50
 cwd6 d6 0 17f
 vd7 d7_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
@@ -59,16 +59,16 @@ cwd8 d8 0 17f
 vd9 d9_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd9 d9_source d9 50
 cwd9 d9 0 17f
-vd10 d10_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd10 d10_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd10 d10_source d10 50
 cwd10 d10 0 17f
-vd11 d11_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd11 d11_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd11 d11_source d11 50
 cwd11 d11 0 17f
-vd12 d12_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd12 d12_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd12 d12_source d12 50
 cwd12 d12 0 17f
-vd13 d13_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd13 d13_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
 rd13 d13_source d13 50
 cwd13 d13 0 17f
 vd14 d14_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
@@ -131,67 +131,67 @@ let t_ready = t_falling
 let t_ready = t_ready + (t_setup gt t_ready) * (t_setup - t_ready)
 let errors = 0
 let errors = errors + (v(captured0)[1440] gt v(vbench)[1440]/2)
-let errors = errors + (v(captured1)[1440] lt v(vbench)[1440]/2)
+let errors = errors + (v(captured1)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured2)[1440] gt v(vbench)[1440]/2)
-let errors = errors + (v(captured3)[1440] lt v(vbench)[1440]/2)
+let errors = errors + (v(captured3)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured4)[1440] lt v(vbench)[1440]/2)
 let errors = errors + (v(captured5)[1440] gt v(vbench)[1440]/2)
-let errors = errors + (v(captured6)[1440] lt v(vbench)[1440]/2)
+let errors = errors + (v(captured6)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured7)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured8)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured9)[1440] gt v(vbench)[1440]/2)
-let errors = errors + (v(captured10)[1440] lt v(vbench)[1440]/2)
-let errors = errors + (v(captured11)[1440] lt v(vbench)[1440]/2)
-let errors = errors + (v(captured12)[1440] lt v(vbench)[1440]/2)
-let errors = errors + (v(captured13)[1440] lt v(vbench)[1440]/2)
+let errors = errors + (v(captured10)[1440] gt v(vbench)[1440]/2)
+let errors = errors + (v(captured11)[1440] gt v(vbench)[1440]/2)
+let errors = errors + (v(captured12)[1440] gt v(vbench)[1440]/2)
+let errors = errors + (v(captured13)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured14)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured15)[1440] gt v(vbench)[1440]/2)
 let errors = errors + (v(captured0)[1640] lt v(vbench)[1640]/2)
-let errors = errors + (v(captured1)[1640] gt v(vbench)[1640]/2)
+let errors = errors + (v(captured1)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured2)[1640] lt v(vbench)[1640]/2)
-let errors = errors + (v(captured3)[1640] gt v(vbench)[1640]/2)
+let errors = errors + (v(captured3)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured4)[1640] gt v(vbench)[1640]/2)
 let errors = errors + (v(captured5)[1640] lt v(vbench)[1640]/2)
-let errors = errors + (v(captured6)[1640] gt v(vbench)[1640]/2)
+let errors = errors + (v(captured6)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured7)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured8)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured9)[1640] lt v(vbench)[1640]/2)
-let errors = errors + (v(captured10)[1640] gt v(vbench)[1640]/2)
-let errors = errors + (v(captured11)[1640] gt v(vbench)[1640]/2)
-let errors = errors + (v(captured12)[1640] gt v(vbench)[1640]/2)
-let errors = errors + (v(captured13)[1640] gt v(vbench)[1640]/2)
+let errors = errors + (v(captured10)[1640] lt v(vbench)[1640]/2)
+let errors = errors + (v(captured11)[1640] lt v(vbench)[1640]/2)
+let errors = errors + (v(captured12)[1640] lt v(vbench)[1640]/2)
+let errors = errors + (v(captured13)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured14)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured15)[1640] lt v(vbench)[1640]/2)
 let errors = errors + (v(captured0)[2440] lt v(vbench)[2440]/2)
-let errors = errors + (v(captured1)[2440] gt v(vbench)[2440]/2)
+let errors = errors + (v(captured1)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured2)[2440] lt v(vbench)[2440]/2)
-let errors = errors + (v(captured3)[2440] gt v(vbench)[2440]/2)
+let errors = errors + (v(captured3)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured4)[2440] gt v(vbench)[2440]/2)
 let errors = errors + (v(captured5)[2440] lt v(vbench)[2440]/2)
-let errors = errors + (v(captured6)[2440] gt v(vbench)[2440]/2)
+let errors = errors + (v(captured6)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured7)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured8)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured9)[2440] lt v(vbench)[2440]/2)
-let errors = errors + (v(captured10)[2440] gt v(vbench)[2440]/2)
-let errors = errors + (v(captured11)[2440] gt v(vbench)[2440]/2)
-let errors = errors + (v(captured12)[2440] gt v(vbench)[2440]/2)
-let errors = errors + (v(captured13)[2440] gt v(vbench)[2440]/2)
+let errors = errors + (v(captured10)[2440] lt v(vbench)[2440]/2)
+let errors = errors + (v(captured11)[2440] lt v(vbench)[2440]/2)
+let errors = errors + (v(captured12)[2440] lt v(vbench)[2440]/2)
+let errors = errors + (v(captured13)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured14)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured15)[2440] lt v(vbench)[2440]/2)
 let errors = errors + (v(captured0)[3040] gt v(vbench)[3040]/2)
-let errors = errors + (v(captured1)[3040] lt v(vbench)[3040]/2)
+let errors = errors + (v(captured1)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured2)[3040] gt v(vbench)[3040]/2)
-let errors = errors + (v(captured3)[3040] lt v(vbench)[3040]/2)
+let errors = errors + (v(captured3)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured4)[3040] lt v(vbench)[3040]/2)
 let errors = errors + (v(captured5)[3040] gt v(vbench)[3040]/2)
-let errors = errors + (v(captured6)[3040] lt v(vbench)[3040]/2)
+let errors = errors + (v(captured6)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured7)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured8)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured9)[3040] gt v(vbench)[3040]/2)
-let errors = errors + (v(captured10)[3040] lt v(vbench)[3040]/2)
-let errors = errors + (v(captured11)[3040] lt v(vbench)[3040]/2)
-let errors = errors + (v(captured12)[3040] lt v(vbench)[3040]/2)
-let errors = errors + (v(captured13)[3040] lt v(vbench)[3040]/2)
+let errors = errors + (v(captured10)[3040] gt v(vbench)[3040]/2)
+let errors = errors + (v(captured11)[3040] gt v(vbench)[3040]/2)
+let errors = errors + (v(captured12)[3040] gt v(vbench)[3040]/2)
+let errors = errors + (v(captured13)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured14)[3040] gt v(vbench)[3040]/2)
 let errors = errors + (v(captured15)[3040] gt v(vbench)[3040]/2)
 let t_ready_ns = t_ready * 1e9

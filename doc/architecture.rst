@@ -221,6 +221,112 @@ capacitor tied to vss, so that the read devices see the same surroundings.
 A ring of edge dummy cells, every terminal on vss, surrounds the array, and
 every tile has a substrate tie. The array is 84.9 um by 77.4 um.
 
+Error model
+-----------
+
+The package model/ gives the probability that a stored high reads wrong
+after a hold, from parameters that it measures at the corner it is run at.
+The storage node decays as
+
+.. math::
+
+   C_{sn}(V)\,\frac{dV}{dt} = -I_{leak}(V, T)
+
+so the hold in which it falls from the stored level V_0 to V is
+t(V), the integral of C_sn / I_leak from V to V_0. A read goes wrong when the
+node lies below the trip level by more than the noise frozen at the write and
+the sense amplifier's offset, both referred to the node:
+
+.. math::
+
+   P_{error}(t) = \Phi\left(\frac{V_{trip} - V_{sn}(t)}{\sigma_{sn}}\right),
+   \qquad \sigma_{sn}^2 = \sigma_{kTC}^2 + \left(\frac{\sigma_{offset}}{A_{latch}}\right)^2
+
+The retention t_ret is the hold at which P_error reaches 0.5. That is the
+level compared with the transistors, because a transient run has neither
+mismatch nor noise and therefore sits at the middle of the distribution. The
+hold at 1e-6 is printed for the datasheet.
+
+============  ==================================================  ==================
+parameter     measured by                                         circuit
+============  ==================================================  ==================
+C_sn(V)       AC at 1 MHz on the storage node, 0.1 VDD to VDD      extracted cell
+I_leak(V, T)  DC sweep of the node at 0, 25, 55 and 85 C and the   extracted cell
+              corner's temperature, split into storage-gate
+              tunnelling, write-device channel and its junction
+V_0           level 20 ns after a write through bagel_rowdec       column fixture
+sigma_kTC     .noise in the write state, 1 kHz to 10 THz           extracted cell
+sigma_offset  spread of the gate-voltage difference of 200         bagel_sa pair,
+              mismatch pairs at the bit-side device's current      kit mismatch models
+              with VDD/2 on its gate and drain
+V_trip        level between the highest that reads 0 and the      column fixture
+              next that reads 1, over staircases of sixteen
+              levels, one for each column
+A_latch       rblref minus rbl on the latch's private nodes as     column fixture
+              the tail starts, per volt of storage level
+============  ==================================================  ==================
+
+The extracted cell is the cell at row 0, column 7 cut from the extracted array
+with every capacitance on its storage node. The other bits of its word are
+tied to the node, because the transistor hold writes and decays a word of
+ones, so their coupling drops out of C_sn. ngspice has no periodic noise
+analysis, so sigma_kTC is an estimate from .noise, run on the sparse solver
+because KLU breaks .noise. It agrees with the square root of kT/C to 3 %.
+
+The column fixture is the extracted array with bagel_rowdec, bagel_precharge
+and sixteen bagel_sa on their line loads, with every input through 50 ohm.
+For the transistor retention it writes a word of ones into row 0, stops the
+clock with WBL low and reads row 0, and the hold is correct when all sixteen
+bits read 1. The search starts 1.25 times either side of the model's t_ret,
+widens an end by 1.5 times, at most twice, when it misses, and then bisects
+twice on a logarithmic scale. The transistor retention is the geometric
+middle of the last bracket, which is 12 % wide.
+
+The trip level of a weak high depends on the other bits of the word, by some
+40 mV between a word of zeros and a word near the trip level at tt and 85 C.
+The staircases therefore keep the other bits close: a coarse staircase from
+0.2 VDD to VDD finds the region, and a narrow one of twice the coarse step
+finds the level, moving by its span at most twice until it holds both
+decisions.
+
+The figures below come from `signoff sim signoff/bagel_store.toml model
+--corner tt --at temp=85` on the extracted array with the schematic
+periphery, without and with the planted sense pair fault
+(tests/faults/sense_pair_length.patch). The leakage, C_sn and sigma_kTC come
+from the extracted cell, sigma_offset and the pair offset from the schematic
+pair, the rest from the column fixture.
+
+===========================  ===============  ========================
+figure                       no fault         sense pair fault
+===========================  ===============  ========================
+i_leak at V_0 (pA)           0.962            0.962
+of it storage gate (pA)      0.814            0.814
+write-device channel (pA)    0.146            0.146
+write-device junction (pA)   0.002            0.002
+C_sn (fF)                    15.62            15.62
+sigma_kTC (mV)               0.580            0.580
+sqrt(kT/C) (mV)              0.563            0.563
+sigma_offset (mV)            9.89             12.83
+pair offset (mV)             0.00             46.3
+V_0 (V)                      1.108            1.108
+V_trip (V)                   0.663            0.603
+A_latch                      0.81             0.82
+sigma_sn (mV)                12.2             15.6
+t_ret, model, P 0.5 (us)     22 254           27 900
+t_ret, model, P 1e-6 (us)    17 294           20 947
+t_ret, transistors (us)      21 046           29 501
+last bracket (us)            19 904 - 22 254  27 900 - 31 193
+difference (%)               5.7              -5.4
+===========================  ===============  ========================
+
+The leakage at 0, 25 and 55 C, with the read path held at 85 C, gives
+retentions of 115 ms, 89 ms and 57 ms at tt. The model bench takes about
+5 CPU-minutes at tt, most of it in the transistor holds and staircases
+(about 65 s and 45 s a run).
+
+scripts/plot_error.py draws doc/bit_error.png from a run of this bench: the
+model's P_error and V_sn against hold with the transistor holds on both.
+
 Verification (changed)
 ----------------------
 
@@ -235,4 +341,14 @@ missing or stray wordline. A refresh case is added with the refresh
 controller, which must also serve a refresh only in a cycle without a user
 command. The access bench launches its
 inputs at the setup limit. The wake bench releases PD at the falling edge and
-at the 1.0 ns setup limit.
+at the 1.0 ns setup limit. The retention bench runs the whole-macro deck
+with its 10 us hold at ff and 85 C, and then searches the longest hold on the
+column fixture of the error model alone: it reads after 100 us and 100 ms
+and bisects four times on a logarithmic scale, and t_retention_us is the
+longest hold that read correctly. At ff that is 7.50 ms, with the first
+failure at 11.55 ms (extracted array, `signoff sim signoff/bagel_store.toml
+retention --corner ff`), in about 8 CPU-minutes. The sense_offset bench bisects the difference
+between rbl and rblref at which one sense amplifier decides either way, in
+fourteen clocked decisions within 100 mV, and its row holds that systematic
+offset within 10 mV, since the sense rows apply 60 mV against an untrimmed
+sigma of about 10 mV.

@@ -319,6 +319,56 @@ Rule measurement missed a notch
    single-layer space check that counts only pairs whose run beside the wide
    part is above the limit.
 
+Error model
+-----------
+
+Staircase read upset by the falling write bitlines
+   The first trip staircase read row 1 in the cycle right after the write of
+   row 0, and the bench's WBL fell 0.5 ns into that read. Each rbl shares
+   6.6 fF of drawn wire with its wbl, so every rbl dropped by some 0.3 V and
+   every column read 1 down to 0.24 V (model bench at tt and 85 C). The read
+   now comes a cycle later with the clock stopped, after WBL is low. In the
+   macro the write driver returns WBL low within the write cycle.
+
+Staircase levels moved by the write above them
+   The levels set with .ic were not those read, because writing row 0 raised
+   every cell of row 1 by about 50 mV through the 0.75 fF between vertically
+   adjacent storage plates. The trip now uses each node's level when the read
+   starts.
+
+Trip level depends on the rest of the word
+   A lone high in row 0, held on transistors, still read 1 at 0.635 V, while
+   the staircase, whose other bits sat near 0.65 V, put the trip at 0.664 V,
+   and the model's retention came out 15 % short of the transistors'. Row 1
+   with its other bits at 0 read 1 at 0.645 V. The other bits of the word move
+   the trip by some 40 mV, so the transistor hold now writes a word of ones,
+   the harder case for a weak high, and the staircases keep the other bits
+   near the level under test.
+
+A word of ones decays faster than a lone high
+   With a word of ones the held node was 26 mV lower after 24.4 ms than a
+   lone high (0.637 V against 0.663 V), and model and transistors differed
+   by 18 %. Each storage plate couples 0.76 fF to each horizontal neighbour,
+   and that coupling carries no charge while the whole word decays, so C_sn
+   is 15.6 fF rather than 17.1 fF. The cell decks now tie the other bits of
+   the word to the node, and the two agree to 5.7 %.
+
+Narrow staircase outside the trip
+   On the copy with the sense pair fault, a fine staircase over the coarse
+   bracket (0.61 V to 0.68 V) read 1 in every column, since the coarse
+   staircase, with its other bits spread over the whole swing, had put the
+   flip too high. The narrow staircase now spans twice the coarse step and
+   moves by its span, at most twice, until it holds both decisions.
+
+Operating point slowed by initial conditions
+   With .ic on all 256 storage nodes and the 64 latch nodes, the column
+   fixture's operating point took 25 s of a 57 s run, at 75 ms an iteration
+   against 15 ms in the transient. Skipping ngspice's first plain Newton
+   attempt (option noopiter) brought it to 20 s, and .ic on only the two rows
+   in use and the latches to 8.5 s, in the same 258 iterations. The other
+   storage nodes are left to the operating point, which holds them near 0
+   through the write devices.
+
 Block bench figures
 -------------------
 
@@ -347,6 +397,12 @@ The cell_core bench holds the same cell with a thin-oxide write device of
 minimum size (W 0.15 um, L 0.13 um) on a wordline at VDD instead. At ff it
 stored 0.895 V, leaked 0.43 nA through the write device and held 0.550 V
 after 10 us, 337 mV below its level after the wordline fell.
+
+Wake with a lone one and a lone zero (wake, schematic periphery and extracted
+array): after each wake the bench writes and reads 0x0010 and its inverse, so
+that fifteen latches kick rblref the same way while the sixteenth decides the
+other way. signoff sim at each corner gave 0 errors and READY 5.35 ns (tt),
+5.55 ns (ss), 5.25 ns (ff), 5.45 ns (sf) and 5.30 ns (fs) after PD fell.
 
 Write driver (wdrv, hand-written column):
 

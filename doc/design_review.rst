@@ -227,8 +227,9 @@ Fourth reading
      - serious
      - The tail and the latch loads are enabled two gates after the
        isolation devices turn off.
-     - sense (neighbours all 0, all 1 and checkerboard); walking-one words in
-       the pattern bench are not added yet
+     - sense (neighbours all 0, all 1 and checkerboard); wake, whose words
+       after each wake are a lone one and a lone zero (0x0010 and 0xFFEF),
+       at every corner
    * - 4.4
      - "Valid before the next rising edge" allowed 10 ns for Q where the
        specification allows 5 ns at ss.
@@ -319,9 +320,10 @@ corners, layout, model and refresh work, in that order.
      - A schematic patch of the array as the fault that moves the model
        changes nothing once the extracted array is simulated.
      - serious
-     - The model-moving fault will patch a block still simulated as its
-       schematic.
-     - comes with the error model, listed in signoff/pending
+     - The model-moving fault patches a block still simulated as its
+       schematic: one device of the sense latch pair drawn at 0.13 um.
+     - sense_offset row with tests/faults/sense_pair_length.patch; model
+       bench at tt and 85 C with and without the patch
    * - 5.8
      - A refresh case that reads only the refreshed row passes a write-back
        into the wrong row or of the wrong data.
@@ -334,4 +336,4 @@ corners, layout, model and refresh work, in that order.
        minutes for each 100 us of hold.
      - minor
      - Measured on one column with its sense path over a bounded window.
-     - comes with the error model, listed in signoff/pending
+     - model bench, four to eight runs of the column fixture at tt and 85 C

@@ -286,7 +286,9 @@ def access():
 
 
 def wake():
-    first, second = 0x3C5A, 0x3C5A ^ 0xFFFF
+    # a lone one and a lone zero: fifteen latches kick rblref the same way, which a checkerboard
+    # would cancel
+    first, second = 0x0010, 0x0010 ^ 0xFFFF
     sequence = Sequence()
     sequence.idle(2)
     release_falling = sequence.edge(1) + PERIOD / 2

@@ -71,14 +71,14 @@ therefore ends with SIGNOFF OPEN.
 | access_time | at most 5 ns | 3.53 ns | ss | extracted array | yes |
 | access_time_stretch | at most 3 ns | 3.53 ns | ss | extracted array | no (stretch) |
 | retention | 0 bits | 0 bits | ff | extracted array | yes |
-| retention_stretch | at least 100 us | no figure yet | ff | | no (stretch) |
+| retention_stretch | at least 100 us | 7.50 ms (first failure at 11.55 ms) | ff | extracted array, one column | yes (stretch) |
 | sense_tt | 0 decisions, 40 samples | 0 in 40 samples | tt | schematic | yes |
 | sense_ss | 0 decisions, 40 samples | 0 in 40 samples | ss | schematic | yes |
 | wake_time | at most 20 ns | 5.35 (tt), 5.55 (ss), 5.25 (ff), 5.45 (sf), 5.30 ns (fs) | every corner | extracted array | yes |
 | wake_function | 0 bits | 0 at every corner | every corner | extracted array | yes |
 | read_current | at most 200 uA | 166.2 uA (VDD 166.2 uA, of it 113.7 uA through the header; VWL below 0.1 nA) | tt | extracted array | yes |
 | standby_current | at most 1 uA | 0.145 uA with the clock running, 0.115 uA with it stopped | tt, 85 C | extracted array | yes |
-| model_agreement | at most 25 % | no model yet | tt, 85 C | | no, pending |
+| model_agreement | at most 25 % | 5.7 % (model 22.25 ms, transistors 21.05 ms) | tt, 85 C | model and extracted array | yes |
 | logic_bench | 0 checks | no refresh timer bench yet | tt | | no, pending |
 | logic_reset | 0 outputs | 0 | tt | RTL | yes |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed controller | yes |
@@ -92,6 +92,7 @@ requires zero DRC errors in the kit's KLayout deck and an LVS match.
 | configuration | row | limit | figure | corners | met? |
 |---|---|---|---|---|---|
 | bagel_store | rowdec_wordlines | 0 missing or stray wordlines | 0 | every corner | yes |
+| bagel_store | sense_offset | within 10 mV | -0.05 mV (sf) to 0.13 mV (ff) | every corner | yes |
 | bagel_store | read_margin_low_supply | at least 100 mV | 119.2 mV | ff at 1.08 V | yes |
 | bagel_store | wordline_power_down_cold | 0 errors | 0 | ff at 0 C | yes |
 | bagel_array | drc, lvs | 0 errors, match | 0 errors, match | | yes |
@@ -99,9 +100,13 @@ requires zero DRC errors in the kit's KLayout deck and an LVS match.
 | bagel_array | latchup_ties (LU.b) | 0 areas | 0 | | yes |
 | bagel_array | wide-line spacing, four rows | 0 violations | 0 | | yes |
 
-Two planted faults are caught: an address buffer of the row decoder wired to
-the wrong pin (rowdec_wordlines, 40 wordlines at tt) and the reference
-column's read device drawn at the bit cell's width (lvs).
+Three planted faults are caught: an address buffer of the row decoder wired to
+the wrong pin (rowdec_wordlines, 40 wordlines at tt), the reference column's
+read device drawn at the bit cell's width (lvs), and one device of the sense
+latch pair drawn at 0.13 um instead of 0.3 um (sense_offset, 10.2 mV at ff
+to 85.6 mV at ss). The last also moves the error model at tt and 85 C: its
+pair offset from 0 to 46.3 mV, its trip level from 0.663 V to 0.603 V and
+its retention from 22.25 ms to 27.90 ms.
 
 The sense bench sets the column under test 60 mV above and below rblref
 through a bench source (a follower on rblref with a step behind 50 ohm),
@@ -111,6 +116,11 @@ its precharge device and wire stay in place, and the dummy column makes
 rblref. Each sample prints the difference at the instant SAE rises (59.8 mV to
 60.3 mV over the 80 samples) and gives no decision figure outside 55 mV to
 65 mV.
+
+The error model (model/) measures its parameters at the corner it is run at
+and compares its retention with a one-column transistor hold; both are
+described under Error model in the architecture document. `make plot-error` draws doc/bit_error.png
+from a run of the model bench at tt and 85 C.
 
 The run named here is the CI run of commit 5b9d71e on a clean clone (`.ci/run`, 54.7 minutes on 8 cores). The block benches (bitline, cell_leak,
 rowdec, rowdec_pd, wdrv, power) are run one corner at a time with
@@ -155,6 +165,7 @@ and fast Liberty corners, with a 5 % derate. Its constraints are in
 | rtl/ | the controller in SystemVerilog and its Yosys script |
 | flow/ | the controller's OpenROAD flow: configuration, constraints, timing report and figure reader |
 | benches/ | ngspice testbenches; the whole-macro decks are typed out by `scripts/gen_benches.py` |
-| scripts/ | netlist and testbench generators, the kit-rule measurement and the layout plot |
+| scripts/ | netlist and testbench generators, the kit-rule measurement, the layout plot and the bit-error plot |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
+| model/ | the error model and its block runs, the column fixture for the transistor retention, and the waveform measurements |
 | tests/ | Python tests of the generators and measurements, and the planted faults (tests/faults/) |
