@@ -78,8 +78,8 @@ low phase       precharge, latch nodes reset   self-timed WWL pulse, then wen
 ==============  =============================  ===============================
 
 A refresh cycle is a read that updates only the sense latch (sd), followed in
-the low phase by a write of sd back into the same row. The refresh timer is not
-built yet; the controller's ref output is held low until it is.
+the low phase by a write of sd back into the same row. It is described under
+Refresh below.
 
 Data capture (changed). The data flops in bagel_wdrv are clocked by wclk, a
 gated copy of the controller clock made by a kit clock-gating cell
@@ -144,6 +144,36 @@ the power-down devices stay on VDD. Every VDD gate that takes a signal from the
 vddp domain has a second input that is held low in power-down (rd in the Q
 latch's NAND gates), so no VDD gate sees a floating input with a path through
 it. The D pins feed delay cells on vddp, which only see their gate.
+
+Refresh
+-------
+
+A 5-bit timer in bagel_ctrl counts the edges of clkg from the first edge that
+samples PD low. At every 32nd edge it raises a request for the row held in a
+4-bit refresh counter, so with idle cycles available the sixteen rows are
+refreshed every 5.12 us at 100 MHz. The request is kept until an edge at which
+CE is low, because a user command takes priority, and a request that falls due
+while another still waits is merged with it. The row counter advances only
+when a row is served, so the rows are refreshed in order and none is skipped.
+Continuous commands therefore hold off every refresh, and the retention of
+10 us is the guarantee, as it is with the clock stopped. Neither READY nor any
+pin shows a refresh. PD resets the timer, the request and the row counter.
+
+In a refresh cycle the controller drives ref high, ra3..ra0 to the refresh row,
+and rd and wr low. The row decoder fires RWL and SAE as in a read, and the
+sense amplifiers set only their sense latches, because the Q latches are set
+through gates enabled by rd, so Q keeps the last read. In the low phase the
+write pulse and wen run as in a write, and each column drives sd, which its
+select passes while ref is high, back into the same row. wclk does not pulse,
+so the data flops keep the last written word.
+
+Timer bit 0 toggles on every edge and clocks the upper four bits through a
+kit clock gate (sg13g2_lgcp_1) that it enables, and the row counter is clocked
+through a second gate enabled only in refresh cycles. A ripple counter, which
+the first review proposed for the read current, would draw about 4 uA less by
+the Liberty figures, but its stages would be clocked from flop outputs, which
+the stock OpenROAD flow leaves untimed. With the timer the controller is 900
+MOS devices against 334 before.
 
 Sense amplifier (changed)
 -------------------------
@@ -334,12 +364,28 @@ The pattern bench writes the checkerboard (0x5555 at even and 0xaaaa at odd
 addresses) to all sixteen words, walks up the addresses reading each word
 and writing its inverse, and walks down reading every word. Every word is
 therefore read as a checkerboard and as its inverse, and a decoder that
-merges two addresses fails the walk up. It is 64 user cycles after wake (69
-in all), with every input launched at the hold limit. The decoder is also
-checked on its own bench, which walks all sixteen addresses and counts any
-missing or stray wordline. A refresh case is added with the refresh
-controller, which must also serve a refresh only in a cycle without a user
-command. The access bench launches its
+merges two addresses fails the walk up. One idle cycle between the walks
+serves the refresh request raised during the walk up, so row 0, which then
+holds 0xaaaa, is read into the sense latches and written back while the data
+flops hold 0x5555, the last word of the walk up. A write-back of the data
+flops fails the walk down, which reads every word after the refresh. Because
+every even row also holds 0xaaaa, a write-back into another row is caught by
+the wordline check: the bench counts a missing RWL or WWL pulse of row 0 in
+that cycle, and a pulse of any other row, as errors. Note that the sense
+latches already hold 0xaaaa from the last read of the walk up, so the pattern
+cannot tell a refresh that fails to set them. The pattern is 64 user cycles
+after wake (70 in all), with every input launched at the hold limit. The
+decoder is also checked on its own bench, which walks all sixteen addresses
+and counts any missing or stray wordline.
+
+The controller's RTL is checked in Icarus by a self-checking testbench around
+a behavioural model of the macro, in which a row that is neither written nor
+refreshed for 1000 cycles (10 us) reads as unknown. With fixed seeds it checks
+the request every 32 edges, the wait through user commands and the service at
+the first edge with CE low, the row order, that a refresh never pulses wclk
+or changes Q, random reads and writes against the model, and a power-down in
+the middle of the traffic with READY rising at the first edge that samples PD
+low. The access bench launches its
 inputs at the setup limit. The wake bench releases PD at the falling edge and
 at the 1.0 ns setup limit. The retention bench runs the whole-macro deck
 with its 10 us hold at ff and 85 C, and then searches the longest hold on the

@@ -152,6 +152,42 @@ Reference level of the read bitline
 .. image:: hold_ff.png
    :width: 80%
 
+Bit errors against hold time
+----------------------------
+
+The error model (model/, described in the architecture document) gives the
+probability that a stored high reads as 0 after a hold. The node decays
+through the storage device's gate, the write device's channel and its
+junction, the noise frozen on the node at the write adds a kT/C spread, and
+the sense amplifier's untrimmed offset, referred to the node, adds another.
+The parameters come from simulations of the extracted cell, the sense
+amplifier pair and one column that the model bench runs at the corner it is
+given.
+
+==================================  ====================  =================
+parameter at tt and 85 C            value                 circuit
+==================================  ====================  =================
+leakage of a stored high, I_leak    0.96 pA               extracted cell
+storage capacitance, C_sn           15.6 fF               extracted cell
+kT/C noise, sigma_kTC               0.58 mV (.noise       extracted cell
+                                    estimate)
+sense offset, sigma_offset          9.9 mV                schematic pair
+trip level, V_trip                  0.663 V               column
+retention at P = 0.5                22.3 ms               model
+retention at P = 1e-6               17.3 ms               model
+retention measured                  19.9 ms to 22.3 ms    column on
+                                    (21.0 ms)             transistors
+==================================  ====================  =================
+
+The model's retention lies 5.7 % from the transistors' (model bench, tt,
+85 C, signoff sim). At ff and 85 C a stored high in a column on transistors
+still read correctly after 7.5 ms and failed after 11.5 ms (retention bench,
+ff, signoff sim), so the 10 us of the specification and the 100 us stretch
+goal are both held with a wide margin.
+
+.. image:: bit_error.png
+   :width: 80%
+
 Results
 -------
 

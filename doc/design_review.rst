@@ -125,9 +125,9 @@ Second reading
      - No transistor bench refreshes a row, so a write-back of the wrong
        latch side would pass every row.
      - serious
-     - A refresh case in the pattern bench (CE low until a row is refreshed,
-       then read) comes with the refresh timer.
-     - not built yet, listed in signoff/pending
+     - A refresh case in the pattern bench: row 0 is refreshed in an idle
+       cycle between the walks and read in the walk down.
+     - pattern, RWL and WWL of every row counted in the refresh cycle
    * - 2.3
      - A checkerboard passes with a decoder that ignores A3 to A1, because it
        has only two distinct words.
@@ -249,8 +249,11 @@ Fourth reading
      - The sense latch's write-back is never exercised while ref is tied low,
        and refreshing only in idle cycles can starve under continuous reads.
      - minor
-     - Comes with the refresh timer.
-     - not built yet, listed in signoff/pending
+     - The pattern bench writes row 0 back from its sense latches. A request
+       waits for a cycle without a user command, so continuous commands hold
+       off every refresh and the 10 us retention is the guarantee.
+     - pattern; logic, whose model loses a row after 10 us without a write
+       or refresh
 
 Fifth reading
 -------------
@@ -330,7 +333,8 @@ corners, layout, model and refresh work, in that order.
      - serious
      - A request waits until served, and one idle cycle between the walks
        serves it, so the walk down reads every word after a refresh.
-     - comes with the refresh timer, listed in signoff/pending
+     - pattern at every corner, with the refreshed row's RWL and WWL
+       checked; logic
    * - 5.9
      - A transistor retention measured on the whole macro with no bound costs
        minutes for each 100 us of hold.

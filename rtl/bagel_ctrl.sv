@@ -23,6 +23,12 @@ module bagel_ctrl (
     logic       ce_held;
     logic       we_held;
     logic [3:0] a_held;
+    logic [4:0] timer;
+    logic       timer_clock;
+    logic       request;
+    logic       serve;
+    logic [3:0] refresh_row;
+    logic       row_clock;
 
     // input hold delay
     // the pins may change 0.2 ns after CLK, earlier than clkg reaches the
@@ -41,20 +47,70 @@ module bagel_ctrl (
         else
             ready <= 1'b1;
 
+    // refresh timer
+    // bit 0 toggles on every edge, and the upper four bits count on a clock
+    // gated by it, so only one flop and the gate see every edge. a ripple
+    // counter would draw about 4 uA less at 100 MHz by the Liberty figures,
+    // but its stages would be clocked from flop outputs, which the stock flow
+    // leaves untimed.
+    always_ff @(posedge clk or posedge pd)
+        if (pd)
+            timer[0] <= 1'b0;
+        else
+            timer[0] <= ~timer[0];
+
+    sg13g2_lgcp_1 timer_clock_gate (
+        .GCLK(timer_clock),
+        .CLK (clk),
+        .GATE(timer[0])
+    );
+
+    always_ff @(posedge timer_clock or posedge pd)
+        if (pd)
+            timer[4:1] <= 4'd0;
+        else
+            timer[4:1] <= timer[4:1] + 4'd1;
+
+    // refresh request
+    // raised every 32 edges and held until an edge without a user command.
+    // a request that falls due while one still waits is merged with it, and
+    // the row counter moves only when a row is served, so no row is skipped.
+    assign serve = request & ~ce_held;
+
+    always_ff @(posedge clk or posedge pd)
+        if (pd)
+            request <= 1'b0;
+        else if (&timer)
+            request <= 1'b1;
+        else if (serve)
+            request <= 1'b0;
+
+    // refresh row
+    sg13g2_lgcp_1 row_clock_gate (
+        .GCLK(row_clock),
+        .CLK (clk),
+        .GATE(serve)
+    );
+
+    always_ff @(posedge row_clock or posedge pd)
+        if (pd)
+            refresh_row <= 4'd0;
+        else
+            refresh_row <= refresh_row + 4'd1;
+
     // command and address
     always_ff @(posedge clk or posedge pd)
         if (pd) begin
             rd <= 1'b0;
             wr <= 1'b0;
+            refresh <= 1'b0;
             {ra3, ra2, ra1, ra0} <= 4'd0;
         end else begin
             rd <= ce_held & ~we_held & ready;
             wr <= ce_held & we_held & ready;
-            {ra3, ra2, ra1, ra0} <= a_held;
+            refresh <= serve;
+            {ra3, ra2, ra1, ra0} <= serve ? refresh_row : a_held;
         end
-
-    // refresh timer not built yet
-    assign refresh = 1'b0;
 
     // the enable is latched while clk is low, so the data flops take d at the
     // same edge that samples we, not after wr has been registered

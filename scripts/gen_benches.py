@@ -10,6 +10,8 @@ LAUNCH = 0.2e-9
 SETUP = 1.5e-9
 BITS = 16
 CHECKER = 0x5555
+REQUEST_PERIOD = 32
+ROWS = 16
 HEADER_CURRENT = "@n.xdut.xpower.xheader.nsg13_lv_pmos[ids]"
 
 
@@ -59,6 +61,13 @@ class Sequence:
     def stop_clock(self, first_cycle, last_cycle):
         self.clock_gaps.append((first_cycle, last_cycle))
 
+    def pd_high(self, time):
+        level = 1
+        for event, new in self.pd_events:
+            if event < time:
+                level = new
+        return level == 1
+
     def end(self):
         return self.edge(len(self.cycles)) + 3e-9
 
@@ -92,6 +101,29 @@ class Sequence:
             points += [(time - EDGE / 2, level), (time + EDGE / 2, new)]
             level = new
         return points
+
+
+def refreshes(sequence):
+    """Rows that the controller refreshes, as (cycle, row) pairs.
+
+    The timer restarts at the first edge that samples PD low and raises a
+    request at every 32nd edge from there, which waits for an edge with CE low.
+    """
+    served = []
+    since_wake, pending, row = 0, False, 0
+    for cycle, values in enumerate(sequence.cycles):
+        if any(first <= cycle <= last for first, last in sequence.clock_gaps):
+            continue
+        if sequence.pd_high(sequence.edge(cycle)):
+            since_wake, pending, row = 0, False, 0
+            continue
+        if pending and not values["ce"]:
+            served.append((cycle, row))
+            pending, row = False, (row + 1) % ROWS
+        since_wake += 1
+        if since_wake % REQUEST_PERIOD == 0:
+            pending = True
+    return served
 
 
 def pwl(name, node, points):
@@ -155,6 +187,31 @@ def check_reads(sequence, step):
     return lines
 
 
+def check_refresh(sequence, cycle, row):
+    """Control lines that count missing and stray wordlines in a refresh cycle.
+
+    The refreshed row's RWL must rise in the high phase and its WWL in the low
+    phase, and no other row's. The peaks are taken on the simulator's own time
+    points, before linearize, because an RWL pulse at ff is narrower than a
+    print step. The count is left in the variable wordline_errors, which
+    outlives the plot, and a missing wordline leaves it undefined.
+    """
+    start, middle, stop = sequence.edge(cycle), sequence.edge(cycle) + PERIOD / 2, sequence.edge(cycle + 1)
+    lines = [
+        f"let high_phase = (time ge {start:.4g}) * (time le {middle:.4g})",
+        f"let low_phase = (time ge {middle:.4g}) * (time le {stop:.4g})",
+    ]
+    wrong = []
+    for other in range(ROWS):
+        for line, phase, half in (("rwl", "high_phase", "v(vbench)[0]/2"), ("wwl", "low_phase", "v(vwl)[0]/2")):
+            name = f"{line}{other}_wrong"
+            test = "lt" if other == row else "gt"
+            lines.append(f"let {name} = vecmax(v(xdut.{line}{other}) * {phase}) {test} {half}")
+            wrong.append(name)
+    lines += [f"let wordline_errors = {' + '.join(wrong)}", 'set wordline_errors = "$&wordline_errors"']
+    return lines
+
+
 def crossing(name, vector, start, stop, step, threshold):
     """Time from `start` until `vector` first crosses `threshold`, on a linearized plot.
 
@@ -207,18 +264,31 @@ def pattern():
     for address in range(16):
         sequence.read(address, checker(address))
         sequence.write(address, checker(address) ^ 0xFFFF)
+    # the request raised during the walk up is served here, so the walk down
+    # reads every word after row 0 has been written back from its sense latch
+    # while the data flops hold the inverse word of address 15
+    refresh_cycle = len(sequence.cycles)
+    sequence.idle()
     for address in reversed(range(16)):
         sequence.read(address, checker(address) ^ 0xFFFF)
     sequence.idle(2)
+    refreshed = refreshes(sequence)
+    if not refreshed or refreshed[0] != (refresh_cycle, 0):
+        raise SystemExit(f"pattern: refreshes {refreshed}, expected row 0 in cycle {refresh_cycle}")
+    wordlines = " ".join(f"v(xdut.rwl{row}) v(xdut.wwl{row})" for row in range(ROWS))
 
     def control(sequence, step):
         return [
-            "save v(captured0) " + " ".join(f"v(captured{bit})" for bit in range(1, BITS)) + " v(vbench)",
+            "save v(captured0) " + " ".join(f"v(captured{bit})" for bit in range(1, BITS))
+            + f" v(vbench) v(vwl) {wordlines}",
             f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n",
+            *check_refresh(sequence, refresh_cycle, 0),
             "linearize",
             *check_reads(sequence, step),
+            "let wordline_errors = $wordline_errors",
+            "let errors = errors + wordline_errors",
             f"let reads = {len(sequence.reads)}",
-            "print errors reads",
+            "print errors reads wordline_errors",
         ]
 
     # The one bench with its own integration method: with the committed damped
@@ -228,7 +298,7 @@ def pattern():
     gear = ["* gear in place of damped trapezoidal integration: with it this run stops at ss",
             "* (timestep too small at 542.6 ns, doc/design_notes.rst); gear, same trtol, runs to the end",
             ".option method=gear"]
-    return deck("pattern: checkerboard, address walk and inverse", sequence, control, extra=gear)
+    return deck("pattern: checkerboard, address walk and inverse, refresh between the walks", sequence, control, extra=gear)
 
 
 def access():

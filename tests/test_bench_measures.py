@@ -85,3 +85,97 @@ def test_input_launch_follows_the_edge_and_setup():
     # we rises for cycle 1 at edge 0 plus the hold launch, falls for cycle 2 at the setup limit
     assert points[1][0] == pytest.approx(sequence.edge(0) + gen_benches.LAUNCH)
     assert points[3][0] == pytest.approx(sequence.edge(2) - gen_benches.SETUP - gen_benches.EDGE / 2)
+
+
+def wake_and(sequence, commands):
+    gen_benches.wake_up(sequence)
+    for enable in commands:
+        if enable:
+            sequence.read(0, 0)
+        else:
+            sequence.idle()
+
+
+def test_refresh_waits_for_an_idle_edge():
+    sequence = gen_benches.Sequence()
+    wake_and(sequence, [1] * 40 + [0] * 3)
+    # wake edge is cycle 2, the request is raised at its 32nd edge (cycle 33)
+    # and served at the first edge with CE low, after the 40 reads
+    assert gen_benches.refreshes(sequence) == [(43, 0)]
+
+
+def test_refresh_every_32_edges_in_order():
+    sequence = gen_benches.Sequence()
+    wake_and(sequence, [0] * 97)
+    assert gen_benches.refreshes(sequence) == [(34, 0), (66, 1), (98, 2)]
+
+
+def test_refresh_timer_restarts_after_power_down():
+    sequence = gen_benches.Sequence()
+    wake_and(sequence, [0] * 40)
+    sequence.pd(sequence.edge(len(sequence.cycles)) - 5e-9, 1)
+    sequence.idle(2)
+    sequence.pd(sequence.edge(len(sequence.cycles)) - 5e-9, 0)
+    sequence.idle(40)
+    restart = 43 + 2
+    assert gen_benches.refreshes(sequence) == [(34, 0), (restart + 32, 0)]
+
+
+def wordline_circuit(rwl_rows, wwl_rows, width_ns, rwl_start=31, wwl_start=36):
+    # the refresh cycle below is cycle 2, whose high phase is 30 ns to 35 ns
+    lines = ["vbench vbench 0 1.2", "vvwl vwl 0 3.3"]
+    for row in range(gen_benches.ROWS):
+        for line, rows, start, level in (("rwl", rwl_rows, rwl_start, 1.2), ("wwl", wwl_rows, wwl_start, 3.3)):
+            node = f"xdut.{line}{row}"
+            if row in rows:
+                shape = f"pwl(0 0 {start}n 0 {start + 0.05}n {level} {start + width_ns}n {level} {start + width_ns + 0.05}n 0)"
+            else:
+                shape = "0"
+            lines += [f"v{line}{row} {node} 0 {shape}", f"r{line}{row} {node} 0 1k"]
+    return lines
+
+
+def run_refresh_check(circuit, print_step_ns=0.5):
+    control = [
+        *gen_benches.check_refresh(three_cycles(), 2, 0),
+        "linearize",
+        "let wordline_errors = $wordline_errors",
+        "print wordline_errors",
+    ]
+    deck = "\n".join(["wordline test", *circuit, ".control", f"tran {print_step_ns}n 45n 0 0.01n", *control, ".endc", ".end", ""])
+    result = subprocess.run(["ngspice", "-b"], input=deck, capture_output=True, text=True, timeout=60)
+    match = re.search(r"^wordline_errors = (\S+)$", result.stdout, re.M)
+    return float(match.group(1)) if match else None
+
+
+def three_cycles():
+    sequence = gen_benches.Sequence()
+    sequence.idle(3)
+    return sequence
+
+
+@pytest.mark.parametrize("rwl_rows, wwl_rows, wrong", [
+    ({0}, {0}, 0),
+    ({0}, set(), 1),
+    (set(), {0}, 1),
+    ({0}, {0, 5}, 1),
+    ({0, 15}, {0}, 1),
+    ({1}, {1}, 4),
+])
+def test_check_refresh_counts_missing_and_stray_wordlines(rwl_rows, wwl_rows, wrong):
+    assert run_refresh_check(wordline_circuit(rwl_rows, wwl_rows, 1.5)) == wrong
+
+
+@pytest.mark.parametrize("rwl_start, wwl_start, wrong", [(36, 36, 1), (31, 31, 1), (36, 31, 2), (26, 41, 2)])
+def test_check_refresh_wants_each_pulse_in_its_phase(rwl_start, wwl_start, wrong):
+    circuit = wordline_circuit({0}, {0}, 1.5, rwl_start=rwl_start, wwl_start=wwl_start)
+    assert run_refresh_check(circuit) == wrong
+
+
+def test_check_refresh_sees_a_pulse_narrower_than_the_print_step():
+    assert run_refresh_check(wordline_circuit({0}, {0}, 0.2), print_step_ns=0.5) == 0
+
+
+def test_check_refresh_of_missing_wordline_prints_nothing():
+    circuit = [line for line in wordline_circuit({0}, {0}, 1.5) if "wwl7" not in line]
+    assert run_refresh_check(circuit) is None
