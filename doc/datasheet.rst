@@ -73,7 +73,7 @@ In a read cycle the controller registers the address at the rising edge, the
 read wordline rises once the decode has settled, and a replica row and
 bitline time the sense enable (SAE). Each column's latch compares its read
 bitline with rblref, the line that the reference column discharges at about
-half the rate of a stored high, and sets the Q latch. Q is valid 3.53 ns
+half the rate of a stored high, and sets the Q latch. Q is valid 3.56 ns
 after the rising edge at the slow corner and stays until the next read. At
 the falling edge the read wordline falls and the bitlines are precharged.
 
@@ -194,31 +194,37 @@ Results
 Every figure below names the run that made it and the circuit it was
 simulated on: the extracted array (the drawn array, capacitance extracted,
 with the other blocks as schematics), the schematic, the routed controller or
-the model. The CI run is the clean-clone run of ``.ci/run`` that the README
-names.
+the model. The CI run is the run of ``.ci/run`` on a clean clone of commit
+9b913a8, which ended with SIGNOFF PASS.
 
 ===============================  ===========  =========================  ====================  ==================
 quantity                         limit        figure                     run                   circuit
 ===============================  ===========  =========================  ====================  ==================
 checkerboard and inverse, 32     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted array
-reads
-access time, CLK to Q            5 ns         3.53 ns at ss              CI run, access        extracted array
+reads and a refresh
+access time, CLK to Q            5 ns         3.56 ns at ss              CI run, access        extracted array
 retention, stored high after     0 errors     0 at ff                    CI run, retention     extracted array
 10 us
+longest hold read correctly      100 us       7.5 ms at ff               CI run, retention     extracted array,
+(stretch)                                                                                      one column
 sense, 60 mV from rblref, 40     0 wrong      0 at tt and at ss          CI run, sense         schematic
 mismatch samples
+sense amplifier offset           10 mV        -0.05 mV to 0.13 mV        CI run, sense_offset  schematic
 wake, PD low to READY            20 ns        5.25 ns (ff) to 5.55 ns    CI run, wake          extracted array
                                               (ss)
-read current, both rails         200 uA       166.2 uA at tt             CI run, read_power    extracted array
-power-down current, 85 C         1 uA         0.145 uA at tt             CI run, standby       extracted array
-                                              (0.115 uA, clock stopped)
+read current, both rails         200 uA       189.1 uA at tt             CI run, read_power    extracted array
+power-down current, 85 C         1 uA         0.203 uA at tt             CI run, standby       extracted array
+                                              (0.171 uA, clock stopped)
 read margin, rbl to rblref       100 mV       139.0 mV (sf) to           CI run, bagel_array   extracted array
                                               243.0 mV (fs)
 read margin at 1.08 V, ff        100 mV       119.2 mV                   CI run, bitline       extracted array
-controller, route violations     0            0                          flow bench            routed controller
-controller slack, slow / fast    0 ns         0.016 ns / 0.048 ns        flow bench            routed controller
+model against transistors,       25 %         5.7 %                      CI run, model         model, extracted
+retention at tt and 85 C                                                                       array
+controller logic bench           0 failures   0                          CI run, logic         RTL
+controller, route violations     0            0                          CI run, flow          routed controller
+controller slack, slow / fast    0 ns         0.009 ns / 0.040 ns        CI run, flow          routed controller
 ===============================  ===========  =========================  ====================  ==================
 
-The 3 ns stretch goal for access time is not met (3.53 ns at ss). The
+The 3 ns stretch goal for access time is not met (3.56 ns at ss). The
 figures of the block benches, at every corner and at the crossings of the
 operating range, are in the design notes.

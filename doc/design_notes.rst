@@ -14,6 +14,40 @@ Reset test saw unknown outputs
    the kit flops in the netlist reset on the level. The testbench now drives PD
    high from an initial block at time zero, as a reset source does.
 
+Refresh timer costs read current
+   The refresh timer, its request flag and the row counter took the
+   controller from 334 to 900 MOS devices and the read current at tt from
+   166.2 uA to 189.1 uA (read_power, signoff sim, extracted array), all of
+   the rise on VDD outside the header. The timer's upper bits and the row
+   counter run on kit clock gates, so only bit 0, the request flag and the
+   two gates see every edge. A ripple counter would save about 4 uA by the
+   Liberty figures, but its stages would be clocked from flop outputs, which
+   the stock flow leaves untimed. The power-down current at tt and 85 C rose
+   from 0.145 uA to 0.203 uA.
+
+Refresh wordline check passed with a wordline missing
+   The first check in the pattern bench added each wordline's verdict to a
+   running count. With one vector missing, ngspice skipped that line and
+   still printed 0, which a unit test that leaves out one wordline showed.
+   The count is now one sum of every wordline's verdict, so a missing
+   wordline leaves it undefined and no figure is printed.
+
+Wordline peaks printed as figures
+   Measuring the 32 wordline peaks with meas printed each of them, and
+   signoff recorded them all as figures. The peaks now come from vecmax over
+   the simulator's own time points, masked to the refresh cycle.
+
+Refresh case cannot see the sense latch
+   Before the refresh between the walks, the sense latches already hold
+   0xAAAA from the walk up's last read (row 15), which is also row 0's
+   content, so a refresh that failed to set the sense latches would still
+   write the right word back. A write-back from the data flops (0x5555) or
+   into another row is caught, the latter by the wordline check, since every
+   even row holds the same word. A short deck with the request period cut to
+   4 cycles, run once at each corner and not committed, refreshed row 0 while
+   both the sense latches and the data flops held another word, and read 0
+   errors and no stray wordline at all five corners.
+
 Read path
 ---------
 
@@ -534,7 +568,12 @@ each for retention and standby, and about 30 for the row decoder bench with
 its fault. The CI run of 5b9d71e, with gear in the pattern bench, took
 3279 s (54.7 minutes) from ``make clean`` to the verdict and 323 CPU-minutes
 in all (the shell's ``times`` for its children), of which the five pattern
-runs took 228 (ngspice's analysis time). That is well over the 200
+runs took 228 (ngspice's analysis time). The CI run of 9b913a8, with the
+refresh timer (3709 MOS devices in the macro), the error model, the logic
+bench, the flow and four faults, took 3669 s (61.2 minutes) and 372
+CPU-minutes, with two other simulations beside it for its first 35 minutes.
+The five pattern runs (70 cycles, 94 221 to 103 128 iterations) took 247 of
+those CPU-minutes. That is well over the 200
 CPU-minutes that a two-core CI machine allows. The levers left are fewer
 devices in the sense amplifier and the row decoder, and a cheaper sense
 bench, whose samples each simulate the whole row decoder for its timing.
