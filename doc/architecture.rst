@@ -364,17 +364,16 @@ The pattern bench writes the checkerboard (0x5555 at even and 0xaaaa at odd
 addresses) to all sixteen words, walks up the addresses reading each word
 and writing its inverse, and walks down reading every word. Every word is
 therefore read as a checkerboard and as its inverse, and a decoder that
-merges two addresses fails the walk up. One idle cycle between the walks
-serves the refresh request raised during the walk up, so row 0, which then
-holds 0xaaaa, is read into the sense latches and written back while the data
-flops hold 0x5555, the last word of the walk up. A write-back of the data
-flops fails the walk down, which reads every word after the refresh. Because
-every even row also holds 0xaaaa, a write-back into another row is caught by
-the wordline check: the bench counts a missing RWL or WWL pulse of row 0 in
-that cycle, and a pulse of any other row, as errors. Note that the sense
-latches already hold 0xaaaa from the last read of the walk up, so the pattern
-cannot tell a refresh that fails to set them. The pattern is 64 user cycles
-after wake (70 in all), with every input launched at the hold limit. The
+merges two addresses fails the walk up. A read of row 1 (0x5555) and one
+idle cycle follow the walk up. The idle cycle serves the refresh request
+raised during the walk up, so row 0, which then holds 0xaaaa, is read into
+the sense latches and written back while both the sense latches and the data
+flops hold 0x5555. A write-back of the data flops, or a refresh that fails to
+set the sense latches, fails the walk down, which reads every word after the
+refresh. Because every even row also holds 0xaaaa, a write-back into another
+row is caught by the wordline check: the bench counts a missing RWL or WWL
+pulse of row 0 in that cycle, and a pulse of any other row, as errors. The pattern is 65 user cycles
+after wake (71 in all), with every input launched at the hold limit. The
 decoder is also checked on its own bench, which walks all sixteen addresses
 and counts any missing or stray wordline.
 

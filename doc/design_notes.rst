@@ -37,16 +37,16 @@ Wordline peaks printed as figures
    signoff recorded them all as figures. The peaks now come from vecmax over
    the simulator's own time points, masked to the refresh cycle.
 
-Refresh case cannot see the sense latch
-   Before the refresh between the walks, the sense latches already hold
-   0xAAAA from the walk up's last read (row 15), which is also row 0's
-   content, so a refresh that failed to set the sense latches would still
-   write the right word back. A write-back from the data flops (0x5555) or
-   into another row is caught, the latter by the wordline check, since every
-   even row holds the same word. A short deck with the request period cut to
-   4 cycles, run once at each corner and not committed, refreshed row 0 while
-   both the sense latches and the data flops held another word, and read 0
-   errors and no stray wordline at all five corners.
+Refresh case could not see the sense latch
+   Before the refresh between the walks, the sense latches held 0xAAAA from
+   the walk up's last read (row 15), which is also row 0's content, so a
+   refresh that failed to set the sense latches would still have written the
+   right word back. A short deck with the request period cut to 4 cycles,
+   run once at each corner and not committed, refreshed row 0 while both the
+   sense latches and the data flops held another word, and read 0 errors and
+   no stray wordline at all five corners. The pattern bench now reads row 1
+   (0x5555) just before the idle cycle, so both the sense latches and the
+   data flops hold the word that row 0 does not.
 
 Read path
 ---------

@@ -89,8 +89,8 @@ First reading
        driven through the hold.
      - minor
      - Self-timed write pulse and write window (1.4).
-     - retention, WWL and WBL low during the hold (refresh stop case not
-       built yet)
+     - retention, WWL and WBL low through a 100 ns stop after a write and
+       through the 10 us stop after a refresh
    * - 1.10
      - At ss the bitline needs 1.2 to 1.8 ns to clear rblref by 100 mV on
        both sides, not 0.6 ns.

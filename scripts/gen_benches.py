@@ -264,9 +264,11 @@ def pattern():
     for address in range(16):
         sequence.read(address, checker(address))
         sequence.write(address, checker(address) ^ 0xFFFF)
-    # the request raised during the walk up is served here, so the walk down
-    # reads every word after row 0 has been written back from its sense latch
-    # while the data flops hold the inverse word of address 15
+    # the request raised during the walk up is served in the idle cycle, so
+    # the walk down reads every word after row 0 has been written back from
+    # its sense latches. the read of row 1 just before leaves the sense
+    # latches and the data flops both holding the word that row 0 does not.
+    sequence.read(1, checker(1) ^ 0xFFFF)
     refresh_cycle = len(sequence.cycles)
     sequence.idle()
     for address in reversed(range(16)):
@@ -494,14 +496,23 @@ def retention():
     wake_up(sequence)
     sequence.write(4, 0xFFFF)
     sequence.write(5, 0x0000)
+
+    # the clock stops for 100 ns after the write's low phase
+    write_stop = len(sequence.cycles)
+    sequence.idle(10)
+    sequence.stop_clock(write_stop, write_stop + 9)
+
+    # then runs until the first refresh, and stops for 10 us after its low phase
+    while not refreshes(sequence):
+        sequence.idle()
     hold_start = len(sequence.cycles)
-    # the clock stops for 10 us after the write's low phase
     sequence.idle(1000)
     sequence.stop_clock(hold_start, hold_start + 999)
     sequence.read(4, 0xFFFF)
     sequence.read(5, 0x0000)
     sequence.idle(2)
-    span = (sequence.edge(hold_start), sequence.edge(hold_start + 1000))
+    spans = [(sequence.edge(write_stop), sequence.edge(write_stop + 10)),
+             (sequence.edge(hold_start), sequence.edge(hold_start + 1000))]
     wordlines = " ".join(f"v(xdut.wwl{row})" for row in range(16))
     bitlines = " ".join(f"v(xdut.wbl{bit})" for bit in range(BITS))
 
@@ -513,7 +524,8 @@ def retention():
             "let hold_max_v = 0",
         ]
         for node in [f"wwl{row}" for row in range(16)] + [f"wbl{bit}" for bit in range(BITS)]:
-            lines.append(keep_largest("hold_max_v", largest(f"v(xdut.{node})", *span, step)))
+            for span in spans:
+                lines.append(keep_largest("hold_max_v", largest(f"v(xdut.{node})", *span, step)))
         lines += [*check_reads(sequence, step), "print errors hold_max_v"]
         return lines
 
