@@ -86,8 +86,12 @@ gated copy of the controller clock made by a kit clock-gating cell
 (sg13g2_lgcp_1) inside bagel_ctrl. Its enable, CE and WE and READY, is latched
 while CLK is low, so the data flops capture D at the same rising edge that
 samples WE, not after the registered write command appears. wclk is buffered
-in the controller and arrives 0.4 ns (ff) to 0.95 ns (ss) after the CLK pin's
-edge. Each column's flop is a hand-written master-slave flop of pass gates
+in the controller. The wdrv bench drives it 0.4 ns (ff) to 0.95 ns (ss)
+after the CLK pin's edge. A deck of the schematic power block and controller
+netlist, run once and not committed, gave 0.25 ns (ff) to 0.54 ns (ss), so
+the bench's latest figures hold with margin, and an earlier wclk costs setup
+slack that the bench shows at 0.65 ns or more. The flow constrains the routed
+controller to the bench's latest figures. Each column's flop is a hand-written master-slave flop of pass gates
 and long weak keepers, with the master open while wclk is low. D reaches it
 through three long-channel inverters and a short output stage, about 1.0 ns
 at tt and 1.5 ns at ss and 85 C, which keeps 0.2 ns of hold margin at every
