@@ -195,12 +195,12 @@ Every figure below names the run that made it and the circuit it was
 simulated on: the extracted array (the drawn array, capacitance extracted,
 with the other blocks as schematics), the schematic, the routed controller or
 the model. The CI run is the run of ``.ci/run`` on a clean clone of commit
-9b913a8, which ended with SIGNOFF PASS.
+f1b6d8c, which ended with SIGNOFF PASS.
 
 ===============================  ===========  =========================  ====================  ==================
 quantity                         limit        figure                     run                   circuit
 ===============================  ===========  =========================  ====================  ==================
-checkerboard and inverse, 32     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted array
+checkerboard and inverse, 33     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted array
 reads and a refresh
 access time, CLK to Q            5 ns         3.56 ns at ss              CI run, access        extracted array
 retention, stored high after     0 errors     0 at ff                    CI run, retention     extracted array

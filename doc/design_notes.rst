@@ -573,7 +573,11 @@ refresh timer (3709 MOS devices in the macro), the error model, the logic
 bench, the flow and four faults, took 3669 s (61.2 minutes) and 372
 CPU-minutes, with two other simulations beside it for its first 35 minutes.
 The five pattern runs (70 cycles, 94 221 to 103 128 iterations) took 247 of
-those CPU-minutes. That is well over the 200
+those CPU-minutes. The CI run of f1b6d8c, with a 71-cycle pattern and a
+retention bench that also stops the clock after a refresh, took 3637 s
+(60.6 minutes) and 419 CPU-minutes with nothing else on the machine; its five
+pattern runs took 95 118 to 104 427 iterations and 235 CPU-minutes. That is
+well over the 200
 CPU-minutes that a two-core CI machine allows. The levers left are fewer
 devices in the sense amplifier and the row decoder, and a cheaper sense
 bench, whose samples each simulate the whole row decoder for its timing.

@@ -69,7 +69,7 @@ reason.
 
 | row | limit | figure | corners | circuit | met? |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | 0 bits in 32 reads | tt | extracted array | yes |
+| function_tt | 0 bits | 0 bits in 33 reads and a refresh | tt | extracted array | yes |
 | function | 0 bits | 0 bits at every corner | tt ss ff sf fs | extracted array | yes |
 | access_time | at most 5 ns | 3.56 ns | ss | extracted array | yes |
 | access_time_stretch | at most 3 ns | 3.56 ns | ss | extracted array | no (stretch) |
@@ -126,8 +126,8 @@ and compares its retention with a one-column transistor hold; both are
 described under Error model in the architecture document. `make plot-error` draws doc/bit_error.png
 from a run of the model bench at tt and 85 C.
 
-The run named here is the CI run of commit 9b913a8 on a clean clone
-(`.ci/run`, 61.2 minutes on 8 cores). The block benches (bitline, cell_leak,
+The run named here is the CI run of commit f1b6d8c on a clean clone
+(`.ci/run`, 60.6 minutes on 8 cores). The block benches (bitline, cell_leak,
 cell_core, rowdec, rowdec_pd, wdrv, power) are run one corner at a time with
 `make sim-NAME CORNER=...` and at the crossings of the specification's ranges
 with `make crossings`; their figures are in doc/design_notes.rst, which also
