@@ -74,13 +74,14 @@ read wordline rises once the decode has settled, and a replica row and
 bitline time the sense enable (SAE). Each column's latch compares its read
 bitline with rblref, the line that the reference column discharges at about
 half the rate of a stored high, and sets the Q latch. Q is valid 3.56 ns
-after the rising edge at the slow corner and stays until the next read. At
+after the rising edge at the slow corner (access bench, CI run, extracted
+array) and stays until the next read. At
 the falling edge the read wordline falls and the bitlines are precharged.
 
 In a write cycle the data flops take D at the rising edge. At the falling
 edge the write window opens, the write bitlines are driven from the flops,
-and a self-timed pulse raises the write wordline to VWL for 1.5 ns (ff) to
-3 ns (ss). The bitlines return low after the wordline has fallen, so a
+and a self-timed pulse raises the write wordline to VWL for 1.58 ns (ff)
+to 2.14 ns (ss) (rowdec bench in the CI run, schematic row decoder). The bitlines return low after the wordline has fallen, so a
 stopped clock never leaves a wordline high or a bitline driven.
 
 A refresh cycle reads a row into the sense latches only, without touching Q,
@@ -95,7 +96,8 @@ While PD is high the core header is off, CLK is blocked at the input, the
 controller is held in reset and every write wordline is held low. The array
 contents are lost, and Q keeps the last word read. PD must change only while
 CLK is low and at least 1.0 ns before the next rising edge. READY rises at
-the first rising edge that samples PD low, 5.25 ns to 5.55 ns after PD falls.
+the first rising edge that samples PD low, 5.25 ns to 5.55 ns after PD falls
+(wake bench, CI run, extracted array).
 
 .. image:: read_waveforms.png
    :width: 80%
