@@ -64,8 +64,8 @@ below the table. The array is drawn (layout/bagel_array.tcl), and every bench
 that holds it simulates its extraction (capacitance only). The other blocks
 are simulated as their schematics with estimated wire loads. Every row is
 met, and both configurations ended with SIGNOFF PASS in that run.
-`signoff/pending` lists what the benches do not yet show, each with its
-reason.
+`signoff/pending`, the list of rows and parts not yet met or built, is
+empty.
 
 | row | limit | figure | corners | circuit | met? |
 |---|---|---|---|---|---|
