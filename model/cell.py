@@ -6,6 +6,9 @@ from . import netlist, spice
 from .waveform import read_wrdata
 
 TEMPERATURES = (0, 25, 55, 85)
+COPIES = 200
+# gate volts per volt of read bitline error in the trip level search
+LOOP_GAIN = 100
 
 
 def hold_level(net, vdd):
@@ -139,3 +142,63 @@ def characterise(header, netlist_text, row, column, vdd, vwl, temperature, folde
     sigma_ktc = spice.need(noise, "sigma_ktc")
     return dict(c_levels=c_levels, c_sn=c_sn, leakage=leakage,
                 sigma_ktc=sigma_ktc, temperature=temperatures[-1])
+
+
+def read_path(elements, row, column, index):
+    """The storage and read devices of one cell as copy `index`, with its storage gate and read
+    bitline on nodes of their own and its read wordline on the bench's rwl."""
+    sn, mid = netlist.storage_node(row, column), f"xr{row}c{column}_mid"
+    names = {sn: f"gate{index}", mid: f"mid{index}", f"rbl{column}": f"bitline{index}", f"rwl{row}": "rwl",
+             "vss": "0"}
+    lines = []
+    for line in elements:
+        name, pins, _ = netlist.nodes(line)
+        if name not in ("xstore", "xread"):
+            continue
+        if any(pin not in names for pin in pins):
+            raise ValueError(f"{name} of cell {row},{column} reaches a net outside its read path")
+        words = line.split()
+        words[0] = f"{name}{index}"
+        words[1:1 + len(pins)] = [names[pin] for pin in pins]
+        lines.append(" ".join(words))
+    return lines
+
+
+def trip_deck(header, elements, row, column, vdd, v_trip, v_bitline, current, copies):
+    """With no current given, the read current of one cell at the trip level. With a current,
+    each copy's storage gate is servoed until the copy draws it at the same bitline level."""
+    lines = ["cell trip level under mismatch", header, f"vrwl rwl 0 {vdd}", f"vtrip trip 0 {v_trip:.6f}",
+             f"vbitline bitline 0 {v_bitline:.6f}"]
+    if current is None:
+        lines += [*read_path(elements, row, column, 0), "vgate0 gate0 trip 0", f"vsense0 bitline0 0 {v_bitline:.6f}"]
+    else:
+        for index in range(copies):
+            lines += [*read_path(elements, row, column, index), f"isource{index} 0 bitline{index} {current:.6e}",
+                      f"eservo{index} gate{index} trip bitline{index} bitline {LOOP_GAIN}",
+                      f".nodeset v(gate{index})={v_trip:.6f} v(bitline{index})={v_bitline:.6f}"]
+    lines += [".control", "set num_threads=1", "op"]
+    if current is None:
+        lines += ["let i_read = -i(vsense0)", "print i_read"]
+    else:
+        lines += [f"let shift_{index} = v(gate{index}) - v(trip)" for index in range(copies)]
+        lines += [f"print shift_{index}" for index in range(copies)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trip_spread(header, netlist_text, row, column, vdd, v_trip, v_bitline, folder, copies=COPIES):
+    """Spread of the storage level at which the cell draws its nominal read current at the
+    trip, from the storage and read devices' mismatch. The bitline is held where rblref is
+    when the latch starts, where a cell at the trip level has its own bitline."""
+    body = netlist.subcircuit(netlist_text, "bagel_array")
+    elements, _ = netlist.cell_elements(body, row, column)
+    found = spice.run("cell_read", trip_deck(header, elements, row, column, vdd, v_trip, v_bitline, None, 1), folder)
+    current = spice.need(found, "i_read")
+    if current <= 0:
+        raise spice.SimulationError("the cell draws no read current at the trip level")
+    deck = trip_deck(spice.with_mismatch(header), elements, row, column, vdd, v_trip, v_bitline, current, copies)
+    found = spice.run("cell_mismatch", deck, folder)
+    shifts = np.array([spice.need(found, f"shift_{index}") for index in range(copies)])
+    if np.std(shifts) == 0:
+        raise spice.SimulationError("every mismatch copy gave the same trip level, so no mismatch acted")
+    return dict(i_read=current, shifts=shifts, sigma_cell=float(np.std(shifts, ddof=1)))

@@ -92,6 +92,7 @@ def fixture(header, netlist_path, vdd, vwl, read_edge, read_row, levels, write, 
         "save " + " ".join(f"v({node})" for node in saved),
         f"tran 10p {end * 1e9:.4f}n 0 {tmax * 1e9:.4f}n",
         "wrdata column.txt " + " ".join(f"v({node})" for node in saved),
+        "rusage all",
         ".endc",
         ".end",
         "",
@@ -134,8 +135,8 @@ def trip_level(levels, decisions):
 
 def trip_pass(header, netlist_path, vdd, vwl, levels, write, folder, name):
     """Read row 1 with each column's cell at its own level, after a write of ones into the
-    test row when `write` is set. Returns the decisions, the latch inputs as the tail starts
-    and the storage levels when the read starts.
+    test row when `write` is set. Returns the decisions, the latch inputs as the tail starts,
+    the storage levels when the read starts and rblref as the tail starts.
 
     The other bits of a word move the trip level, by some 40 mV between a word of zeros and
     a word near the trip level at tt and 85 C, so the staircase and the transistor hold both
@@ -145,7 +146,7 @@ def trip_pass(header, netlist_path, vdd, vwl, levels, write, folder, name):
     # rbl through the 6.6 fF that the drawn lines share
     read_edge = WRITE_EDGE + 20e-9
     staircase = [f"xarray.xr1c{column}_sn" for column in range(COLUMNS)]
-    saved = ["clk", "sae", f"xarray.xr{TEST_ROW}c{TEST_COLUMN}_sn", *staircase]
+    saved = ["clk", "sae", "rblref", f"xarray.xr{TEST_ROW}c{TEST_COLUMN}_sn", *staircase]
     saved += [f"sd{column}" for column in range(COLUMNS)] + [f"q{column}" for column in range(COLUMNS)]
     saved += [f"xsa{column}.bit" for column in range(COLUMNS)] + [f"xsa{column}.ref" for column in range(COLUMNS)]
     stored = {(1, column): level for column, level in enumerate(levels)}
@@ -161,7 +162,8 @@ def trip_pass(header, netlist_path, vdd, vwl, levels, write, folder, name):
               for column in range(COLUMNS)]
     measured = [value_at(wave["time"], wave[f"v({node})"], read_edge) for node in staircase]
     stored_level = value_at(wave["time"], wave[f"v(xarray.xr{TEST_ROW}c{TEST_COLUMN}_sn)"], read_edge)
-    return decisions, np.array(splits), np.array(measured), stored_level
+    reference = value_at(wave["time"], wave["v(rblref)"], instant)
+    return decisions, np.array(splits), np.array(measured), stored_level, reference
 
 
 def trip(header, netlist_path, vdd, vwl, folder, retries=2):
@@ -173,14 +175,15 @@ def trip(header, netlist_path, vdd, vwl, folder, retries=2):
     twice the coarse step and moves by its span, a bounded number of times, until it holds
     both decisions."""
     coarse = np.linspace(0.2, 1.0, COLUMNS) * vdd
-    decisions, _, measured, stored = trip_pass(header, netlist_path, vdd, vwl, coarse, True, folder, "trip_coarse")
+    decisions, _, measured, stored, _ = trip_pass(header, netlist_path, vdd, vwl, coarse, True, folder,
+                                                  "trip_coarse")
     _, low, high = trip_level(measured, decisions)
     span = 2 * (high - low)
     centre = 0.5 * (low + high)
     for attempt in range(retries + 1):
         fine = np.linspace(centre - span / 2, centre + span / 2, COLUMNS)
-        decisions, splits, measured, _ = trip_pass(header, netlist_path, vdd, vwl, fine, False, folder,
-                                                   f"trip_fine_{attempt}")
+        decisions, splits, measured, _, reference = trip_pass(header, netlist_path, vdd, vwl, fine, False, folder,
+                                                              f"trip_fine_{attempt}")
         if all(decisions):
             centre -= span
         elif not any(decisions):
@@ -189,7 +192,8 @@ def trip(header, netlist_path, vdd, vwl, folder, retries=2):
             break
     v_trip, _, _ = trip_level(measured, decisions)
     gain = np.polyfit(measured, splits, 1)[0]
-    return dict(v_trip=v_trip, gain=gain, v_stored=stored, levels=measured, splits=splits, decisions=decisions)
+    return dict(v_trip=v_trip, gain=gain, v_stored=stored, v_reference=reference, levels=measured, splits=splits,
+                decisions=decisions)
 
 
 def reads_after(header, netlist_path, vdd, vwl, hold, folder, name):

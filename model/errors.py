@@ -17,11 +17,12 @@ class RetentionModel:
     The storage node decays as C_sn(V) dV/dt = -I_leak(V, T), so the time to fall from the
     stored level V_0 to V is t(V) = integral from V to V_0 of C_sn(v) / I_leak(v, T) dv.
     The read goes wrong when the node is below V_trip plus the noise frozen at the write
-    (sigma_kTC) and the sense amplifier's untrimmed offset referred to the node
-    (sigma_offset / gain), so P_error(t) = Phi((V_trip - V_sn(t)) / sigma_sn).
+    (sigma_kTC), the sense amplifier's untrimmed offset referred to the node
+    (sigma_offset / gain) and the spread of the cell's own trip level (sigma_cell, the
+    storage and read devices' mismatch), so P_error(t) = Phi((V_trip - V_sn(t)) / sigma_sn).
     """
 
-    def __init__(self, C_sn, I_leak, V_0, V_trip, sigma_kTC, sigma_offset, gain):
+    def __init__(self, C_sn, I_leak, V_0, V_trip, sigma_kTC, sigma_offset, gain, sigma_cell=0.0):
         if gain <= 0:
             raise ValueError("the latch input must rise with the storage level")
         self.C_sn = C_sn
@@ -31,7 +32,8 @@ class RetentionModel:
         self.sigma_kTC = sigma_kTC
         self.sigma_offset = sigma_offset
         self.gain = gain
-        self.sigma_sn = math.hypot(sigma_kTC, sigma_offset / gain)
+        self.sigma_cell = sigma_cell
+        self.sigma_sn = math.sqrt(sigma_kTC ** 2 + (sigma_offset / gain) ** 2 + sigma_cell ** 2)
 
         # the table stops at half the trip level, where P_error is 1 for any sigma_sn of interest,
         # because near 0 V the leakage falls to femtoamperes and changes sign

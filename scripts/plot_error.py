@@ -13,6 +13,7 @@ WIDTH, HEIGHT = 720, 640
 LEFT, RIGHT = 90, 30
 PANELS = ((50, 300), (360, 580))
 MODEL = "#1f4e9c"
+WITHOUT_CELL = "#8fa7ce"
 MARK = "#c03000"
 GRID = "#d0d0d0"
 
@@ -106,6 +107,7 @@ def main():
     level = [float(row["v_sn_v"]) for row in curve]
     floor = 1e-12
     logp = [math.log10(max(float(row["p_error"]), floor)) for row in curve]
+    logp_without_cell = [math.log10(max(float(row["p_error_no_cell_mismatch"]), floor)) for row in curve]
     points = [(float(row["t_hold_us"]) / 1000, row["correct"] == "1", float(row["v_sn_v"])) for row in reads]
     x_range = (0.0, max(hold + [point[0] for point in points]) * 1.02)
 
@@ -115,11 +117,14 @@ def main():
     axis(canvas, top, bottom, x_range, y_range, [(value, f"1e{value}") for value in range(-12, 1, 2)],
          "bit-error probability", "hold (ms)")
     canvas.polyline([(scale(x, *x_range, LEFT, WIDTH - RIGHT), scale(y, *y_range, bottom, top))
+                     for x, y in zip(hold, logp_without_cell)], WITHOUT_CELL)
+    canvas.polyline([(scale(x, *x_range, LEFT, WIDTH - RIGHT), scale(y, *y_range, bottom, top))
                      for x, y in zip(hold, logp)], MODEL)
     for x, correct, _ in points:
         canvas.marker(scale(x, *x_range, LEFT, WIDTH - RIGHT), scale(-12 if correct else 0, *y_range, bottom, top),
                       correct)
-    canvas.text(LEFT, top - 12, "model (line), transistor holds that read correctly (circle) or wrongly (cross)")
+    canvas.text(LEFT, top - 26, "model (dark line), without cell mismatch (light line)")
+    canvas.text(LEFT, top - 10, "transistor holds that read correctly (circle) or wrongly (cross)")
 
     top, bottom = PANELS[1]
     low = min(level + [point[2] for point in points]) - 0.02

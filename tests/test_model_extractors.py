@@ -1,16 +1,19 @@
 import math
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import bench, cell, column, errors, netlist, waveform  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import bench, cell, column, errors, netlist, sense, waveform  # noqa: E402
 from model.waveform import WaveformError  # noqa: E402
 
 VDD = 1.2
 STEP = 10e-12
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 
 def ramp(time, start, duration, low, high):
@@ -177,6 +180,25 @@ def test_decision_fails_on_disagreement_or_a_middle_level(sd, q):
         column.decision(sense_wave(sd, q), 7, VDD, 12e-9)
 
 
+def sae_wave(falls, rises):
+    """SAE high from an earlier cycle, falling at `falls` and rising at `rises`, 100 ps edges."""
+    time = np.arange(0, 30e-9, STEP)
+    sae = VDD - ramp(time, falls, 0.1e-9, 0, VDD) + ramp(time, rises, 0.1e-9, 0, VDD)
+    return {"time": time, "v(sae)": sae}
+
+
+@pytest.mark.parametrize("falls, rises", [(12e-9, 13e-9), (13e-9, 14e-9)])
+def test_sense_instant_is_the_rising_edge_beside_a_falling_one(falls, rises):
+    # a quarter of the swing is crossed 25 ps into the rising ramp
+    assert column.sense_instant(sae_wave(falls, rises), VDD, 10e-9) == pytest.approx(rises + 25e-12, abs=1e-12)
+
+
+def test_sense_instant_ignores_a_rise_before_the_read():
+    wave = sae_wave(12e-9, 13e-9)
+    with pytest.raises(WaveformError):
+        column.sense_instant(wave, VDD, 14e-9)
+
+
 # error model
 
 def constant_model(current=1e-12, sigma_offset=10e-3, gain=1.0):
@@ -206,6 +228,32 @@ def test_retention_at_a_rare_error_comes_earlier():
     model = constant_model()
     sigma = math.hypot(0.5e-3, 10e-3)
     assert model.t_ret(1e-6) == pytest.approx(17e-15 * (0.45 - 4.7534 * sigma) / 1e-12, rel=1e-3)
+
+
+def resistor_model(resistance=10e9, capacitance=15e-15):
+    return errors.RetentionModel(C_sn=lambda v: np.full_like(v, capacitance), I_leak=lambda v: v / resistance,
+                                 V_0=1.1, V_trip=0.65, sigma_kTC=0.5e-3, sigma_offset=10e-3, gain=1.0)
+
+
+@pytest.mark.parametrize("level", [1.0, 0.8, 0.65, 0.4])
+def test_decay_through_a_resistor(level):
+    # t = RC ln(V_0 / V), 150 us for 10 Gohm and 15 fF
+    assert resistor_model().decay_time(level) == pytest.approx(150e-6 * math.log(1.1 / level), rel=1e-4)
+
+
+def test_median_retention_through_a_resistor():
+    assert resistor_model().t_ret(0.5) == pytest.approx(150e-6 * math.log(1.1 / 0.65), rel=1e-4)
+    assert float(resistor_model().V_sn(150e-6)) == pytest.approx(1.1 / math.e, rel=1e-4)
+
+
+def test_cell_spread_adds_to_the_node_sigma():
+    model = errors.RetentionModel(C_sn=lambda v: np.full_like(v, 17e-15), I_leak=lambda v: np.full_like(v, 1e-12),
+                                  V_0=1.1, V_trip=0.65, sigma_kTC=0.5e-3, sigma_offset=10e-3, gain=0.5,
+                                  sigma_cell=28e-3)
+    sigma = math.sqrt(0.5e-3 ** 2 + 20e-3 ** 2 + 28e-3 ** 2)
+    assert model.sigma_sn == pytest.approx(sigma)
+    assert model.t_ret(1e-6) == pytest.approx(17e-15 * (0.45 - 4.7534 * sigma) / 1e-12, rel=1e-3)
+    assert model.t_ret(0.5) == pytest.approx(constant_model().t_ret(0.5))
 
 
 def test_leak_that_charges_the_node_fails():
@@ -244,6 +292,12 @@ def test_cell_slice_without_its_capacitor_fails():
         netlist.cell_elements(netlist.subcircuit(text, "bagel_array"), 0, 0)
 
 
+def test_read_path_copy_takes_the_storage_and_read_devices():
+    lines, _ = netlist.cell_elements(netlist.subcircuit(EXTRACTED, "bagel_array"), 0, 0)
+    copy = sorted(line.split()[:5] for line in cell.read_path(lines, 0, 0, 3))
+    assert copy == [["xread3", "mid3", "rwl", "bitline3", "0"], ["xstore3", "0", "gate3", "mid3", "0"]]
+
+
 def test_word_mates_follow_the_storage_node_and_other_rows_hold():
     lines = cell.sources(["rbl7", "wwl0", "xr0c6_sn", "xr10c7_sn", "xr2c7_sn"], VDD, "xr1c7_sn")
     assert lines == ["vhold_rbl7 rbl7 0 1.2", "vhold_wwl0 wwl0 0 0.0", "vhold_xr0c6_sn xr0c6_sn 0 0.0",
@@ -252,7 +306,7 @@ def test_word_mates_follow_the_storage_node_and_other_rows_hold():
     assert lines == ["vword_xr1c6_sn xr1c6_sn xr1c7_sn 0", "vhold_xr11c6_sn xr11c6_sn 0 0.0"]
 
 
-@pytest.mark.parametrize("retention, runs", [(21e-3, 4), (12e-3, 5), (40e-3, 5)])
+@pytest.mark.parametrize("retention, runs", [(21e-3, 6), (12e-3, 7), (40e-3, 7), (8e-3, 8)])
 def test_transistor_search_brackets_and_widens(retention, runs):
     holds = []
 
@@ -262,11 +316,49 @@ def test_transistor_search_brackets_and_widens(retention, runs):
 
     low, high, results = bench.transistor_retention(reads_correctly, 22e-3)
     assert low < retention < high
+    assert high / low <= bench.RESOLUTION
     assert len(holds) == runs
-    if runs == 4:
-        assert high / low == pytest.approx(1.25 ** 0.5)
+    if runs == 6:
+        assert high / low == pytest.approx(1.25 ** (2 / 16))
+
+
+@pytest.mark.parametrize("t_model, farther", [(21e-3, 20e-3), (20.5e-3, 20e-3), (20.9e-3, 20e-3), (25e-3, 20e-3),
+                                              (15e-3, 20.8e-3)])
+def test_judged_difference_takes_the_farther_end(t_model, farther):
+    end, difference = bench.judged_difference(t_model, 20e-3, 20.8e-3)
+    assert end == farther
+    assert difference == pytest.approx((t_model - farther) / farther * 100)
 
 
 def test_transistor_search_outside_its_widenings_fails():
     with pytest.raises(waveform.NoBracket):
         bench.transistor_retention(lambda hold: hold < 1e-3, 22e-3)
+
+
+# sense pair offset on the kit's devices
+
+def kit_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("".join(f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi",)))
+    return folder
+
+
+def kit_header():
+    return f".lib {KIT / 'models/cornerMOSlv.lib'} mos_tt\n.option seed=1\n.temp 25\n"
+
+
+@pytest.mark.parametrize("shortened, sign", [(None, 0), ("xpull_ref", 1), ("xpull_bit", -1)])
+def test_sense_offset_of_a_short_pair_device_has_its_sign(tmp_path, shortened, sign):
+    # a pair device at 0.13 um needs more gate voltage than its 0.3 um partner at the same current,
+    # and the ref-side device's gate is the bit side, so a short ref-side device needs rbl above rblref
+    text = (ROOT / "cells/bagel_sa.spice").read_text()
+    if shortened:
+        line = next(line for line in text.splitlines() if line.startswith(shortened + " "))
+        text = text.replace(line, line.replace("l=0.3u", "l=0.13u"))
+    pair = sense.characterise(kit_header(), text, VDD, kit_folder(tmp_path))
+    if sign:
+        assert sign * pair["v_offset"] > 10e-3
+    else:
+        assert abs(pair["v_offset"]) < 1e-3
+    assert 3e-3 < pair["sigma_offset"] < 30e-3
