@@ -227,6 +227,38 @@ module logic_tb;
         pd = 1'b0;
     endtask
 
+    // a command on the pins at the edge that samples PD low, which READY has not yet allowed
+    task automatic wake_into_command(input logic write);
+        @(negedge clk);
+        #1;
+        pd = 1'b1;
+        ce = 1'b0;
+        repeat (5)
+            @(negedge clk);
+        #1;
+        ce = 1'b1;
+        we = write;
+        a = $unsigned($random(seed)) % 16;
+        d = $random(seed);
+        pd = 1'b0;
+    endtask
+
+    // a request raised at an edge and held by reads up to the edge before the next one falls
+    // due, so the first is served at the edge that raises the second, and the second must stay
+    task automatic request_held_through_reads();
+        integer earlier;
+        idle(1);
+        while ((since_wake + 1) % REQUEST_PERIOD != 0)
+            idle(1);
+        repeat (REQUEST_PERIOD - 1)
+            read_word();
+        earlier = refreshes;
+        idle(3);
+        if (refreshes - earlier != 2)
+            fail($sformatf("%0d refreshes in the two cycles after a held request, expected 2",
+                           refreshes - earlier));
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
         pd = 1'b1;
@@ -250,6 +282,10 @@ module logic_tb;
         if (refreshes != 1)
             fail($sformatf("%0d refreshes after the first request was due, expected 1", refreshes));
 
+        // a request served at the edge that raises the next
+        repeat (3)
+            request_held_through_reads();
+
         // idle, rows in order and around
         idle(40 * REQUEST_PERIOD);
 
@@ -270,7 +306,15 @@ module logic_tb;
         traffic(3000, 80, 0);
         idle(2);
 
-        if (refreshes < 100 || waited < 10 || wraps < 4 || q_checks < 5000 || wakes != 2)
+        // wakes into a write and into a read
+        wake_into_command(1'b1);
+        traffic(300, 75, 50);
+        wake_into_command(1'b0);
+        traffic(300, 75, 50);
+        request_held_through_reads();
+        idle(2);
+
+        if (refreshes < 100 || waited < 10 || wraps < 4 || q_checks < 5000 || wakes != 4)
             fail($sformatf("coverage: %0d refreshes, %0d waited, %0d wraps, %0d q checks, %0d wakes",
                            refreshes, waited, wraps, q_checks, wakes));
         $display("refreshes = %0d", refreshes);
