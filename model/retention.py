@@ -5,6 +5,9 @@ from pathlib import Path
 from . import column, spice, waveform
 from .bench import environment
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import gen_benches  # noqa: E402
+
 # the stretch asks for 100 us, and a hold read correctly from there up to the first failure is
 # searched on transistors alone, so the model sets neither end of the window
 SHORTEST = 100e-6
@@ -14,7 +17,7 @@ BLOCK_FILES = ("bagel_array", "bagel_rowdec", "bagel_precharge", "bagel_wdrv", "
 
 
 def whole_macro_deck(header, netlist_path, root):
-    """The committed retention deck with its blocks from signoff and the kit's cells."""
+    """The retention deck of the bench generator, with its blocks from signoff and the kit's cells."""
     top = []
     for line in (root / "cells/bagel_store.spice").read_text().splitlines():
         if line.lower().startswith(".include"):
@@ -23,12 +26,10 @@ def whole_macro_deck(header, netlist_path, root):
                 raise spice.SimulationError(f"bagel_store.spice includes {name}, which the bench does not supply")
             continue
         top.append(line)
-    deck = (root / "benches/retention.sp").read_text().splitlines()
-    if deck[1].strip() != ".include ../cells/bagel_store.spice":
-        raise spice.SimulationError("the retention deck no longer includes bagel_store.spice on its second line")
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return "\n".join([deck[0], header, f".include {netlist_path}", f".include {cells}",
-                      f".include {root / 'build/ctrl/bagel_ctrl.spice'}", *top, *deck[2:], ""])
+    includes = [header, f".include {netlist_path}", f".include {cells}", f".include {root / 'build/ctrl/bagel_ctrl.spice'}",
+                *top]
+    return gen_benches.retention(includes)
 
 
 def main():

@@ -491,7 +491,9 @@ def standby():
     return deck("standby: power-down current with the clock running", sequence, control, step=0.5e-9, extra=extra)
 
 
-def retention():
+def retention(includes=None):
+    """The committed deck includes the macro's netlist, and model/retention.py passes the lines
+    that include the blocks and models that signoff supplies."""
     sequence = Sequence()
     wake_up(sequence)
     sequence.write(4, 0xFFFF)
@@ -529,7 +531,11 @@ def retention():
         lines += [*check_reads(sequence, step), "print errors hold_max_v"]
         return lines
 
-    return deck("retention: stored high read after 10 us with the clock stopped", sequence, control, step=0.5e-9)
+    title = "retention: stored high read after 10 us with the clock stopped"
+    if includes is None:
+        return deck(title, sequence, control, step=0.5e-9)
+    lines = [title, *includes, "", *deck(title, sequence, control, step=0.5e-9).split("\n")[len(header(title)):]]
+    return "\n".join(lines)
 
 
 def main(directory):

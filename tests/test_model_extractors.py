@@ -362,3 +362,16 @@ def test_sense_offset_of_a_short_pair_device_has_its_sign(tmp_path, shortened, s
     else:
         assert abs(pair["v_offset"]) < 1e-3
     assert 3e-3 < pair["sigma_offset"] < 30e-3
+
+
+# whole-macro retention deck
+
+def test_retention_deck_takes_the_given_includes():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import gen_benches
+
+    committed = gen_benches.retention().splitlines()
+    assert committed[1] == ".include ../cells/bagel_store.spice"
+    built = gen_benches.retention(["* header", ".include netlist.spice"]).splitlines()
+    assert built[:3] == [committed[0], "* header", ".include netlist.spice"]
+    assert built[3:] == committed[2:]
