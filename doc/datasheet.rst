@@ -160,11 +160,16 @@ Bit errors against hold time
 The error model (model/, described in the architecture document) gives the
 probability that a stored high reads as 0 after a hold. The node decays
 through the storage device's gate, the write device's channel and its
-junction, the noise frozen on the node at the write adds a kT/C spread, and
-the sense amplifier's untrimmed offset, referred to the node, adds another.
-The parameters come from simulations of the extracted cell, the sense
-amplifier pair and one column that the model bench runs at the corner it is
-given.
+junction. The level at which the read turns is spread by the noise frozen on
+the node at the write (kT/C), by the sense amplifier's untrimmed offset
+referred to the node, and by the mismatch of the cell's own storage and read
+devices. The parameters come from simulations of the extracted cell, the
+sense amplifier pair and one column that the model bench runs at the corner
+it is given.
+
+The figures below come from one run of the model bench, `signoff sim
+signoff/bagel_store.toml model --corner tt --at temp=85`, on commit b264625
+(extracted array, schematic periphery).
 
 ==================================  ====================  =================
 parameter at tt and 85 C            value                 circuit
@@ -174,18 +179,31 @@ storage capacitance, C_sn           15.6 fF               extracted cell
 kT/C noise, sigma_kTC               0.58 mV (.noise       extracted cell
                                     estimate)
 sense offset, sigma_offset          9.9 mV                schematic pair
+cell trip spread, sigma_cell        29.3 mV               extracted cell,
+                                                          200 mismatch
+                                                          copies
 trip level, V_trip                  0.663 V               column
-retention at P = 0.5                22.3 ms               model
-retention at P = 1e-6               17.3 ms               model
-retention measured                  19.9 ms to 22.3 ms    column on
-                                    (21.0 ms)             transistors
+retention at P = 0.5                22.25 ms              model
+retention at P = 1e-6               10.64 ms              model
+retention at P = 1e-6 without the   17.29 ms              model
+cell's mismatch
+retention measured, last hold read  21.05 ms              column on
+correctly                                                 transistors
+retention measured, first hold      21.64 ms              column on
+read wrongly                                              transistors
 ==================================  ====================  =================
 
-The model's retention lies 5.7 % from the transistors' (model bench, tt,
-85 C, signoff sim). At ff and 85 C a stored high in a column on transistors
-still read correctly after 7.5 ms and failed after 11.5 ms (retention bench,
-ff, signoff sim), so the 10 us of the specification and the 100 us stretch
-goal are both held with a wide margin.
+The transistor search bisects until its bracket is at most 4 % wide (2.8 %
+in this run, six column runs). The model's retention is judged against the
+end of the bracket farther from it, 21.05 ms, and lies 5.7 % above it. The
+cell's mismatch (sigma_cell, the storage level at which each of 200 mismatch
+copies of the extracted cell draws the nominal cell's read current at the
+trip level) is the largest term of the spread, so it brings the retention at
+1e-6 from 17.29 ms to 10.64 ms and leaves the median unchanged. At ff and
+85 C a stored high in a column on transistors still read correctly after
+7.5 ms and failed after 11.5 ms (retention bench, ff, signoff sim), so the
+10 us of the specification and the 100 us stretch goal are both held with a
+wide margin.
 
 .. image:: bit_error.png
    :width: 80%
@@ -215,18 +233,26 @@ sense amplifier offset           10 mV        -0.05 mV to 0.13 mV        CI run,
 wake, PD low to READY            20 ns        5.25 ns (ff) to 5.55 ns    CI run, wake          extracted array
                                               (ss)
 read current, both rails         200 uA       189.1 uA at tt             CI run, read_power    extracted array
-power-down current, 85 C         1 uA         0.203 uA at tt             CI run, standby       extracted array
+power-down current, 85 C         1 uA (tt)    0.203 uA at tt             CI run, standby       extracted array
                                               (0.171 uA, clock stopped)
+                                              1.18 uA at ff              standby at ff,        extracted array
+                                              (1.15 uA, clock stopped)   fdc2e92
 read margin, rbl to rblref       100 mV       139.0 mV (sf) to           CI run, bagel_array   extracted array
                                               243.0 mV (fs)
 read margin at 1.08 V, ff        100 mV       119.2 mV                   CI run, bitline       extracted array
-model against transistors,       25 %         5.7 %                      CI run, model         model, extracted
-retention at tt and 85 C                                                                       array
-controller logic bench           0 failures   0                          CI run, logic         RTL
+model against transistors,       25 %         5.7 % against 21.05 ms     model at tt and       model, extracted
+retention at tt and 85 C                      (bracket 21.05 ms to       85 C, b264625         array
+                                              21.64 ms)
+controller logic bench           0 failures   0 in 16 466 Q checks and   logic, 9fc2764        RTL
+                                              507 refreshes
 controller, route violations     0            0                          CI run, flow          routed controller
 controller slack, slow / fast    0 ns         0.009 ns / 0.040 ns        CI run, flow          routed controller
 ===============================  ===========  =========================  ====================  ==================
 
 The 3 ns stretch goal for access time is not met (3.56 ns at ss). The
+power-down limit is stated at tt and 85 C. At ff, whose corner is at 85 C,
+the macro draws 1.18 uA in power-down with the clock running and 1.15 uA with
+it stopped (`signoff sim signoff/bagel_store.toml standby --corner ff` on
+commit fdc2e92, extracted array), almost six times the tt figure. The
 figures of the block benches, at every corner and at the crossings of the
 operating range, are in the design notes.

@@ -48,6 +48,28 @@ Refresh case could not see the sense latch
    (0x5555) just before the idle cycle, so both the sense latches and the
    data flops hold the word that row 0 does not.
 
+Logic bench let two slips through
+   Dropping ``& ready`` from the command decode, and swapping the timer and
+   serve branches of the refresh request, each gave 0 failures in the logic
+   bench, because no command stood on the pins at a wake and random traffic
+   never held a request through the 31 reads that make it coincide with the
+   next one. The bench now wakes twice into a command (a write and a read),
+   and three times, plus once after the wakes, holds a request through reads
+   up to the edge before the next one falls due and then expects two
+   refreshes. On copies of the controller the first slip gave 5 failures and
+   the second 334, and the clean controller gives 0 failures in 16 466 Q
+   checks and 507 refreshes (`signoff sim signoff/bagel_store.toml logic`,
+   commit 9fc2764). The swap is planted as tests/faults/refresh_priority.patch,
+   which a copy of the project with the patch applied fails with the same 334
+   failures, and the planted row counter fault now gives 787.
+
+Logic bench hung in a wake
+   The first version of the wake sequence wrote a word and read straight
+   after it. The read task picks only rows already written, and was called
+   before the write's edge, so it searched an empty set in zero simulated
+   time and the bench never ended. The wake sequences are now followed by
+   mixed traffic, whose first command is a write.
+
 Read path
 ---------
 
@@ -402,6 +424,61 @@ Operating point slowed by initial conditions
    in use and the latches to 8.5 s, in the same 258 iterations. The other
    storage nodes are left to the operating point, which holds them near 0
    through the write devices.
+
+Transistor bracket too wide to judge
+   The transistor search bisected its 1.25 window twice, so it ended on a
+   bracket 12 % wide (19.9 ms to 22.3 ms at tt and 85 C), and the judged
+   figure, taken at the geometric middle, could take only four values. The
+   search now bisects until the bracket is at most 4 % wide, which costs six
+   column runs when the first window holds the retention and at most ten
+   after two widenings. The figure is judged against the end of the bracket
+   farther from the model. On commit b264625 the bracket was 21.05 ms to
+   21.64 ms (2.8 %), the model 22.25 ms and the judged figure 5.7 % (model
+   bench at tt and 85 C, 6 column runs of 50 s to 60 s, 6 min 56 s and
+   415 CPU-seconds in all).
+
+Cell mismatch left out of the rare-error retention
+   The storage device's threshold acts on the read current one to one, and
+   the model's spread held only kT/C and the sense offset (12.2 mV), so its
+   retention at 1e-6 was optimistic. The spread of the cell's own trip level
+   is now measured on the extracted cell: each of 200 mismatch copies of its
+   storage and read devices has its storage gate servoed until it draws the
+   nominal cell's read current at the trip level, with its read bitline at
+   rblref's level as the latch starts. That gave 29.3 mV (mean shift
+   -3.2 mV) at tt and 85 C, the same within 0.1 mV with the bitline at 0.7 V
+   or 1.2 V. With it the spread is 31.7 mV and the retention at 1e-6 falls
+   from 17.29 ms to 10.64 ms. The median, which is compared with the
+   transistors, does not move.
+
+Servoed trip level settled at -75 V
+   The first mismatch deck put every copy's storage gate near -75 V. From
+   ngspice's zero start the servo of gain 100 found an operating point at
+   which gate tunnelling carried the forced read current. A .nodeset of each
+   gate at the trip level and each bitline at its target gives the intended
+   point, with every shift within 93 mV.
+
+Retention deck assembled twice
+   The retention bench read the committed whole-macro deck and replaced its
+   second line, the include of the macro netlist, with the lines of the
+   blocks and models that signoff supplies, so a change to the deck's head
+   in the bench generator would have broken the bench only at run time. The
+   generator's retention deck now takes its include lines as an argument, and
+   the bench passes its own. The deck it builds is the same text as before.
+   At ff it gave 0 errors and a largest wordline or bitline of 4.6 uV in the
+   holds, and the column search 7.50 ms read correctly with the first failure
+   at 11.55 ms, in 6 column runs (`signoff sim signoff/bagel_store.toml
+   retention --corner ff`, commit 3ce66db). The run took 16 min 57 s and
+   1018 CPU-seconds, 675 s of it in the whole macro, with other simulations
+   sharing the machine.
+
+Extractor slips the tests let through
+   Three slips, each tried on a copy of model/, passed every extractor test:
+   the leakage taken at mirrored levels in the decay integral, the sign of the
+   pair offset flipped, and SAE taken at a falling edge. Known-answer tests
+   now catch each of them: a node discharged through a resistor (t = RC
+   ln(V_0/V), 5 failures), SAE rising beside a falling edge (2 failures), and
+   a sense pair with one device at 0.13 um on the kit's models, whose offset
+   must take the short device's side (2 failures).
 
 Block bench figures
 -------------------

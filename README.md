@@ -81,7 +81,7 @@ empty.
 | wake_function | 0 bits | 0 at every corner | every corner | extracted array | yes |
 | read_current | at most 200 uA | 189.1 uA (VDD 189.1 uA, of it 113.7 uA through the header; VWL below 0.1 nA) | tt | extracted array | yes |
 | standby_current | at most 1 uA | 0.203 uA with the clock running, 0.171 uA with it stopped | tt, 85 C | extracted array | yes |
-| model_agreement | at most 25 % | 5.7 % (model 22.25 ms, transistors 21.05 ms) | tt, 85 C | model and extracted array | yes |
+| model_agreement | at most 25 % | 5.7 % (model 22.25 ms against 21.05 ms, the end of the transistor bracket 21.05 ms to 21.64 ms farther from it; model bench of commit b264625, not the CI run) | tt, 85 C | model and extracted array | yes |
 | logic_bench | 0 checks | 0 failures in 15 643 Q checks and 479 refreshes | tt | RTL | yes |
 | logic_reset | 0 outputs | 0 | tt | RTL | yes |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed controller | yes |
@@ -122,9 +122,16 @@ rblref. Each sample prints the difference at the instant SAE rises (59.8 mV to
 65 mV.
 
 The error model (model/) measures its parameters at the corner it is run at
-and compares its retention with a one-column transistor hold; both are
-described under Error model in the architecture document. `make plot-error` draws doc/bit_error.png
-from a run of the model bench at tt and 85 C.
+and compares its median retention with a one-column transistor hold, which
+it bisects until the bracket is at most 4 % wide, and judges the difference
+against the end of the bracket farther from the model. Its spread at the
+trip level holds the kT/C noise, the sense offset and the mismatch of the
+cell's own devices (29.3 mV at tt and 85 C, the largest term), which brings
+the retention at a bit-error probability of 1e-6 from 17.29 ms to 10.64 ms.
+The figures are from `signoff sim signoff/bagel_store.toml model --corner tt
+--at temp=85` on commit b264625, and the model is described under Error
+model in the architecture document. `make plot-error` draws
+doc/bit_error.png from a run of the model bench at tt and 85 C.
 
 The run named here is the CI run of commit f1b6d8c on a clean clone
 (`.ci/run`, 60.6 minutes on 8 cores). The block benches (bitline, cell_leak,
