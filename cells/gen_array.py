@@ -13,7 +13,8 @@ BITCELL = """\
 xwrite wbl wwl sn vss sg13_hv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * storage and read stack
-* the long read device slows rbl so that a gate chain can time sae at every corner
+* the long read device slows rbl about fivefold, so that sae from the replica bitline lands
+* while a stored high has taken 0.2 v to 0.4 v off rbl at every corner
 xstore mid sn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0.68u ps=0.98u
 xread rbl rwl mid vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 
@@ -26,8 +27,9 @@ xcap vss sn cap_cmim w=2.83u l=2.83u
 DUMMY = """\
 .subckt bagel_dummy rwl rblref vdd vss
 * reference read path
-* a wider storage device on vdd and the cell's long read device. with the sixteen sense amplifier
-* inputs and the wider precharge device on rblref it falls at about half the rate of a stored high.
+* a wider storage device on vdd and a read device of the cell's length, 0.22 um wide. with the
+* sixteen sense amplifier inputs and the wider precharge device on rblref it falls at about half
+* the rate of a weak stored high.
 xstore mid vdd vss vss sg13_lv_nmos w={store_w}u l={store_l}u ng=1 ad={store_ad}p as={store_as}p pd={store_pd}u ps={store_ps}u
 xread rblref rwl mid vss sg13_lv_nmos w={read_w}u l={read_l}u ng=1 ad={read_ad}p as={read_as}p pd={read_pd}u ps={read_ps}u
 .ends bagel_dummy
@@ -35,7 +37,7 @@ xread rblref rwl mid vss sg13_lv_nmos w={read_w}u l={read_l}u ng=1 ad={read_ad}p
 
 DUMMY_STORE_W = 0.4
 DUMMY_STORE_L = 0.13
-DUMMY_READ_W = 0.3
+DUMMY_READ_W = 0.22
 DUMMY_READ_L = 0.8
 
 

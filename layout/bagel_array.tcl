@@ -53,7 +53,7 @@ set write_device [device sg13_hv_nmos w 0.3 l 1.0 {*}$fet]
 set store_device [device sg13_lv_nmos w 0.15 l 0.13 {*}$fet]
 set read_device [device sg13_lv_nmos w 0.15 l 0.8 {*}$fet]
 set reference_store [device sg13_lv_nmos w 0.4 l 0.13 {*}$fet]
-set reference_read [device sg13_lv_nmos w 0.3 l 0.8 {*}$fet]
+set reference_read [device sg13_lv_nmos w 0.22 l 0.8 {*}$fet]
 set capacitor [device cap_cmim w 2.83 l 2.83]
 
 # shared by every tile
@@ -94,11 +94,11 @@ rect m1 2.32 1.255 2.58 2.585
 pads {m2 m3 m4} 2.45 1.95
 foreach layer {via1 via2 via3 via4} { cut $layer 2.45 1.95 }
 
-# wbl
+# wbl, jogged on metal2 to its track beyond the shield
 rect m1 0.94 2.0 1.2 2.585
-pads m2 1.07 2.1
+rect m2 0.92 1.9 1.75 2.4
 cut via1 1.07 2.15
-cut via2 1.07 2.15
+cut via2 1.6 2.15
 
 # wwl
 rect m1 1.56 2.765 1.96 2.985
@@ -129,7 +129,7 @@ rect m1 2.32 1.345 2.58 2.2
 pads {m2 m3} 2.45 1.95
 cut via1 2.45 1.95
 cut via2 2.45 1.95
-rect m3 0.97 1.85 2.6 2.05
+rect m3 1.5 1.85 2.6 2.05
 
 # tied write device and bottom plate
 rect m1 0.94 2.425 1.28 2.955
@@ -150,7 +150,7 @@ rect m1 0.94 2.0 1.28 2.955
 rect m1 2.24 2.425 2.58 2.955
 pads m2 0.38 0.7
 cut via1 0.38 0.67
-pads m2 1.07 2.1
+rect m2 0.92 1.9 1.75 2.4
 cut via1 1.07 2.15
 pads {m2 m3 m4} 2.45 1.95
 foreach layer {via1 via2 via3 via4} { cut $layer 2.45 1.95 }
@@ -158,7 +158,7 @@ foreach layer {via1 via2 via3 via4} { cut $layer 2.45 1.95 }
 # ties the bitline tracks of an edge column to vss
 load bagel_edge_tie
 cut via2 0.38 0.67
-cut via2 1.07 2.15
+cut via2 1.6 2.15
 
 # array
 load bagel_array
@@ -180,10 +180,16 @@ tiles bagel_edge_tie 0 0 1 [expr {$rows + 2}]
 tiles bagel_edge_tie [expr {($columns + 2) * $pitch}] 0 1 [expr {$rows + 2}]
 
 # bitline tracks, the edge columns' included
+# a vss shield runs between rbl and wbl, tied to the edge rows' dummy wordline tracks
 for {set column -1} {$column <= $columns + 1} {incr column} {
     set x [expr {($column + 1) * $pitch}]
     rect m3 [expr {$x + 0.28}] 0 [expr {$x + 0.48}] $height
-    rect m3 [expr {$x + 0.97}] 0 [expr {$x + 1.17}] $height
+    rect m3 [expr {$x + 1.0}] 0 [expr {$x + 1.2}] $height
+    rect m3 [expr {$x + 1.5}] 0 [expr {$x + 1.7}] $height
+    foreach y [list 0 [expr {$height - $pitch}]] {
+        cut via2 [expr {$x + 1.1}] [expr {$y + 1.32}]
+        cut via2 [expr {$x + 1.1}] [expr {$y + 2.875}]
+    }
 }
 
 # vss strap on the left: rails, top plate rows and their via stacks
@@ -215,11 +221,11 @@ for {set row -1} {$row <= $rows} {incr row} {
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {($column + 1) * $pitch}]
     tag rbl$column m3 [expr {$x + 0.38}] 0.1
-    tag wbl$column m3 [expr {$x + 1.07}] 0.1
+    tag wbl$column m3 [expr {$x + 1.6}] 0.1
 }
 set x [expr {($columns + 1) * $pitch}]
 tag rblref m3 [expr {$x + 0.38}] 0.1
-tag vdd m3 [expr {$x + 1.07}] 0.1
+tag vdd m3 [expr {$x + 1.6}] 0.1
 tag vss m1 -2.2 0.1
 
 select top cell
