@@ -116,18 +116,35 @@ def latchup(cell, layers):
     return untied, farthest, n_plus.count(), ties.count()
 
 
-def overlap(part, other):
-    """Length of part's shadow on other, along other (dbu)."""
-    dx, dy = other.p2.x - other.p1.x, other.p2.y - other.p1.y
+def shadow(part, other):
+    """The strip between part and other where they face each other, or None."""
+    dx, dy = other.dx(), other.dy()
     length = math.hypot(dx, dy)
     if not length:
-        return 0.0
-    along = sorted(((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length for point in (part.p1, part.p2))
-    return max(0.0, min(along[1], length) - max(along[0], 0.0))
+        return None
+
+    def along(point):
+        return ((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length
+
+    first, last = along(part.p1), along(part.p2)
+    start, end = max(min(first, last), 0.0), min(max(first, last), length)
+    if end <= start:
+        return None
+
+    def on_part(distance):
+        share = (distance - first) / (last - first)
+        return db.Point(round(part.p1.x + part.dx() * share), round(part.p1.y + part.dy() * share))
+
+    def on_other(distance):
+        share = distance / length
+        return db.Point(round(other.p1.x + dx * share), round(other.p1.y + dy * share))
+
+    return db.Polygon([on_part(start), on_part(end), on_other(end), on_other(start)])
 
 
 def wide_space(cell, layers, names, space, width, run):
-    """Edge pairs closer than space where one edge lies on a part wider than width over a run above run (um)."""
+    """Runs closer than space beside a part wider than width and longer than run (um), one count each.
+    Pieces of a run that touch are measured as one, so a jog in either edge does not split it."""
     dbu = cell.layout().dbu
     half = round(width / dbu / 2)
     reach = round(run / dbu)
@@ -140,13 +157,19 @@ def wide_space(cell, layers, names, space, width, run):
         wide_edges = wide.edges()
 
         # space_check sees notches too, which a check between two layers would not
-        pairs = metal.space_check(round(space / dbu), False, db.Metrics.Projection, None, reach + 1, None)
+        pairs = metal.space_check(round(space / dbu), False, db.Metrics.Projection, None, None, None)
+        strips = db.Region()
         for pair in pairs.each():
             for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-                beside = db.Edges([edge]) & wide_edges
-                if any(overlap(part, other) > reach for part in beside.each()):
-                    count += 1
-                    break
+                for part in (db.Edges([edge]) & wide_edges).each():
+                    strip = shadow(part, other)
+                    if strip is not None:
+                        strips.insert(strip)
+
+        for piece in strips.merged().each():
+            box = piece.bbox()
+            if max(box.width(), box.height()) > reach:
+                count += 1
     return count
 
 

@@ -145,6 +145,26 @@ def test_only_the_wide_part_of_a_line_counts(tmp_path, wide_length, count):
     assert kit_rules.measure(write(tmp_path, shapes))["metal1_wide_space"] == count
 
 
+@pytest.mark.parametrize("wide_length, count", [(0.95, 0), (1.05, 1)])
+def test_a_line_widened_over_a_run(tmp_path, wide_length, count):
+    # a 0.2 um line widened away from a neighbour 0.2 um away over 3 um
+    shapes = [("metal1", -0.2, 0, 0.2, wide_length), ("metal1", 0, 0, 0.2, 3), ("metal1", 0.4, 0, 0.6, 3)]
+    assert kit_rules.measure(write(tmp_path, shapes))["metal1_wide_space"] == count
+
+
+@pytest.mark.parametrize("jog", [0.0, 0.005])
+def test_a_jog_does_not_split_a_run(tmp_path, jog):
+    # two runs of 0.75 um, the upper one 5 nm nearer when jogged
+    shapes = [("metal2", 0, 0, 0.4, 0.75), ("metal2", 0, 0.75, 0.4 + jog, 3), ("metal2", 0.635, 0, 0.835, 1.5)]
+    assert kit_rules.measure(write(tmp_path, shapes))["metaln_wide_space"] == 1
+
+
+def test_runs_apart_are_not_joined(tmp_path):
+    # two neighbours of 0.75 um each with a 0.3 um gap between them
+    shapes = [("metal2", 0, 0, 0.4, 3), ("metal2", 0.635, 0, 0.835, 0.75), ("metal2", 0.635, 1.05, 0.835, 1.8)]
+    assert kit_rules.measure(write(tmp_path, shapes))["metaln_wide_space"] == 0
+
+
 # inputs that must fail
 
 def test_missing_gds_fails(tmp_path, capsys):
