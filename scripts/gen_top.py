@@ -46,11 +46,11 @@ def top():
     for bit in BITS:
         lines.append(f"xsa{bit} rbl{bit} rblref sae rd sd{bit} q{bit} vddp vdd vss bagel_sa")
 
-    # the array's own wordlines and bitlines come from its extraction
+    # the array's own wordlines and bitlines come from its extraction, pclk from the precharge row's
     lines += ["", "* estimated wire loads"]
     for bit in BITS:
         lines.append(wire(f"sd{bit}", 10))
-    for name in ("sae", "pclk", "wen", "wclk", "rd", "ref"):
+    for name in ("sae", "wen", "wclk", "rd", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
         lines.append(wire(name, CONTROL_UM))
