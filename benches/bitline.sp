@@ -3,10 +3,14 @@ bitline
 .include ../cells/bagel_rowdec.spice
 .include ../cells/bagel_precharge.spice
 .include ../cells/bagel_sa.spice
+.include ../cells/bagel_wdrv.spice
 
 * weak high, 100 mv below vdd
 * the wordline step and 10 us of leakage at ff and 85 c take 100 mv from a written high.
 .param weak_high = {vdd - 0.1}
+
+* level of the real-cell case, searched in the control section for 60 mv below rblref at sae
+.param test_level = {vdd / 2}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -30,7 +34,11 @@ rwr vss wr 50
 rref vss ref 50
 rpd vss pd 50
 
-* wire, the array's own lines come from its extraction
+* wbl2 falls once the first read is over and before the precharge turns on
+vwbl2 wbl2_in 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0)
+rwbl2 wbl2_in wbl2 50
+
+* wire, the array's own lines and pclk come from the extracted array and precharge row
 cw_clk clk 0 17f
 cw_ra0 ra0 0 17f
 cw_ra1 ra1 0 17f
@@ -40,10 +48,9 @@ cw_wr wr 0 17f
 cw_rd rd 0 11.9f
 cw_ref ref 0 11.9f
 cw_sae sae 0 11.9f
-cw_pclk pclk 0 11.9f
 
 xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss bagel_rowdec
-xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp vss bagel_array
+xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp vss bagel_array
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp bagel_precharge
 
 * sense amplifiers
@@ -64,68 +71,69 @@ xsa13 rbl13 rblref sae rd sd13 q13 vddp vdd vss bagel_sa
 xsa14 rbl14 rblref sae rd sd14 q14 vddp vdd vss bagel_sa
 xsa15 rbl15 rblref sae rd sd15 q15 vddp vdd vss bagel_sa
 
-* loads, the refresh mux on sd and a capture flop on q
-xsd_load0 sd_mux0 vss sd0 ref vddp vss sg13g2_mux2_1
+* loads, the write driver on sd and wbl and a capture flop on q
+* wbl2 is driven from its source above, so its driver works into a node of its own
+xwdrv0 vss vss ref sd0 wen wbl0 vddp vss bagel_wdrv
 cw_sd0 sd0 0 1.7f
 xcapture0 captured0 captured_n0 clk q0 vdd vdd vss sg13g2_dfrbp_1
 cw_q0 q0 0 8f
-xsd_load1 sd_mux1 vss sd1 ref vddp vss sg13g2_mux2_1
+xwdrv1 vss vss ref sd1 wen wbl1 vddp vss bagel_wdrv
 cw_sd1 sd1 0 1.7f
 xcapture1 captured1 captured_n1 clk q1 vdd vdd vss sg13g2_dfrbp_1
 cw_q1 q1 0 8f
-xsd_load2 sd_mux2 vss sd2 ref vddp vss sg13g2_mux2_1
+xwdrv2 vss vss ref sd2 wen wbl_free2 vddp vss bagel_wdrv
 cw_sd2 sd2 0 1.7f
 xcapture2 captured2 captured_n2 clk q2 vdd vdd vss sg13g2_dfrbp_1
 cw_q2 q2 0 8f
-xsd_load3 sd_mux3 vss sd3 ref vddp vss sg13g2_mux2_1
+xwdrv3 vss vss ref sd3 wen wbl3 vddp vss bagel_wdrv
 cw_sd3 sd3 0 1.7f
 xcapture3 captured3 captured_n3 clk q3 vdd vdd vss sg13g2_dfrbp_1
 cw_q3 q3 0 8f
-xsd_load4 sd_mux4 vss sd4 ref vddp vss sg13g2_mux2_1
+xwdrv4 vss vss ref sd4 wen wbl4 vddp vss bagel_wdrv
 cw_sd4 sd4 0 1.7f
 xcapture4 captured4 captured_n4 clk q4 vdd vdd vss sg13g2_dfrbp_1
 cw_q4 q4 0 8f
-xsd_load5 sd_mux5 vss sd5 ref vddp vss sg13g2_mux2_1
+xwdrv5 vss vss ref sd5 wen wbl5 vddp vss bagel_wdrv
 cw_sd5 sd5 0 1.7f
 xcapture5 captured5 captured_n5 clk q5 vdd vdd vss sg13g2_dfrbp_1
 cw_q5 q5 0 8f
-xsd_load6 sd_mux6 vss sd6 ref vddp vss sg13g2_mux2_1
+xwdrv6 vss vss ref sd6 wen wbl6 vddp vss bagel_wdrv
 cw_sd6 sd6 0 1.7f
 xcapture6 captured6 captured_n6 clk q6 vdd vdd vss sg13g2_dfrbp_1
 cw_q6 q6 0 8f
-xsd_load7 sd_mux7 vss sd7 ref vddp vss sg13g2_mux2_1
+xwdrv7 vss vss ref sd7 wen wbl7 vddp vss bagel_wdrv
 cw_sd7 sd7 0 1.7f
 xcapture7 captured7 captured_n7 clk q7 vdd vdd vss sg13g2_dfrbp_1
 cw_q7 q7 0 8f
-xsd_load8 sd_mux8 vss sd8 ref vddp vss sg13g2_mux2_1
+xwdrv8 vss vss ref sd8 wen wbl8 vddp vss bagel_wdrv
 cw_sd8 sd8 0 1.7f
 xcapture8 captured8 captured_n8 clk q8 vdd vdd vss sg13g2_dfrbp_1
 cw_q8 q8 0 8f
-xsd_load9 sd_mux9 vss sd9 ref vddp vss sg13g2_mux2_1
+xwdrv9 vss vss ref sd9 wen wbl9 vddp vss bagel_wdrv
 cw_sd9 sd9 0 1.7f
 xcapture9 captured9 captured_n9 clk q9 vdd vdd vss sg13g2_dfrbp_1
 cw_q9 q9 0 8f
-xsd_load10 sd_mux10 vss sd10 ref vddp vss sg13g2_mux2_1
+xwdrv10 vss vss ref sd10 wen wbl10 vddp vss bagel_wdrv
 cw_sd10 sd10 0 1.7f
 xcapture10 captured10 captured_n10 clk q10 vdd vdd vss sg13g2_dfrbp_1
 cw_q10 q10 0 8f
-xsd_load11 sd_mux11 vss sd11 ref vddp vss sg13g2_mux2_1
+xwdrv11 vss vss ref sd11 wen wbl11 vddp vss bagel_wdrv
 cw_sd11 sd11 0 1.7f
 xcapture11 captured11 captured_n11 clk q11 vdd vdd vss sg13g2_dfrbp_1
 cw_q11 q11 0 8f
-xsd_load12 sd_mux12 vss sd12 ref vddp vss sg13g2_mux2_1
+xwdrv12 vss vss ref sd12 wen wbl12 vddp vss bagel_wdrv
 cw_sd12 sd12 0 1.7f
 xcapture12 captured12 captured_n12 clk q12 vdd vdd vss sg13g2_dfrbp_1
 cw_q12 q12 0 8f
-xsd_load13 sd_mux13 vss sd13 ref vddp vss sg13g2_mux2_1
+xwdrv13 vss vss ref sd13 wen wbl13 vddp vss bagel_wdrv
 cw_sd13 sd13 0 1.7f
 xcapture13 captured13 captured_n13 clk q13 vdd vdd vss sg13g2_dfrbp_1
 cw_q13 q13 0 8f
-xsd_load14 sd_mux14 vss sd14 ref vddp vss sg13g2_mux2_1
+xwdrv14 vss vss ref sd14 wen wbl14 vddp vss bagel_wdrv
 cw_sd14 sd14 0 1.7f
 xcapture14 captured14 captured_n14 clk q14 vdd vdd vss sg13g2_dfrbp_1
 cw_q14 q14 0 8f
-xsd_load15 sd_mux15 vss sd15 ref vddp vss sg13g2_mux2_1
+xwdrv15 vss vss ref sd15 wen wbl15 vddp vss bagel_wdrv
 cw_sd15 sd15 0 1.7f
 xcapture15 captured15 captured_n15 clk q15 vdd vdd vss sg13g2_dfrbp_1
 cw_q15 q15 0 8f
@@ -133,6 +141,7 @@ cw_q15 q15 0 8f
 * stored data
 * even columns hold 0 in row 0 under fourteen full highs, the worst leak for a 0, and a weak
 * high in row 1. odd columns hold a weak high in row 0 over zeros, the slowest 1, and 0 in row 1.
+* column 15 holds the real-cell case in row 0 instead of the weak high.
 * each sense latch and q latch starts opposite to its first read, so both reads flip them.
 .ic v(xarray.xr0c0.sn)=0 v(xarray.xr1c0.sn)={weak_high} v(xarray.xr2c0.sn)={vdd} v(xarray.xr3c0.sn)={vdd} v(xarray.xr4c0.sn)={vdd} v(xarray.xr5c0.sn)={vdd}
 + v(xarray.xr6c0.sn)={vdd} v(xarray.xr7c0.sn)={vdd} v(xarray.xr8c0.sn)={vdd} v(xarray.xr9c0.sn)={vdd} v(xarray.xr10c0.sn)={vdd}
@@ -179,7 +188,7 @@ cw_q15 q15 0 8f
 .ic v(xarray.xr0c14.sn)=0 v(xarray.xr1c14.sn)={weak_high} v(xarray.xr2c14.sn)={vdd} v(xarray.xr3c14.sn)={vdd} v(xarray.xr4c14.sn)={vdd} v(xarray.xr5c14.sn)={vdd}
 + v(xarray.xr6c14.sn)={vdd} v(xarray.xr7c14.sn)={vdd} v(xarray.xr8c14.sn)={vdd} v(xarray.xr9c14.sn)={vdd} v(xarray.xr10c14.sn)={vdd}
 + v(xarray.xr11c14.sn)={vdd} v(xarray.xr12c14.sn)={vdd} v(xarray.xr13c14.sn)={vdd} v(xarray.xr14c14.sn)={vdd} v(xarray.xr15c14.sn)={vdd}
-.ic v(xarray.xr0c15.sn)={weak_high} v(xarray.xr1c15.sn)=0 v(xarray.xr2c15.sn)=0 v(xarray.xr3c15.sn)=0 v(xarray.xr4c15.sn)=0 v(xarray.xr5c15.sn)=0
+.ic v(xarray.xr0c15.sn)={test_level} v(xarray.xr1c15.sn)=0 v(xarray.xr2c15.sn)=0 v(xarray.xr3c15.sn)=0 v(xarray.xr4c15.sn)=0 v(xarray.xr5c15.sn)=0
 + v(xarray.xr6c15.sn)=0 v(xarray.xr7c15.sn)=0 v(xarray.xr8c15.sn)=0 v(xarray.xr9c15.sn)=0 v(xarray.xr10c15.sn)=0
 + v(xarray.xr11c15.sn)=0 v(xarray.xr12c15.sn)=0 v(xarray.xr13c15.sn)=0 v(xarray.xr14c15.sn)=0 v(xarray.xr15c15.sn)=0
 .ic v(xsa0.q_i)={vdd} v(xsa0.q_b)=0 v(sd0)={vdd} v(xsa0.sd_b)=0
@@ -199,13 +208,73 @@ cw_q15 q15 0 8f
 .ic v(xsa14.q_i)={vdd} v(xsa14.q_b)=0 v(sd14)={vdd} v(xsa14.sd_b)=0
 .ic v(xsa15.q_i)=0 v(xsa15.q_b)={vdd} v(sd15)=0 v(xsa15.sd_b)={vdd}
 
-.control
-set num_threads=1
-save v(vdd) v(clk) v(rwl0) v(rwl1) v(sae) v(pclk) v(rblref) v(rbl0) v(rbl1)
+.save v(vdd) v(clk) v(rwl0) v(rwl1) v(sae) v(pclk) v(rblref) v(rbl0) v(rbl1)
 + v(xsa0.bit) v(xsa0.ref) v(xsa1.bit) v(xsa1.ref) v(xsa0.set) v(xsa0.reset) v(xsa1.set) v(xsa1.reset)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(sd0) v(sd1) v(sd2) v(sd3) v(sd4) v(sd5) v(sd6) v(sd7) v(sd8) v(sd9) v(sd10) v(sd11) v(sd12) v(sd13) v(sd14) v(sd15)
 + v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7) v(captured8) v(captured9) v(captured10) v(captured11) v(captured12) v(captured13) v(captured14) v(captured15)
++ v(rbl2) v(rbl3) v(wbl2) v(rbl15) v(xsa15.bit) v(xsa15.ref)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* level of the real cell in column 15 for 60 mv below rblref at sae, from short runs through the
+* first sae. the stored 0 and the weak high of the other columns bound it, and each run narrows
+* the bound by false position.
+tran 5p 4.6n 0 10p
+let half = v(vdd)[0] / 2
+meas tran t_probe when v(sae)=$&half rise=1
+meas tran ref_probe find v(rblref) at=$&t_probe
+meas tran low_probe find v(rbl0) at=$&t_probe
+meas tran high_probe find v(rbl1) at=$&t_probe
+meas tran test_probe find v(rbl15) at=$&t_probe
+let level_low = 0
+let below_low = ref_probe - low_probe - 0.06
+let level_high = v(vdd)[0] - 0.1
+let below_high = ref_probe - high_probe - 0.06
+let level_try = v(vdd)[0] / 2
+let below_try = ref_probe - test_probe - 0.06
+repeat 3
+  if below_try lt 0
+    let level_low = level_try
+    let below_low = below_try
+  else
+    let level_high = level_try
+    let below_high = below_try
+  end
+  let level_try = level_low - below_low * (level_high - level_low) / (below_high - below_low)
+  set level_low = $&level_low
+  set below_low = $&below_low
+  set level_high = $&level_high
+  set below_high = $&below_high
+  set level_try = $&level_try
+  alterparam test_level = $level_try
+  reset
+  tran 5p 4.6n 0 10p
+  let half = v(vdd)[0] / 2
+  meas tran t_probe when v(sae)=$&half rise=1
+  meas tran ref_probe find v(rblref) at=$&t_probe
+  meas tran test_probe find v(rbl15) at=$&t_probe
+  let level_low = $level_low
+  let below_low = $below_low
+  let level_high = $level_high
+  let below_high = $below_high
+  let level_try = $level_try
+  let below_try = ref_probe - test_probe - 0.06
+end
+if below_try lt 0
+  let level_low = level_try
+  let below_low = below_try
+else
+  let level_high = level_try
+  let below_high = below_try
+end
+let level_try = level_low - below_low * (level_high - level_low) / (below_high - below_low)
+set level_try = $&level_try
+alterparam test_level = $level_try
+reset
 tran 5p 22.8n 0 10p
 wrdata bitline.txt v(clk) v(rwl0) v(rwl1) v(sae) v(pclk) v(rblref) v(rbl0) v(rbl1) v(xsa0.bit) v(xsa0.ref) v(xsa1.bit) v(xsa1.ref) v(q0) v(q1) v(sd0) v(sd1)
 let half = v(vdd)[0] / 2
@@ -316,6 +385,26 @@ foreach col 1 3 5 7 9 11 13 15
   let checked = checked + 1 + 0 * q_first_$col * sd_first_$col * q_second_$col * sd_second_$col * captured_first_$col * captured_second_$col
 end
 
+* step on a floating rbl when wbl2 falls, its own column and the neighbour to its right
+meas tran own_before find v(rbl2) at=5.45n
+meas tran own_after find v(rbl2) at=6.4n
+meas tran neighbour_before find v(rbl3) at=5.45n
+meas tran neighbour_after find v(rbl3) at=6.4n
+let rbl_step_mv = (own_before - own_after) * 1000
+let rbl_step_neighbour_mv = (neighbour_before - neighbour_after) * 1000
+
+* real cell in column 15, rbl15 against rblref and the latch's private nodes as sae rises
+let real_input = v(rblref) - v(rbl15)
+let real_pair = v(xsa15.bit) - v(xsa15.ref)
+let t_resolve1 = t_sae1 + 0.15e-9
+meas tran real_below find real_input at=$&t_sae1
+meas tran real_split find real_pair at=$&t_sae1
+meas tran real_resolved find real_pair at=$&t_resolve1
+let real_level = $level_try
+let real_below_mv = real_below * 1000
+let real_split_mv = real_split * 1000
+let real_resolved_mv = real_resolved * 1000
+
 print t_sae_ns t_rwl_sae_ns t_sae_rwl_off_ns
 print dv_ref_mv dv_high_mv dv_low_mv rate_ratio margin_low_mv margin_high_mv split_low_mv split_high_mv
 if t_both lt 1
@@ -329,6 +418,12 @@ if checked eq 16
   print read_errors
 else
   echo only $&checked of 16 columns were measured
+end
+print rbl_step_mv rbl_step_neighbour_mv
+if (real_below_mv ge 55) and (real_below_mv le 65)
+  print real_level real_below_mv real_split_mv real_resolved_mv
+else
+  echo the real cell left rbl15 $&real_below_mv mV below rblref at sae, outside 55 mV to 65 mV
 end
 .endc
 .end

@@ -28,6 +28,8 @@ xcell wwl rwl wbl rbl vss bagel_bitcell
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(xcell.sn) @n.xcell.xstore.nsg13_lv_nmos[ige] @n.xcell.xwrite.nsg13_hv_nmos[ids] @n.xcell.xwrite.nsg13_hv_nmos[ijs] @n.xcell.xwrite.nsg13_hv_nmos[ijd] @n.xcell.xwrite.nsg13_hv_nmos[sdint]
 tran 10p 10.005u 0 20n
 wrdata cell_leak.txt v(xcell.sn)

@@ -9,16 +9,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+from model.waveform import WaveformError, read_wrdata  # noqa: E402
 
 CONFIG = "signoff/bagel_store.toml"
 
-READ_VECTORS = ["clk", "rwl0", "rwl1", "sae", "pclk", "rblref", "rbl0", "rbl1",
-                "bit0", "ref0", "bit1", "ref1", "q0", "q1", "sd0", "sd1"]
+READ_VECTORS = ["clk", "rwl0", "sae", "rblref", "rbl0", "rbl1", "q0", "q1"]
 
 
 def run_bench(bench, corner, at, out):
@@ -30,17 +32,13 @@ def run_bench(bench, corner, at, out):
         sys.exit(f"{bench} at {corner} failed:\n{result.stdout}\n{result.stderr}")
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file, which repeats the time before every vector."""
-    if not path.is_file():
-        sys.exit(f"no waveform file {path}")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        sys.exit(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
-    waves = {"time": data[:, 0]}
-    for index, name in enumerate(names):
-        waves[name] = data[:, 2 * index + 1]
-    return waves
+def read_waves(path, names):
+    """The named voltages of a wrdata file, keyed by node."""
+    try:
+        waves = read_wrdata(path, [f"v({name})" for name in names])
+    except WaveformError as error:
+        sys.exit(str(error))
+    return {"time": waves["time"], **{name: waves[f"v({name})"] for name in names}}
 
 
 def find_one(folder, name):
@@ -52,7 +50,7 @@ def find_one(folder, name):
 
 def plot_read(out, png):
     run_bench("bitline", "tt", "vdd=1.2", out)
-    waves = read_wrdata(find_one(out, "bitline.txt"), READ_VECTORS)
+    waves = read_waves(find_one(out, "bitline.txt"), READ_VECTORS)
     time_ns = waves["time"] * 1e9
     window = time_ns <= 12.0
 
@@ -77,11 +75,11 @@ def plot_read(out, png):
 
 def plot_hold(out, png):
     run_bench("cell_leak", "ff", None, out)
-    waves = read_wrdata(find_one(out, "cell_leak.txt"), ["sn"])
+    waves = read_waves(find_one(out, "cell_leak.txt"), ["xcell.sn"])
     time_us = waves["time"] * 1e6
 
     time = waves["time"]
-    node = waves["sn"]
+    node = waves["xcell.sn"]
     write = time <= 10e-9
 
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0))
