@@ -306,6 +306,41 @@ generators. The cell is 4.3 um by 4.3 um, the array with its reference column
 and a ring of edge dummy cells 84.9 um by 77.4 um. The figures below come from
 `signoff run signoff/bagel_array.toml` on the extracted layout.
 
+Each column carries three Metal3 tracks over the whole array height, at these
+offsets from the column's left edge (column c at x = 4.3 (c + 1) um, the
+reference column at 73.1 um):
+
+=====================================  ==============
+track                                  x (um)
+=====================================  ==============
+rbl, rblref in the reference column    0.28 to 0.48
+vss shield                             1.00 to 1.20
+wbl, vdd in the reference column       1.50 to 1.70
+=====================================  ==============
+
+The rbl and wbl ports are labelled at the bottom edge at 0.38 um and 1.60 um.
+The shields are tied to vss by Via2 onto the dummy wordline tracks of both
+edge rows, and the edge columns carry the same three tracks, all on vss.
+The cell's wbl via stack reaches its track through a Metal2 jog from
+0.92 um to 1.75 um, between the rwl and wwl tracks.
+
+Read margin of the array bench (`signoff run signoff/bagel_array.toml`,
+this worktree's run, extracted array, rbl against rblref 0.5 ns after RWL):
+
+======  ===========  ===========
+corner  high side    low side
+        (mV)         (mV)
+======  ===========  ===========
+tt      204.4        191.0
+ss      111.0        112.9
+ff      260.3        236.6
+sf      126.4        132.7
+fs      242.8        218.2
+======  ===========  ===========
+
+DRC and LVS are clean, every kit-rule row measures 0 and the reference
+width fault fails LVS.
+
 LVS mismatch on every capacitor
    The schematic put the storage node on the MIM top plate, but TopMetal1's
    1.64 um width and space leave no room inside the pitch to bring each
@@ -352,6 +387,131 @@ Rule measurement missed a notch
    in the kit's deck, missed a notch inside one wide line. It is now a
    single-layer space check that counts only pairs whose run beside the wide
    part is above the limit.
+
+Read bitline coupled to its write bitline
+   The first drawing ran wbl 0.49 um beside rbl on Metal3 with nothing
+   between, so 6.59 fF of rbl's 15.37 fF was to its own wbl and a falling
+   wbl moved a floating rbl by about 0.3 V. A vss shield now runs between
+   them and wbl moved right, and the reference column has the same shield
+   between rblref and its vdd track. The extraction (`signoff extract
+   signoff/bagel_array.toml bagel_array`, capacitance only) before, on
+   fdc2e92, and after:
+
+   ====================================  ========  ========
+   line and neighbour                    before    after
+                                         (fF)      (fF)
+   ====================================  ========  ========
+   rbl7, total                           15.37     14.98
+   rbl7 to wbl7                          6.59      0.08
+   rbl7 to wbl6                          0.77      0.91
+   rbl7 to each rwl                      0.11      0.11
+   rbl7 to each wwl                      0.04      0.04
+   rbl7 to a storage node, largest       0.07      0.06
+   rblref, total                         15.36     15.00
+   rblref to the vdd track               6.56      0.04
+   rblref to wbl15                       0.77      0.91
+   rblref to each rwl                    0.11      0.11
+   wbl7, total                           15.33     23.03
+   wbl7 to each of its storage nodes     0.15      0.17
+   ====================================  ========  ========
+
+   No switching line now couples more than 0.91 fF to rbl or rblref, and
+   rbl is back near the 15.4 fF that the replica bitline and the sense
+   bench assume. wbl carries 50 % more, mostly to the shield.
+
+Read margin lost with the shield
+   With the shield 0.24 um from rbl (shield at 0.72 um, wbl at 1.16 um) rbl
+   carried 23.2 fF, and the array bench gave 67.3 mV on the high side at ss
+   and 79.9 mV at sf. Part of the earlier margin had come from the
+   coupling itself: the bench lowers the weak-high columns' wbl 0.4 ns
+   before RWL, and the precharge device cannot restore rbl in that time, so
+   the unshielded layout started the weak high lower. A copy of the ss deck
+   on the fdc2e92 extraction gave 160.5 mV there, with the weak-high rbl at
+   0.761 V at the sample against 0.852 V with the shield. The shield moved
+   to 0.52 um from rbl, which brought rbl to 14.98 fF (78.2 mV high, 145.7 mV
+   low at ss), and the reference read device was narrowed from 0.3 um to
+   0.22 um, which centres rblref between the weak high and the 0 at ss. A
+   width of 0.25 um gave 98.2 mV and 125.7 mV at ss. The planted fault now
+   draws 0.15 um against the schematic's 0.22 um.
+
+Reference width cannot serve both read-margin rows
+   With the 0.22 um reference read device the bitline bench at ff and
+   1.08 V gave 86.3 mV on the low side (`signoff sim
+   signoff/bagel_store.toml bitline --corner ff`, this worktree's run),
+   below the 100 mV of read_margin_low_supply, which had 119.2 mV before
+   the shield. The array bench at ss wants a slower rblref and this row a
+   faster one. Copies of the two decks with the reference devices changed
+   in the extraction gave:
+
+   ======================  ====================  =========================
+   store and read width    array, ss, high side  bitline, ff 1.08 V, low
+   (um)                    (mV)                  side (mV)
+   ======================  ====================  =========================
+   0.4, 0.22 (drawn)       111.0                 86.3
+   0.4, 0.25               98.2
+   0.4, 0.26                                     103.0
+   0.4, 0.30               78.2                  117.9
+   0.2, 0.26               110.8                 90.0
+   0.2, 0.28                                     95.8
+   0.15, 0.30              96.7
+   ======================  ====================  =========================
+
+   No read width meets both, and a narrower storage device helps by only a
+   few millivolts. Two effects make the rows disagree. The array bench
+   samples at a fixed 0.5 ns after RWL, while SAE fires 0.90 ns after RWL
+   at ss in the bitline bench, and at SAE the rising edge lifts the shared
+   rblref by some 27 mV, which the bitline bench counts against the low
+   side. The drawn width keeps the array row met, and read_margin_low_supply
+   is open until the reference tracks the cell better over the corners.
+
+Rule measurement split a run at a jog
+   The wide-line check asked KLayout's space check for pairs with a
+   projection above the run, so a run broken by a 5 nm jog in either edge
+   was two short pieces and measured 0, and no test failed when the run
+   condition was relaxed to any length. The check now takes every pair
+   under the space, turns the part beside the wide line into a strip,
+   merges touching strips and counts each piece longer than the run. Tests
+   cover a line widened over 0.95 um and 1.05 um beside a long neighbour, a
+   5 nm jog, and two runs apart.
+
+Precharge layout
+----------------
+
+layout/bagel_precharge.tcl draws the seventeen devices of
+cells/bagel_precharge.spice as one row at the array's pitch, 81.7 um by
+4.4 um, whose origin sits at the array's origin in x. Each device lies under
+its column with its drain at 0.38 um from the column's left edge, where a via
+stack lifts it to the rbl track on Metal3. The track crosses the row from edge
+to edge, so that the array above and the sense amplifier below meet it at the
+same place, and the rbl and rblref pins are labelled at the top edge (at
+4.3 (c + 1) + 0.38 um, rblref at 73.48 um). pclk runs as a Metal1 bus
+along the top and vddp along the bottom, over an N+ tap strip in the row's one
+NWell, which ends 0.8 um below the top edge. The row uses Metal1 to Metal3
+only. It holds no substrate tie, since it has no NMOS.
+
+wbl passes over the precharge row and the sense amplifier on Metal4, drawn
+with the column's assembly. Its coupling to rbl, pclk and the sense
+amplifier's nodes there is not simulated until the column is extracted as a
+whole.
+
+The extracted pclk bus carries 11.7 fF (6.0 fF of it to vddp), which replaces
+the 11.9 fF wire estimate in cells/bagel_store.spice, and each rbl 0.53 fF.
+`signoff run signoff/bagel_precharge.toml` (this worktree's run) is clean in
+DRC and LVS and gives these restore times, from the falling clock edge to a
+fully discharged rbl15 within 50 mV of vddp. The bench drives pclk through
+the row decoder's two pclk inverters from a 50 ohm source with 100 ps edges,
+and loads the row with the extracted array and the sixteen sense amplifier
+inputs:
+
+======  ============
+corner  restore (ns)
+======  ============
+tt      0.765
+ss      1.145
+ff      0.560
+sf      0.863
+fs      0.776
+======  ============
 
 Error model
 -----------
@@ -463,6 +623,55 @@ ff      0.389        135.3        213.0        0
 sf      0.656        160.7        178.8        0
 fs      0.498        183.3        228.2        0
 ======  ===========  ===========  ===========  ======
+
+Bitline bench on the shielded array (`signoff sim signoff/bagel_store.toml
+bitline --corner C`, this worktree's run, extracted array and precharge row,
+write drivers on sd). The row's supply of 1.08 V applies at tt too:
+
+=======================================  ==========  ==========
+figure                                   tt, 1.08 V  ss, 1.08 V
+=======================================  ==========  ==========
+RWL to SAE (ns)                          0.653       0.896
+low margin (mV)                          126.3       160.2
+high margin (mV)                         232.8       235.1
+rbl step, own wbl falling (mV)           5.9         6.2
+rbl step, neighbour's wbl falling (mV)   52.7        52.7
+real cell, storage level (V)             0.661       0.744
+real cell, rblref minus rbl at SAE (mV)  60.0        60.0
+real cell, bit minus ref at SAE (mV)     -14.0       -16.1
+same, 0.15 ns after SAE (mV)             -20.2       -15.4
+read errors                              0           0
+=======================================  ==========  ==========
+
+The rbl steps are taken on a floating rbl with the precharge off, when wbl2
+falls from VDD in 0.1 ns. The neighbour's step now dominates (0.91 fF from
+wbl to the next column's rbl against 0.08 fF to its own). wbl stays low
+through every read, so neither step reaches a sense amplifier in normal
+operation.
+
+The bench now takes 9.2 minutes at tt (one thread, 7.4 at ff) against 2.6
+minutes before. The sixteen write drivers on sd account for about 3 minutes
+at tt, and the four short runs of the level search for about 4.7 minutes at
+ff, each with its own operating point.
+
+Real cell split well below the bench source's
+   The real-cell case searches the level of a cell in column 15 by false
+   position over four short runs, until rbl15 lies 60 mV below rblref at
+   the instant SAE rises, the same instant at which the sense bench reads
+   its applied difference. The latch's private nodes then differ by only
+   14 mV to 16 mV, against 55.7 mV to 59.6 mV at 0.15 ns after SAE in one
+   sample of the sense bench at ss (`signoff sim signoff/bagel_store.toml
+   sense --corner ss --samples 2`, sample 1, this worktree's run). A copy
+   of the ss deck at the level found, rerun with its waveforms written,
+   shows why: 0.1 ns before SAE rbl15 lay only 12.6 mV below
+   rblref, and the rising SAE edge lifted the shared rblref by about 27 mV
+   in 50 ps through the sixteen isolation devices, while rbl15 went on
+   falling. The sense bench's follower copies that kick onto the column
+   under test, so its 60 mV holds through the edge. A real cell that gives
+   60 mV at the SAE instant hands the latch about a quarter of it, not
+   much above the pair's offset sigma of about 11 mV. This is open: the
+   sense rows judge a difference that a real cell does not deliver to the
+   latch.
 
 Crossings
 ---------
