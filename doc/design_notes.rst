@@ -650,9 +650,9 @@ through every read, so neither step reaches a sense amplifier in normal
 operation.
 
 The bench now takes 9.2 minutes at tt (one thread, 7.4 at ff) against 2.6
-minutes before. The sixteen write drivers on sd account for about 3 minutes
-at tt, and the four short runs of the level search for about 4.7 minutes at
-ff, each with its own operating point.
+minutes before at tt. A copy of the ff deck without the level search took
+2.7 minutes, so the search's four short runs, each with its own operating
+point, cost about 4.7 minutes there.
 
 Real cell split well below the bench source's
    The real-cell case searches the level of a cell in column 15 by false
