@@ -146,7 +146,6 @@ rect m1 1.15 [expr {$yA + 0.45}] 1.76 [expr {$yA + 0.75}]
 
 set vss_AD [expr {$yD - 0.58}]
 rail $vss_AD
-tap p 1.585 $vss_AD 0.33 0.38
 fet set_g_n nmos 0.3 0.13 2 0.77 $yD
 fet q_n nmos 0.5 0.13 1 2.15 [expr {$yD + 0.1}]
 fet reset_g_n nmos 0.3 0.13 2 3.53 $yD
@@ -157,7 +156,7 @@ foreach x [list $gx(set_g_n,0) $gx(set_g_n,1) 2.15 $gx(reset_g_n,0) $gx(reset_g_
 
 set vss_DC [expr {$yC - 0.5}]
 rail $vss_DC
-tap p 2.0 $vss_DC 0.5
+tap p 2.0 $vss_DC 0.6 0.5
 fet q_n12 nmos 0.3 0.13 2 0.77 $yC none
 fet qb_n12 nmos 0.3 0.13 2 3.53 $yC none
 tie q_n12 2 $vss_DC
@@ -248,34 +247,42 @@ v2 2.15 [expr {$pady(q_n) + 0.13}] 0.24
 v m3 2.15 [expr {$pady(q_n) + 0.13}] $qb_low
 v2 2.15 $qb_low
 
+# vertical lanes in metal3 over the latch, mirrored about the cell's centre so that bit and ref
+# see the same neighbours: sae_late 0.3, sd 0.71, set 1.12, bit 1.64, tail or sd_b 2.15, ref 2.66,
+# reset 3.18, sae 3.59, sae_late_b 4.0
+
 # latch tail, with the third sae inverter's nmos beside it
 set vss_T [expr {$yB + 1.1}]
 set yT [expr {$vss_T + 0.55}]
 rail $vss_T
-tap p 0.8 $vss_T 0.6
+tap p 0.8 $vss_T 0.6 0.5
 fet tail nmos 0.5 0.13 2 2.15 $yT
 fet sae_lbn nmos 0.15 0.13 1 3.7 [expr {$yT + 0.1}]
 foreach {name i} {tail 0 tail 2 sae_lbn 0} { tie $name $i $vss_T }
 
-# sd leaves the bottom edge on its own lane
+# sd leaves the bottom edge on its own lane; set and reset step over to theirs
 v m3 4.195 0 $vss_T
 tag sd m3 4.195 0.1
 v2 4.195 $vss_T
-h m2 $vss_T 1.12 4.195
-v2 1.12 $vss_T
+h m2 $vss_T 0.71 4.195
+v2 0.71 $vss_T
+h m3 $vss_T 1.12 1.64
+h m3 $vss_T 2.66 3.18
 
 # sae_late on the tail gates; sae_late_b and the tail on their lanes
 set top_T [expr {$yT + 0.6}]
 foreach {name i} {tail 0 tail 1 sae_lbn 0} { gate $name $i }
-h m2 $top_T 1.895 3.7
+h m2 $top_T 0.3 3.7
+v2 0.3 $top_T
 dn sae_lbn 1
-h m2 [expr {$yT + 0.03}] 3.18 3.985
-v2 3.18 [expr {$yT + 0.03}]
+h m2 [expr {$yT + 0.03}] 3.985 4.0
+v2 4.0 [expr {$yT + 0.03}]
+pad2 4.0 [expr {$yT + 0.03}]
 on tail 1
 v2 2.15 $yT 0.24
 
 # latch pair in two rows, each device split in two fingers on a common centroid, with a dummy
-# gate on vss at each end; the gates cross over between the rows, one in poly and one in metal1
+# gate at each end; the gates cross over between the rows, one in poly and one in metal1
 set yH [expr {$yT + 1.25}]
 set yI [expr {$yH + 1.8}]
 fet pair_a nmos 0.5 0.3 4 2.15 $yH
@@ -284,11 +291,11 @@ foreach i {0 1 2 3 4} {
     on pair_a $i
     on pair_b $i
 }
-h m2 $yH 0.3 1.47
-h m2 $yH 2.83 4.0
-v2 0.3 $yH
+h m2 $yH 0.79 1.64
+h m2 $yH 2.66 3.51
+v2 1.64 $yH
 v2 2.15 $yH 0.24
-v2 4.0 $yH
+v2 2.66 $yH
 v2 2.15 $yI 0.24
 v m3 2.15 $yT $yI
 
@@ -323,8 +330,8 @@ rect m1 1.73 [expr {$yH + 0.73}] 1.89 [expr {$yI - 0.39}]
 # bit: first-row drains, the gates and the second-row drains
 set cross [expr {$yH + 0.64}]
 rect via1 2.39 [expr {$cross - 0.1}] 2.59 [expr {$cross + 0.1}]
-h m2 $cross 0.3 3.51
-v2 0.3 $cross
+h m2 $cross 1.64 3.51
+v2 1.64 $cross
 h m2 $yI 2.83 3.51
 v m2 3.51 $cross $yI
 
@@ -332,20 +339,20 @@ v m2 3.51 $cross $yI
 set vss_IE [expr {$yI + 1.06}]
 rail $vss_IE
 gate pair_b 2
-h m2 [expr {$yI + 0.6}] 2.49 4.0
-v2 4.0 [expr {$yI + 0.6}]
+h m2 [expr {$yI + 0.6}] 2.4 3.0
+v2 2.66 [expr {$yI + 0.6}]
 h m2 $yI 0.79 1.47
 v m2 0.79 $yI $vss_IE
-h m2 $vss_IE 0.79 4.0
-v2 4.0 $vss_IE
+h m2 $vss_IE 0.79 2.66
+v2 2.66 $vss_IE
 
-# sense latch nmos
+# sense latch nmos; the fingers of each nor gate are alike, so their gates are placed for the lanes
 set yE [expr {$yI + 1.62}]
 fet sd_n nmos 0.15 0.13 2 0.83 $yE
 fet sdb_n nmos 0.15 0.13 2 3.47 $yE
 foreach {name i} {sd_n 0 sd_n 2 sdb_n 0 sdb_n 2} { tie $name $i $vss_IE }
 dn sd_n 1
-v2 1.12 [expr {$yE - 0.07}]
+v2 0.71 [expr {$yE - 0.07}]
 h m2 [expr {$yE - 0.07}] 0.6 1.3
 dn sdb_n 1
 h m2 [expr {$yE - 0.07}] 2.15 3.47
@@ -361,11 +368,11 @@ v m2 3.185 $track1 $track2
 h m2 $track2 1.12 3.185
 v2 1.12 $track2
 v m2 0.545 $track1 $track3
-h m2 $track3 0.545 2.66
-v2 2.66 $track3
+h m2 $track3 0.545 3.18
+v2 3.18 $track3
 v m2 3.755 $track1 $track4
-h m2 $track4 1.64 3.755
-v2 1.64 $track4
+h m2 $track4 0.71 3.755
+v2 0.71 $track4
 set vss_EJ $track2
 rail $vss_EJ
 
@@ -399,33 +406,31 @@ proc polycont {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 polycont 1.88 $gates_bit
-h m2 $gates_bit 0.3 1.88
-v2 0.3 $gates_bit
+h m2 $gates_bit 1.3 1.88
+v2 1.64 $gates_bit
 polycont 2.42 $gates_bit
-h m2 $gates_bit 2.42 4.0
-v2 4.0 $gates_bit
+h m2 $gates_bit 2.42 3.0
+v2 2.66 $gates_bit
 
 # sae_late, set, reset and sae_b between the rows
 up sae_ln 0
 dn sae_lp 0
-h m2 [expr {$yJ + 0.07}] 0.345 0.71
-v2 0.71 [expr {$yJ + 0.07}]
-pad2 0.71 [expr {$yJ + 0.07}]
-h m2 [expr {$yK - 0.07}] 0.345 0.71
-v2 0.71 [expr {$yK - 0.07}]
-pad2 0.71 [expr {$yK - 0.07}]
+v2 0.3 [expr {$yJ + 0.07}]
+rect m2 0.15 [expr {$yJ - 0.03}] 0.45 [expr {$yJ + 0.45}]
+v2 0.3 [expr {$yK - 0.07}]
+pad2 0.3 [expr {$yK - 0.07}]
 up set_n 0
-v2 1.64 [expr {$yJ + 0.07}]
-h m2 [expr {$yJ + 0.07}] 1.3 1.9
+h m2 [expr {$yJ + 0.07}] 1.12 1.58
+v2 1.12 [expr {$yJ + 0.07}]
 dn set_p 0
-v2 1.64 [expr {$yK - 0.07}]
-pad2 1.64 [expr {$yK - 0.07}]
+h m2 [expr {$yK - 0.07}] 1.12 1.64
+v2 1.12 [expr {$yK - 0.07}]
 up set_n 2
-v2 2.66 [expr {$yJ + 0.07}]
-h m2 [expr {$yJ + 0.07}] 2.4 3.0
+h m2 [expr {$yJ + 0.07}] 2.72 3.18
+v2 3.18 [expr {$yJ + 0.07}]
 dn set_p 2
-v2 2.66 [expr {$yK - 0.07}]
-pad2 2.66 [expr {$yK - 0.07}]
+h m2 [expr {$yK - 0.07}] 2.66 3.18
+v2 3.18 [expr {$yK - 0.07}]
 rect m1 3.9 $yJ 4.06 $yK
 v1 3.98 $gates_sae_b
 h m2 $gates_sae_b 0.6 3.98
@@ -454,23 +459,24 @@ set late_b_KL [expr {$yK + 1.09}]
 set ref_KL [expr {$yK + 1.55}]
 rect m1 1.39 [expr {$ref_KL - 0.18}] 1.65 $yL
 v1 1.52 $ref_KL
-h m2 $ref_KL 1.52 4.0
-v2 4.0 $ref_KL
+h m2 $ref_KL 1.52 2.66
+v2 2.66 $ref_KL
 rect m1 0.725 [expr {$late_b_KL - 0.18}] 0.985 [expr {$yL + 0.08}]
 v1 0.855 $late_b_KL
-h m2 $late_b_KL 0.855 3.18
-v2 3.18 $late_b_KL
+h m2 $late_b_KL 0.855 4.0
+v2 4.0 $late_b_KL
 up loads 2
-h m2 [expr {$yL + 0.07}] 0.3 2.78
-v2 0.3 [expr {$yL + 0.07}]
+h m2 [expr {$yL + 0.07}] 1.64 2.78
+v2 1.64 [expr {$yL + 0.07}]
 gate sae_lbp 0
-v2 0.71 [expr {$yL + 0.5}]
-h m2 [expr {$yL + 0.5}] 0.35 0.9
+v2 0.3 [expr {$yL + 0.5}]
+h m2 [expr {$yL + 0.5}] 0.3 0.9
 gate head 0
-h m2 [expr {$yL + 0.5}] 3.18 3.7
-v2 3.18 [expr {$yL + 0.5}]
+h m2 [expr {$yL + 0.5}] 3.7 4.0
+v2 4.0 [expr {$yL + 0.5}]
+pad2 4.0 [expr {$yL + 0.5}]
 
-# sense latch pmos
+# sense latch pmos, with a well tap between
 set vddp_LM [expr {$yL + 0.96}]
 set yM [expr {$yL + 1.65}]
 rail $vddp_LM
@@ -478,43 +484,46 @@ fet sd_p pmos 0.6 0.13 2 0.77 [expr {$yM - 0.15}]
 fet sdb_p pmos 0.6 0.13 2 3.53 [expr {$yM - 0.15}]
 foreach {name i} {sd_p 0 sdb_p 2} { tie $name $i $vddp_LM }
 tap n 2.15 [expr {$yM - 0.15}] 0.6
-rect m1 1.9 $vddp_LM 2.4 [expr {$yM - 0.15}]
+rect m1 2.02 $vddp_LM 2.28 [expr {$yM - 0.15}]
 on sd_p 2
-v2 1.12 [expr {$yM - 0.15}]
-h m2 [expr {$yM - 0.15}] 0.75 1.35
+v2 0.71 [expr {$yM - 0.15}]
+h m2 [expr {$yM - 0.15}] 0.71 1.35
 on sdb_p 0
 h m2 [expr {$yM - 0.15}] 2.15 3.02
 v2 2.15 [expr {$yM - 0.15}]
-foreach {name i} {sd_p 0 sd_p 1 sdb_p 0 sdb_p 1} { gate $name $i }
+foreach {name i} {sd_p 1 sdb_p 0 sdb_p 1} { gate $name $i }
 set top_M [expr {$yM + 0.5}]
 h m2 $top_M 1.025 2.15
 v2 2.15 $top_M
-v m2 0.515 $top_M [expr {$top_M + 0.46}]
-h m2 [expr {$top_M + 0.46}] 0.515 2.66
-v2 2.66 [expr {$top_M + 0.46}]
-v m2 3.275 $top_M [expr {$top_M + 0.92}]
-h m2 [expr {$top_M + 0.92}] 1.12 3.275
-v2 1.12 [expr {$top_M + 0.92}]
+v m2 3.275 $top_M [expr {$top_M + 0.46}]
+h m2 [expr {$top_M + 0.46}] 0.71 3.275
+v2 0.71 [expr {$top_M + 0.46}]
+# reset's cut sits left of its gate, clear of sd's track
+rect m1 0.07 [expr {$pady(sd_p) - 0.08}] 0.645 [expr {$pady(sd_p) + 0.08}]
+v1 0.2 $top_M
+v m2 0.2 $top_M [expr {$top_M + 0.92}]
+h m2 [expr {$top_M + 0.92}] 0.2 3.18
+v2 3.18 [expr {$top_M + 0.92}]
 v m2 3.785 $top_M [expr {$top_M + 1.38}]
-h m2 [expr {$top_M + 1.38}] 1.64 3.785
-v2 1.64 [expr {$top_M + 1.38}]
+h m2 [expr {$top_M + 1.38}] 1.12 3.785
+v2 1.12 [expr {$top_M + 1.38}]
 
 # isolation
 set yN [expr {$yM + 2.5}]
-fet iso_rbl pmos 0.3 0.13 1 1.2 $yN
-fet iso_ref pmos 0.3 0.13 1 3.1 $yN
-dn iso_rbl 0
-h m2 [expr {$yN - 0.07}] 0.3 0.945
-v2 0.3 [expr {$yN - 0.07}]
-dn iso_ref 1
-h m2 [expr {$yN - 0.07}] 3.355 4.0
-v2 4.0 [expr {$yN - 0.07}]
+fet iso_rbl pmos 0.3 0.13 1 1.4 $yN
+fet iso_ref pmos 0.3 0.13 1 2.9 $yN
 dn iso_rbl 1
-v2 1.455 [expr {$yN - 0.07}]
-pad2 1.455 [expr {$yN - 0.07}]
+v2 1.655 [expr {$yN - 0.07}]
+pad2 1.655 [expr {$yN - 0.07}]
 dn iso_ref 0
-v2 2.845 [expr {$yN - 0.07}]
-pad2 2.845 [expr {$yN - 0.07}]
+v2 2.645 [expr {$yN - 0.07}]
+pad2 2.645 [expr {$yN - 0.07}]
+dn iso_rbl 0
+v2 1.145 [expr {$yN - 0.07}]
+pad2 1.145 [expr {$yN - 0.07}]
+dn iso_ref 1
+v2 3.155 [expr {$yN - 0.07}]
+pad2 3.155 [expr {$yN - 0.07}]
 gate iso_rbl 0
 gate iso_ref 0
 set sae_bus [expr {$yN + 0.5}]
@@ -523,17 +532,17 @@ tag sae m2 0.2 $sae_bus
 v2 3.59 $sae_bus
 
 # lanes
-v m3 0.3 $yH [expr {$yN - 0.07}]
-v m3 4.0 $yH [expr {$yN - 0.07}]
-v m3 1.12 $vss_T [expr {$top_M + 0.92}]
-v m3 1.64 $top_D [expr {$top_M + 1.38}]
-v m3 2.66 $top_D [expr {$top_M + 0.46}]
+v m3 0.3 $top_T [expr {$yL + 0.5}]
+v m3 0.71 $vss_T [expr {$top_M + 0.46}]
+v m3 1.64 $top_D $vss_T
+v m3 1.12 $vss_T [expr {$top_M + 1.38}]
+v m3 1.64 $yH [expr {$yN - 0.07}]
 v m3 2.15 [expr {$yE - 0.07}] $top_M
-v m3 0.71 $top_T [expr {$yL + 0.5}]
-v m3 3.18 [expr {$yT + 0.03}] [expr {$yL + 0.5}]
+v m3 2.66 $yH [expr {$yN - 0.07}]
+v m3 2.66 $top_D $vss_T
+v m3 3.18 $vss_T [expr {$top_M + 0.92}]
 v m3 3.59 $gates_sae $sae_bus
-h m2 $top_T 0.71 1.895
-v2 0.71 $top_T
+v m3 4.0 [expr {$yT + 0.03}] [expr {$yL + 0.5}]
 
 # rblref between two vddp tracks, over a vddp plate in metal1 and under one in metal3 that keeps
 # the write bitline off it; rbl comes down through the plate's gap
@@ -545,28 +554,25 @@ rect m1 -0.08 [expr {$shield_low - 0.16}] [expr {$pitch + 0.08}] [expr {$shield_
 h m2 $shield_low 0 $pitch
 h m2 $rblref_bus 0 $pitch
 h m2 $shield_high 0 $pitch
-rect m3 0.69 [expr {$shield_low - 0.16}] 2.535 [expr {$shield_high + 0.16}]
-rect m3 3.155 [expr {$shield_low - 0.16}] $pitch [expr {$shield_high + 0.16}]
+rect m3 0.72 [expr {$shield_low - 0.16}] 2.815 [expr {$shield_high + 0.16}]
+rect m3 3.495 [expr {$shield_low - 0.16}] $pitch [expr {$shield_high + 0.16}]
 foreach y [list $shield_low $shield_high] {
-    foreach x {1.0 2.0 3.6} {
+    foreach x {1.0 2.0 3.7} {
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    foreach x {1.4 2.2 3.9} {
+    foreach x {1.4 2.4 3.9} {
         rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
-v m3 2.845 [expr {$yN - 0.07}] $rblref_bus
-v2 2.845 $rblref_bus
-v m3 1.455 [expr {$yN - 0.07}] $sae_bus
-h m3 $sae_bus 0.38 1.455
+v m3 3.155 [expr {$yN - 0.07}] $rblref_bus
+v2 3.155 $rblref_bus
+v m3 1.145 [expr {$yN - 0.07}] $sae_bus
+h m3 $sae_bus 0.38 1.145
 v m3 0.38 $sae_bus $height
 rect m3 0.28 [expr {$height - 0.3}] 0.48 $height
 
-# vddp straps at both edges, shared with the next cell, from the sense latch up to the plates
-rect m1 -0.08 [expr {$yM - 0.38}] 0.08 $shield_high
-rect m1 -0.08 [expr {$yM - 0.38}] 0.39 [expr {$yM + 0.08}]
-rect m1 [expr {$pitch - 0.08}] [expr {$yM - 0.38}] [expr {$pitch + 0.08}] $shield_high
-rect m1 3.91 [expr {$yM - 0.38}] [expr {$pitch + 0.08}] [expr {$yM + 0.08}]
+# a vddp strap from the well tap among the sense latch pmos up to the plates
+rect m1 2.07 [expr {$yM - 0.15}] 2.23 [expr {$shield_low - 0.1}]
 
 # ports; each rail is labelled, and the level above joins the pieces of a supply
 foreach y [list 0.35 $vdd_CB] { tag vdd m1 2.9 $y }
@@ -576,9 +582,9 @@ tag rblref m2 2.0 $rblref_bus
 tag rbl m3 0.38 [expr {$height - 0.1}]
 
 # inner nets that benches probe
-tag bit m2 0.6 $yH
-tag ref m2 3.2 $yH
-tag set m2 1.64 $track4
+tag bit m2 1.2 $yH
+tag ref m2 3.1 $yH
+tag set m2 2.0 $track2
 tag reset m2 2.2 $track3
 tag q_i m2 2.0 $qi_mid
 tag q_b m2 2.5 $qb_low
@@ -586,8 +592,8 @@ tag sd_b m2 2.8 [expr {$yE - 0.07}]
 tag tail m3 2.15 [expr {$yH + 0.8}]
 tag head m1 2.8 $link
 tag sae_b m2 2.0 $gates_sae_b
-tag sae_late m3 0.71 [expr {$yT + 2}]
-tag sae_late_b m3 3.18 [expr {$yT + 2}]
+tag sae_late m3 0.3 [expr {$yT + 2}]
+tag sae_late_b m3 4.0 [expr {$yT + 2}]
 tag set_g m2 1.0 $track
 tag reset_g m2 3.3 $track
 

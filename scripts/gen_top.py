@@ -50,7 +50,8 @@ def top():
     lines += ["", "* estimated wire loads"]
     for bit in BITS:
         lines.append(wire(f"sd{bit}", 10))
-    for name in ("sae", "pclk", "wen", "wclk", "rd", "ref"):
+    # sae and rd run through the sixteen drawn sense amplifiers, whose extraction carries them
+    for name in ("pclk", "wen", "wclk", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
         lines.append(wire(name, CONTROL_UM))
