@@ -285,11 +285,16 @@ v2 2.15 $yT 0.24
 # gate at each end; the gates cross over between the rows, one in poly and one in metal1
 set yH [expr {$yT + 1.25}]
 set yI [expr {$yH + 1.8}]
-fet pair_a nmos 0.5 0.3 4 2.15 $yH
-fet pair_b nmos 0.5 0.3 4 2.15 $yI both
-foreach i {0 1 2 3 4} {
-    on pair_a $i
-    on pair_b $i
+# each side of a row is its own two-finger device, the two meeting on the tail contact
+fet pull_bit_a nmos 0.5 0.3 2 1.47 $yH
+fet pull_ref_a nmos 0.5 0.3 2 2.83 $yH
+fet pull_ref_b nmos 0.5 0.3 2 1.47 $yI both
+fet pull_bit_b nmos 0.5 0.3 2 2.83 $yI both
+foreach i {0 1 2} {
+    on pull_bit_a $i
+    on pull_ref_a $i
+    on pull_ref_b $i
+    on pull_bit_b $i
 }
 h m2 $yH 0.79 1.64
 h m2 $yH 2.66 3.51
@@ -338,7 +343,7 @@ v m2 3.51 $cross $yI
 # ref: first-row drains, the gates and the second-row drains
 set vss_IE [expr {$yI + 1.06}]
 rail $vss_IE
-gate pair_b 2
+gate pull_bit_b 0
 h m2 [expr {$yI + 0.6}] 2.4 3.0
 v2 2.66 [expr {$yI + 0.6}]
 h m2 $yI 0.79 1.47
