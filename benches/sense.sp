@@ -3,6 +3,7 @@ sense
 .include ../cells/bagel_rowdec.spice
 .include ../cells/bagel_precharge.spice
 .include ../cells/bagel_sa.spice
+.include ../cells/bagel_wdrv.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -31,9 +32,7 @@ cw_ra1 ra1 0 17f
 cw_ra2 ra2 0 17f
 cw_ra3 ra3 0 17f
 cw_wr wr 0 17f
-cw_rd rd 0 11.9f
 cw_ref ref 0 11.9f
-cw_sae sae 0 11.9f
 cw_pclk pclk 0 11.9f
 cw_rwl0 rwl0 0 17.9f
 cw_wwl0 wwl0 0 15.9f
@@ -171,9 +170,10 @@ xsa13 rbl13 rblref sae rd sd13 q13 vddp vdd vss bagel_sa
 xsa14 rbl14 rblref sae rd sd14 q14 vddp vdd vss bagel_sa
 xsa15 rbl15 rblref sae rd sd15 q15 vddp vdd vss bagel_sa
 
-* loads, the refresh mux and a capture flop on the column under test, their input capacitance
-* elsewhere
-xsd_load7 sd_mux7 vss sd7 ref vddp vss sg13g2_mux2_1
+* loads, the write driver that takes sd next and a capture flop on the column under test, their
+* input capacitance elsewhere; the driver is idle, its write bitline carries the array's wire
+xwdrv7 vss vss ref sd7 wen wbl7 vddp vss bagel_wdrv
+cw_wbl7 wbl7 0 15.3f
 xcapture7 captured7 captured_n7 clk q7 vdd vdd vss sg13g2_dfrbp_1
 cw_sd0 sd0 0 3.5f
 cw_q0 q0 0 10f
@@ -223,6 +223,8 @@ let wrong = 0 * half
 let resolved_mv = 1000 + 0 * half
 let applied_min_mv = 1000 + 0 * half
 let applied_max_mv = 0 * half
+let split_sae_min_mv = 1000 + 0 * half
+let split_sae_max_mv = -1000 + 0 * half
 let checked = 0 * half
 let t_rwl_sae = 0 * half
 foreach cycle 1 2 3 4 5 6
@@ -235,26 +237,32 @@ foreach cycle 1 2 3 4 5 6
   meas tran split_$cycle find split at=$&t_resolve
   let t_at_sae = t_sae_$cycle
   meas tran applied_$cycle find applied at=$&t_at_sae
+  meas tran split_sae_$cycle find split at=$&t_at_sae
   let t_rwl_sae = max(t_rwl_sae, t_sae_$cycle - t_rwl_$cycle)
-  let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle * applied_$cycle
+  let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle * applied_$cycle * split_sae_$cycle
 end
 foreach cycle 1 3 5
   let wrong = wrong + ((q_$cycle gt half) or (sd_$cycle gt half))
   let resolved_mv = min(resolved_mv, split_$cycle * 1000)
   let applied_min_mv = min(applied_min_mv, applied_$cycle * 1000)
   let applied_max_mv = max(applied_max_mv, applied_$cycle * 1000)
+  let split_sae_min_mv = min(split_sae_min_mv, split_sae_$cycle * 1000)
+  let split_sae_max_mv = max(split_sae_max_mv, split_sae_$cycle * 1000)
 end
 foreach cycle 2 4 6
   let wrong = wrong + ((q_$cycle lt half) or (sd_$cycle lt half))
   let resolved_mv = min(resolved_mv, -split_$cycle * 1000)
   let applied_min_mv = min(applied_min_mv, -applied_$cycle * 1000)
   let applied_max_mv = max(applied_max_mv, -applied_$cycle * 1000)
+  let split_sae_min_mv = min(split_sae_min_mv, -split_sae_$cycle * 1000)
+  let split_sae_max_mv = max(split_sae_max_mv, -split_sae_$cycle * 1000)
 end
 
 * a sample whose applied difference left 60 mv +- 5 mv at sae gives no decision figure
 if checked eq 6
   let t_rwl_sae_ns = t_rwl_sae * 1e9
-  print applied_min_mv applied_max_mv resolved_mv t_rwl_sae_ns
+  * the latch nodes' split as sae rises, beside the difference applied to rbl7 and rblref
+  print applied_min_mv applied_max_mv split_sae_min_mv split_sae_max_mv resolved_mv t_rwl_sae_ns
   if (applied_min_mv ge 55) and (applied_max_mv le 65)
     print wrong
   else

@@ -549,25 +549,18 @@ v m3 3.18 $vss_T [expr {$top_M + 0.92}]
 v m3 3.59 $gates_sae $sae_bus
 v m3 4.0 [expr {$yT + 0.03}] [expr {$yL + 0.5}]
 
-# rblref between two vddp tracks, over a vddp plate in metal1 and under one in metal3 that keeps
-# the write bitline off it; rbl comes down through the plate's gap
+# rblref between two vddp tracks held 0.75 um off, under a vddp plate in metal3 where the write
+# bitline crosses on metal4; rbl comes down clear of the plate
 set shield_low [expr {$yN + 1.05}]
-set rblref_bus [expr {$yN + 1.51}]
-set shield_high [expr {$yN + 1.97}]
-set height [expr {$yN + 2.25}]
-rect m1 -0.08 [expr {$shield_low - 0.16}] [expr {$pitch + 0.08}] [expr {$shield_high + 0.16}]
+set rblref_bus [expr {$yN + 2.0}]
+set shield_high [expr {$yN + 2.95}]
+set height [expr {$yN + 3.25}]
 h m2 $shield_low 0 $pitch
 h m2 $rblref_bus 0 $pitch
 h m2 $shield_high 0 $pitch
-rect m3 0.72 [expr {$shield_low - 0.16}] 2.815 [expr {$shield_high + 0.16}]
-rect m3 3.495 [expr {$shield_low - 0.16}] $pitch [expr {$shield_high + 0.16}]
+rect m3 0.72 [expr {$shield_low - 0.16}] 1.9 [expr {$shield_high + 0.16}]
 foreach y [list $shield_low $shield_high] {
-    foreach x {1.0 2.0 3.7} {
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-    foreach x {1.4 2.4 3.9} {
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
+    rect via2 1.2 [expr {$y - 0.1}] 1.4 [expr {$y + 0.1}]
 }
 v m3 3.155 [expr {$yN - 0.07}] $rblref_bus
 v2 3.155 $rblref_bus
@@ -576,8 +569,9 @@ h m3 $sae_bus 0.38 1.145
 v m3 0.38 $sae_bus $height
 rect m3 0.28 [expr {$height - 0.3}] 0.48 $height
 
-# a vddp strap from the well tap among the sense latch pmos up to the plates
-rect m1 2.07 [expr {$yM - 0.15}] 2.23 [expr {$shield_low - 0.1}]
+# a vddp strap from the well tap among the sense latch pmos up to the lower track
+rect m1 2.07 [expr {$yM - 0.15}] 2.23 [expr {$shield_low - 0.18}]
+v1 2.15 $shield_low
 
 # ports; each rail is labelled, and the level above joins the pieces of a supply
 foreach y [list 0.35 $vdd_CB] { tag vdd m1 2.9 $y }
