@@ -181,7 +181,7 @@ foreach {name y} [list set_g_n [expr {$yD - 0.27}] reset_g_n [expr {$yD - 0.27}]
 # q
 up q_p 0
 dn q_n 0
-v m2 1.895 0 [expr {$yD + 0.03}]
+v m2 1.895 0.1 [expr {$yD + 0.03}]
 tag q m2 1.895 0.1
 
 # set_g and reset_g to the latch gates
@@ -261,7 +261,7 @@ fet sae_lbn nmos 0.15 0.13 1 3.7 [expr {$yT + 0.1}]
 foreach {name i} {tail 0 tail 2 sae_lbn 0} { tie $name $i $vss_T }
 
 # sd leaves the bottom edge on its own lane; set and reset step over to theirs
-v m3 4.195 0 $vss_T
+v m3 4.195 0.1 $vss_T
 tag sd m3 4.195 0.1
 v2 4.195 $vss_T
 h m2 $vss_T 0.71 4.195
@@ -566,8 +566,7 @@ v m3 3.155 [expr {$yN - 0.07}] $rblref_bus
 v2 3.155 $rblref_bus
 v m3 1.145 [expr {$yN - 0.07}] $sae_bus
 h m3 $sae_bus 0.38 1.145
-v m3 0.38 $sae_bus $height
-rect m3 0.28 [expr {$height - 0.3}] 0.48 $height
+v m3 0.38 $sae_bus [expr {$height - 0.1}]
 
 # a vddp strap from the well tap among the sense latch pmos up to the lower track
 rect m1 2.07 [expr {$yM - 0.15}] 2.23 [expr {$shield_low - 0.18}]
