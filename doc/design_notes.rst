@@ -353,6 +353,122 @@ Rule measurement missed a notch
    single-layer space check that counts only pairs whose run beside the wide
    part is above the limit.
 
+Sense amplifier layout
+----------------------
+
+The sense amplifier is drawn by layout/bagel_sa.tcl from Magic's kit device
+generators as one column of cells/bagel_sa.spice at the 4.3 um pitch. The cell
+is 4.3 um by 27.68 um, above the 25 um aimed at, so the column slice keeps
+about 18 um for the precharge device and the write driver within its 50 um.
+The rows run from the output stage at the bottom edge (the q latch and the
+read gates on vdd) through the latch tail, the two rows of the pair, the sense
+latch's nmos, the set and reset inverters with the sae inverters beside them,
+the loads, the sense latch's pmos and the isolation devices, to the rblref
+bus at the top edge. Each supply is a set of horizontal Metal1 rails, one for
+each row pair. The cell does not join them, so its configuration lists vdd,
+vss and vddp as joined by the level above, and the column assembly must strap
+them together.
+
+The latch pair is two rows of 0.5 um fingers on a common centroid (bit, ref in
+the first row, ref, bit in the second) with a dummy gate at each row end. Each
+dummy's gate is tied to the drain beside it, so that it is shorted and LVS
+drops it. The gates cross over between the rows, one in poly and one in
+Metal1. The isolation pair and the loads are mirrored about the cell's
+centre. The vertical Metal3 lanes are mirrored as well, so bit and ref each
+run between the set or reset lane and a centre lane (the tail, then sd_b).
+The rblref bus is Metal2 between two vddp tracks 0.75 um away, with a vddp
+Metal3 plate under the write bitline's Metal4 crossing. The cell uses no
+Metal4.
+
+The extraction holds 51 devices against the schematic's 44: the pair in four
+fingers each side counted as two devices, four shorted dummies and the tail in
+two fingers. Sixteen cells therefore add 112 devices to a whole-macro bench.
+The figures below come from this worktree's runs on the extracted cell.
+
+======  ==============  =============================
+corner  sense_offset    with the sense pair fault
+        (mV)            (mV)
+======  ==============  =============================
+tt      OFFSET_TT       FAULT_TT
+ss      OFFSET_SS       FAULT_SS
+ff      OFFSET_FF       FAULT_FF
+sf      OFFSET_SF       FAULT_SF
+fs      OFFSET_FS       FAULT_FS
+======  ==============  =============================
+
+The offsets are from `signoff run -j 2 signoff/bagel_sa.toml` at commit
+COMMIT_RUN (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
+`signoff sim signoff/bagel_sa.toml sense_offset` at each corner on a copy of
+the same commit with tests/faults/sense_pair_length.patch applied and
+`make layout` rerun. The row limit of 10 mV is met at every corner. The plan's
+budget of 2 mV is met at ss and sf only; the rest comes from the wire that is
+still one-sided (0.34 fF from sae_late_b to ref against 0.06 fF to bit, and
+0.16 fF from set to ref against 0.09 fF from reset to bit).
+
+The rblref net carries 1.44 fF of extracted wire in one cell, so sixteen
+abutted cells put 23.0 fF on rblref against the budget of 10 fF (0.73 fF of
+each cell's figure is to the vddp tracks and plate, 0.26 fF to sae and 0.21 fF
+to ref at the isolation device). The budget is not met. Wider spacing to the
+vddp tracks cost 0.5 um of height for each 0.2 fF saved.
+
+The error model at tt and 85 C (`signoff sim signoff/bagel_store.toml model
+--corner tt --at temp=85`, extracted array and sense amplifier) found the
+sense pair's systematic offset and the retention below, on this worktree's
+commit COMMIT_MODEL and on a copy of it with the sense pair fault applied.
+
+=====================================  ==============  ===============
+model figure                           without fault   with fault
+=====================================  ==============  ===============
+pair offset (mV)                       -0.00002        MF_OFFSET
+pair offset sigma (mV)                 9.89            MF_SIGMA
+trip level (V)                         0.526           MF_TRIP
+retention, model (us)                  35 799          MF_TRET
+retention, transistor search (us)      37 853          MF_TRETT
+=====================================  ==============  ===============
+
+The sense bench ran on the extracted cell with two mismatch samples (`signoff
+sim signoff/bagel_store.toml sense --corner tt --samples 2`): 0 wrong
+decisions in each. With 59.7 mV to 60.3 mV applied between rbl7 and rblref at
+the instant SAE rose, the latch nodes of xsa7 were split by 51.4 mV to
+65.0 mV at that instant, the smaller split when rbl7 sat above rblref.
+
+Latch offset of -93 mV in the first drawn cell
+   The first cell passed LVS but decided only beyond -82 mV to -100 mV at
+   every corner (0.03 mV on the schematic at tt). Its lanes put sae_late
+   beside bit for 11 um (2.9 fF) and sae beside ref for 8 um (1.7 fF), both
+   switching as the latch samples. The lanes were reassigned mirror-wise
+   about the centre (set beside bit, reset beside ref, the tail or sd_b
+   between), which brought the offset to 0.9 mV to 6.6 mV.
+
+Shorts that the layout's own check could not see
+   Two Metal2 cut pads in the loads' row overlapped a neighbouring Metal2
+   track, joining bit to ref and sae_late_b. Magic's DRC sees overlapping
+   Metal2 of two nets as one shape; LVS found it. The drains now step down
+   in Metal1 to tracks of their own.
+
+Dummies on vss not dropped
+   The pair's dummy gates first went to vss, which left each dummy an off
+   device between a drain and itself only on the source side; LVS counted
+   two nmos more than the schematic. Each dummy's gate now ties to its own
+   drain.
+
+Rails of one supply in pieces
+   The rails of each row pair are not joined inside the cell, and signoff
+   reported the ports vdd, vss and vddp open. The configuration lists them
+   as joined by the level above.
+
+Kit DRC after a clean Magic check
+   KLayout's deck found three substrate ties under the pSD area (pSD.k,
+   0.25 um2) and the Metal3 plate 0.21 um from the rbl lane where a wide
+   line needs 0.24 um (M3.e). The ties grew to 0.6 um by 0.5 um or were
+   removed, and the plate moved out.
+
+rblref wire of 45 fF
+   The first bus sat 0.26 um from its vddp tracks over a Metal1 plate and
+   under a full-width Metal3 plate, 2.8 fF a cell. Without the Metal1 plate,
+   with the Metal3 plate only where the write bitline crosses and the tracks
+   0.75 um off, it is 1.44 fF a cell, still over the budget.
+
 Error model
 -----------
 

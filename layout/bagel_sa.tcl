@@ -128,7 +128,7 @@ proc poly {x y1 y2 {width 0.13}} {
 
 load bagel_sa
 
-# output stage on vdd: nand gates over their nmos, then the q latch, poly joining each column
+# output stage on vdd: the nand pmos under their nmos, then the q latch, poly joining each column
 set yA 1.45
 set yD [expr {$yA + 2.12}]
 set yC [expr {$yD + 2.2}]
