@@ -249,7 +249,7 @@ v2 2.15 $qb_low
 
 # vertical lanes in metal3 over the latch, mirrored about the cell's centre so that bit and ref
 # see the same neighbours: sae_late 0.3, sd 0.71, set 1.12, bit 1.64, tail or sd_b 2.15, ref 2.66,
-# reset 3.18, sae 3.59, sae_late_b 4.0
+# reset 3.18, sae 3.59 stepping to 4.0 above sae_late_b's end, sae_late_b 4.0
 
 # latch tail, with the third sae inverter's nmos beside it
 set vss_T [expr {$yB + 1.1}]
@@ -390,7 +390,7 @@ set gates_sae [expr {$yJ + 1.54}]
 fet sae_ln nmos 0.3 0.13 1 0.6 $yJ none
 fet set_n nmos 0.15 0.13 2 2.15 $yJ none
 fet sae_bn nmos 0.15 0.13 1 3.7 $yJ none
-rect nwell -0.35 [expr {$yJ + 0.8}] [expr {$pitch + 0.35}] [expr {$yK + 8}]
+rect nwell -0.35 [expr {$yJ + 0.8}] [expr {$pitch + 0.35}] [expr {$yK + 6.9}]
 fet sae_lp pmos 0.6 0.13 1 0.6 $yK none
 fet set_p pmos 0.3 0.13 2 2.15 $yK none
 fet sae_bp pmos 0.3 0.13 1 3.7 $yK none
@@ -519,22 +519,22 @@ fet iso_rbl pmos 0.3 0.13 1 1.4 $yN
 fet iso_ref pmos 0.3 0.13 1 2.9 $yN
 dn iso_rbl 1
 v2 1.655 [expr {$yN - 0.07}]
-pad2 1.655 [expr {$yN - 0.07}]
+rect m2 1.505 [expr {$yN - 0.22}] 2.0 [expr {$yN + 0.08}]
 dn iso_ref 0
 v2 2.645 [expr {$yN - 0.07}]
-pad2 2.645 [expr {$yN - 0.07}]
+rect m2 2.3 [expr {$yN - 0.22}] 2.795 [expr {$yN + 0.08}]
 dn iso_rbl 0
 v2 1.145 [expr {$yN - 0.07}]
-pad2 1.145 [expr {$yN - 0.07}]
+h m2 [expr {$yN - 0.07}] 0.6 1.145
 dn iso_ref 1
 v2 3.155 [expr {$yN - 0.07}]
-pad2 3.155 [expr {$yN - 0.07}]
+h m2 [expr {$yN - 0.07}] 3.155 3.7
 gate iso_rbl 0
 gate iso_ref 0
 set sae_bus [expr {$yN + 0.5}]
 h m2 $sae_bus 0 $pitch
 tag sae m2 0.2 $sae_bus
-v2 3.59 $sae_bus
+v2 4.0 $sae_bus
 
 # lanes
 v m3 0.3 $top_T [expr {$yL + 0.5}]
@@ -546,15 +546,17 @@ v m3 2.15 [expr {$yE - 0.07}] $top_M
 v m3 2.66 $yH [expr {$yN - 0.07}]
 v m3 2.66 $top_D $vss_T
 v m3 3.18 $vss_T [expr {$top_M + 0.92}]
-v m3 3.59 $gates_sae $sae_bus
+v m3 3.59 $gates_sae [expr {$yL + 1.1}]
+h m3 [expr {$yL + 1.1}] 3.59 4.0
+v m3 4.0 [expr {$yL + 1.1}] $sae_bus
 v m3 4.0 [expr {$yT + 0.03}] [expr {$yL + 0.5}]
 
-# rblref between two vddp tracks held 0.75 um off, under a vddp plate in metal3 where the write
+# rblref between two vddp tracks held 0.8 um off, under a vddp plate in metal3 where the write
 # bitline crosses on metal4; rbl comes down clear of the plate
 set shield_low [expr {$yN + 1.05}]
-set rblref_bus [expr {$yN + 2.0}]
-set shield_high [expr {$yN + 2.95}]
-set height [expr {$yN + 3.25}]
+set rblref_bus [expr {$yN + 2.05}]
+set shield_high [expr {$yN + 3.05}]
+set height [expr {$yN + 3.35}]
 h m2 $shield_low 0 $pitch
 h m2 $rblref_bus 0 $pitch
 h m2 $shield_high 0 $pitch
