@@ -358,7 +358,7 @@ Sense amplifier layout
 
 The sense amplifier is drawn by layout/bagel_sa.tcl from Magic's kit device
 generators as one column of cells/bagel_sa.spice at the 4.3 um pitch. The cell
-is 4.3 um by 27.68 um, above the 25 um aimed at, so the column slice keeps
+is 4.3 um by 27.78 um, above the 25 um aimed at, so the column slice keeps
 about 18 um for the precharge device and the write driver within its 50 um.
 The rows run from the output stage at the bottom edge (the q latch and the
 read gates on vdd) through the latch tail, the two rows of the pair, the sense
@@ -369,6 +369,23 @@ each row pair. The cell does not join them, so its configuration lists vdd,
 vss and vddp as joined by the level above, and the column assembly must strap
 them together.
 
+=========  ==================================================
+port       layer and place
+=========  ==================================================
+rbl        Metal3 at x = 0.38 um, entering at the top edge
+rblref     Metal2 bus across the cell near the top edge
+sae, rd    Metal2 buses across the cell
+vddp       Metal1 rails across the cell, two pieces
+vdd        Metal1 rails across the cell, two pieces
+vss        Metal1 rails across the cell, five pieces
+q          Metal2 at x = 1.895 um, at the bottom edge
+sd         Metal3 at x = 4.195 um, at the bottom edge
+=========  ==================================================
+
+Benches probe bit, ref, set, reset, q_i, q_b and sd_b inside each instance,
+so these nets are labelled on metal in the top cell, as are the cell's other
+inner nets, and keep their names in the flat extraction.
+
 The latch pair is two rows of 0.5 um fingers on a common centroid (bit, ref in
 the first row, ref, bit in the second) with a dummy gate at each row end. Each
 dummy's gate is tied to the drain beside it, so that it is shorted and LVS
@@ -376,7 +393,7 @@ drops it. The gates cross over between the rows, one in poly and one in
 Metal1. The isolation pair and the loads are mirrored about the cell's
 centre. The vertical Metal3 lanes are mirrored as well, so bit and ref each
 run between the set or reset lane and a centre lane (the tail, then sd_b).
-The rblref bus is Metal2 between two vddp tracks 0.75 um away, with a vddp
+The rblref bus is Metal2 between two vddp tracks 0.8 um away, with a vddp
 Metal3 plate under the write bitline's Metal4 crossing. The cell uses no
 Metal4.
 
@@ -385,49 +402,77 @@ fingers each side counted as two devices, four shorted dummies and the tail in
 two fingers. Sixteen cells therefore add 112 devices to a whole-macro bench.
 The figures below come from this worktree's runs on the extracted cell.
 
-======  ==============  =============================
-corner  sense_offset    with the sense pair fault
-        (mV)            (mV)
-======  ==============  =============================
-tt      OFFSET_TT       FAULT_TT
-ss      OFFSET_SS       FAULT_SS
-ff      OFFSET_FF       FAULT_FF
-sf      OFFSET_SF       FAULT_SF
-fs      OFFSET_FS       FAULT_FS
-======  ==============  =============================
+======  ============  =================
+corner  sense_offset  with the sense
+        (mV)          pair fault (mV)
+======  ============  =================
+tt      0.82          29.46
+ss      0.60          23.39
+ff      4.07          39.22
+sf      -0.27         23.37
+fs      3.63          38.01
+======  ============  =================
 
-The offsets are from `signoff run -j 2 signoff/bagel_sa.toml` at commit
-COMMIT_RUN (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
+The offsets are from `signoff run -j 1 signoff/bagel_sa.toml` at commit
+297e255 (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
 `signoff sim signoff/bagel_sa.toml sense_offset` at each corner on a copy of
 the same commit with tests/faults/sense_pair_length.patch applied and
 `make layout` rerun. The row limit of 10 mV is met at every corner. The plan's
-budget of 2 mV is met at ss and sf only; the rest comes from the wire that is
-still one-sided (0.34 fF from sae_late_b to ref against 0.06 fF to bit, and
-0.16 fF from set to ref against 0.09 fF from reset to bit).
+budget of 2 mV is met at tt, ss and sf but not at ff (4.07 mV) or fs
+(3.63 mV), where the wire that is still one-sided weighs most (0.34 fF from
+sae_late_b to ref against 0.06 fF to bit, and 0.16 fF from set to ref against
+0.09 fF from reset to bit).
 
-The rblref net carries 1.44 fF of extracted wire in one cell, so sixteen
-abutted cells put 23.0 fF on rblref against the budget of 10 fF (0.73 fF of
-each cell's figure is to the vddp tracks and plate, 0.26 fF to sae and 0.21 fF
-to ref at the isolation device). The budget is not met. Wider spacing to the
-vddp tracks cost 0.5 um of height for each 0.2 fF saved.
+The rblref net carries 1.30 fF of extracted wire in one cell, so sixteen
+abutted cells put 20.9 fF on rblref against the budget of 10 fF (0.65 fF of
+each cell's figure is to the vddp tracks, plate and well, 0.19 fF to sae and
+0.15 fF to ref at the isolation device). The budget is not met. Wider spacing
+to the vddp tracks cost 0.5 um of height for each 0.2 fF saved.
+
+The latch nodes carry more wire than the bus. bit holds 8.1 fF and ref 8.7 fF
+of extracted wire in each cell, most of it to the set, reset and centre lanes
+that run beside them over the 14 um from the pair to the isolation devices.
+While SAE is low, each isolation device joins its ref node to rblref, so
+sixteen cells hang about 139 fF of latch wire on rblref and 8 fF on each rbl.
+rblref then falls slowly: in the bitline bench at tt and 1.08 V on commit
+297e255 (`signoff sim signoff/bagel_store.toml bitline --corner tt`) rblref
+stood at 1.022 V when SAE rose against 0.908 V with the schematic sense
+amplifier (the same bench on a copy of commit fdc2e92), and the low-side
+margin fell from 173.1 mV to 64.6 mV. At ff and 1.08 V, where the row read_margin_low_supply (at least
+100 mV) is judged, the same bench gave 41.6 mV (`--corner ff`) against
+119.2 mV with the schematic sense amplifier in the macro's last full run. The
+reference column, or the cell with its isolation devices beside the pair and
+shorter latch lanes, must be reworked before the macro's read margins hold
+again.
+
+The drawn buses also replace the macro's estimates for sae and rd, 11.9 fF
+each: the extraction puts 4.19 fF on sae and 1.81 fF on rd in each cell, so
+67 fF and 29 fF for sixteen cells. In the same bitline runs SAE rose 40 ps
+later after RWL than with the schematic sense amplifier (0.696 ns against
+0.656 ns at tt and 1.08 V).
 
 The error model at tt and 85 C (`signoff sim signoff/bagel_store.toml model
 --corner tt --at temp=85`, extracted array and sense amplifier) found the
 sense pair's systematic offset and the retention below, on this worktree's
-commit COMMIT_MODEL and on a copy of it with the sense pair fault applied.
+commit 297e255 and on a copy of it with the sense pair fault applied.
 
 =====================================  ==============  ===============
 model figure                           without fault   with fault
 =====================================  ==============  ===============
-pair offset (mV)                       -0.00002        MF_OFFSET
-pair offset sigma (mV)                 9.89            MF_SIGMA
-trip level (V)                         0.526           MF_TRIP
-retention, model (us)                  35 799          MF_TRET
-retention, transistor search (us)      37 853          MF_TRETT
+pair offset (mV)                       0.00            40.01
+pair offset sigma (mV)                 9.89            10.51
+trip level (V)                         0.547           0.458
+retention, model (us)                  33 540          43 247
+retention, transistor search (us)      35 464          45 728
 =====================================  ==============  ===============
 
-The sense bench ran on the extracted cell with two mismatch samples (`signoff
-sim signoff/bagel_store.toml sense --corner tt --samples 2`): 0 wrong
+The fault moves the pair offset by 40 mV and lowers the trip level by 89 mV,
+which lets a stored 1 decay further before it reads 0, so both retention
+figures grow by about 29 %.
+
+The sense bench ran on the extracted cell of commit 05f3604 with two mismatch
+samples (`signoff sim signoff/bagel_store.toml sense --corner tt --samples 2`),
+with a write driver on sd7 in place of the kit multiplexer: 0 wrong
 decisions in each. With 59.7 mV to 60.3 mV applied between rbl7 and rblref at
 the instant SAE rose, the latch nodes of xsa7 were split by 51.4 mV to
 65.0 mV at that instant, the smaller split when rbl7 sat above rblref.
@@ -438,7 +483,7 @@ Latch offset of -93 mV in the first drawn cell
    beside bit for 11 um (2.9 fF) and sae beside ref for 8 um (1.7 fF), both
    switching as the latch samples. The lanes were reassigned mirror-wise
    about the centre (set beside bit, reset beside ref, the tail or sd_b
-   between), which brought the offset to 0.9 mV to 6.6 mV.
+   between), which brought it within 6.6 mV at every corner.
 
 Shorts that the layout's own check could not see
    Two Metal2 cut pads in the loads' row overlapped a neighbouring Metal2
@@ -447,10 +492,9 @@ Shorts that the layout's own check could not see
    in Metal1 to tracks of their own.
 
 Dummies on vss not dropped
-   The pair's dummy gates first went to vss, which left each dummy an off
-   device between a drain and itself only on the source side; LVS counted
-   two nmos more than the schematic. Each dummy's gate now ties to its own
-   drain.
+   The pair's dummy gates first went to vss. Drain and source of each dummy
+   are one node, but LVS kept the dummies and counted two nmos more than the
+   schematic. Each dummy's gate now ties to that node as well.
 
 Rails of one supply in pieces
    The rails of each row pair are not joined inside the cell, and signoff
@@ -466,8 +510,9 @@ Kit DRC after a clean Magic check
 rblref wire of 45 fF
    The first bus sat 0.26 um from its vddp tracks over a Metal1 plate and
    under a full-width Metal3 plate, 2.8 fF a cell. Without the Metal1 plate,
-   with the Metal3 plate only where the write bitline crosses and the tracks
-   0.75 um off, it is 1.44 fF a cell, still over the budget.
+   with the Metal3 plate only where the write bitline crosses, the tracks
+   0.8 um off and the vddp well ended below the bus, it is 1.30 fF a cell,
+   still over the budget.
 
 Error model
 -----------
