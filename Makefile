@@ -21,7 +21,7 @@ build/ctrl/bagel_ctrl.json: rtl/bagel_ctrl.sv rtl/synth.ys build/ctrl/typ.lib
 build/ctrl/bagel_ctrl.spice: build/ctrl/bagel_ctrl.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice bagel_ctrl -o $@
 
-layout: build/layout/bagel_array.gds build/layout/bagel_precharge.gds
+layout: build/layout/bagel_array.gds build/layout/bagel_precharge.gds build/layout/bagel_sa.gds
 
 # magic exits 0 after a failed script, so the log must reach its end
 build/layout/bagel_array.gds: layout/bagel_array.tcl
@@ -40,9 +40,21 @@ build/layout/bagel_precharge.gds: layout/bagel_precharge.tcl
 	grep -q "^layout written$$" $(@D)/bagel_precharge.log
 	test -s $@
 
+build/layout/bagel_sa.gds: layout/bagel_sa.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/layout/bagel_sa.tcl </dev/null >magic_sa.log 2>&1
+	grep -q "^layout written$$" $(@D)/magic_sa.log
+	test -s $@
+
 doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py \
 		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+doc/sa_layout.png: build/layout/bagel_sa.gds scripts/plot_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py \
+		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd size=240x1400
 
 # datasheet curves, each from a run of the bench it names
 plots: ctrl layout

@@ -50,7 +50,9 @@ def top():
     lines += ["", "* estimated wire loads"]
     for bit in BITS:
         lines.append(wire(f"sd{bit}", 10))
-    for name in ("sae", "wen", "wclk", "rd", "ref"):
+    # sae and rd run through the sixteen drawn sense amplifiers and pclk through the drawn
+    # precharge row, whose extractions carry them
+    for name in ("wen", "wclk", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
         lines.append(wire(name, CONTROL_UM))
