@@ -9,7 +9,10 @@ capture, the write window, the wake rule and the sense path had moved. The
 fourth took the replica-bitline sense timing. The fifth took the design as
 built with the plan for the corners, the layout, the error model and the
 refresh timer. The table of the fifth reading also holds two repairs that
-followed the first whole signoff run (5.1 and 5.2). No
+followed the first whole signoff run (5.1 and 5.2). The sixth reading took
+the signed-off macro (cells, benches, the drawn array with its extraction and
+rule script, the error model, the controller and its flow), and the seventh
+the plan for drawing the periphery. No
 finding was simulated by the readers except where the table says so, so each
 figure is an estimate until the named bench has run. The benches print the
 figures named in the last column; the results table in the README gives what
@@ -341,3 +344,185 @@ corners, layout, model and refresh work, in that order.
      - minor
      - Measured on one column with its sense path over a bounded window.
      - model bench, four to eight runs of the column fixture at tt and 85 C
+
+Sixth reading
+-------------
+
+Lines 6.1 to 6.14 are the findings numbered 18 to 31 in the review of the
+signed-off macro, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 6.1
+     - The model's agreement with the transistors. The transistor search
+       started at the model's own retention and bisected a 1.25 window once,
+       so the judged figure could take only four values, and 5.7 % was the
+       middle of a 12 % bracket.
+     - serious
+     - The search bisects until the bracket is at most 4 % wide, and the
+       figure is judged at the end of the bracket farther from the model.
+     - model bench at tt and 85 C (t_pass_us, t_fail_us, retention_error_pct)
+   * - 6.2
+     - Bit-error probability of 1e-6. The storage device's threshold acts on
+       the read one to one, with a sigma near 28 mV, and the model left it
+       out.
+     - serious
+     - The spread of the cell's trip level, from a fixed-seed mismatch run of
+       the extracted cell at the model's corner, is a term of the node sigma.
+       The 1e-6 retention is printed with and without it.
+     - model bench (t_ret_ppm_us, t_ret_ppm_no_cell_mismatch_us)
+   * - 6.3
+     - Extractor slips (leakage at mirrored levels, the offset's sign
+       flipped, SAE taken at a falling edge) passed every extractor test.
+     - serious
+     - Known-answer tests: a node discharged through a resistor, a ramp with
+       a rising crossing next to a falling one, and a pair offset of known
+       sign on the kit models.
+     - tests/test_model_extractors.py; each slip applied to a scratch copy
+       fails them
+   * - 6.4
+     - Controller slips (the ready term dropped from the command decode, the
+       timer and serve branches swapped) gave 0 failures in the logic bench.
+     - serious
+     - Directed sequences that wake into a command and hold a request through
+       reads up to the edge before the next one. The branch swap is planted
+       as a second logic fault.
+     - logic; tests/faults/refresh_priority.patch caught by logic_bench
+   * - 6.5
+     - rbl shared 6.6 fF of its 15.4 fF with its own wbl on Metal3, 0.49 um
+       apart, while rblref faced a static track.
+     - serious
+     - A vss shield on Metal3 between rbl and wbl in every column and beside
+       rblref, with wbl moved right. The reference read device was retuned
+       for the changed loads.
+     - extraction of the array (coupling of rbl to any switching line below
+       1.5 fF); rbl step in the bitline bench; read_margin
+   * - 6.6
+     - The wide-line rule's run condition could be changed to any run without
+       a failing test, and a 5 nm jog split a run.
+     - serious
+     - Cases at a run of 0.95 um and 1.05 um, and runs measured over merged
+       pieces.
+     - tests/test_kit_rules.py
+   * - 6.7
+     - read_power switched only A0. Rows 5 and 10 with inverse data measured
+       210.1 uA, over the limit.
+     - serious
+     - The bench reads rows 5 and 10 with inverse words. The circuit was
+       mended (controller and row decoder clocking) to meet the row.
+     - read_power (read_current)
+   * - 6.8
+     - No whole-macro bench wrote with D and WE at their setup limit.
+     - serious
+     - The pattern bench writes one word with D and WE at the 1.5 ns setup
+       limit and one with them changing at the 0.2 ns hold limit, and reads
+       both back, at every corner.
+     - pattern at every corner
+   * - 6.9
+     - The sense bench's follower gives rbl the slope of rblref, while a real
+       cell's rbl falls faster, so the isolation devices' lag was not in the
+       60 mV.
+     - minor
+     - Each sample prints the latch's private-node split at the instant SAE
+       rises. The bitline bench has a case of a real cell holding the level
+       that gives 60 mV at SAE, and the split its latch sees is recorded
+       beside the sense bench's.
+     - sense; bitline; design notes
+   * - 6.10
+     - Comments that the circuit contradicted: the bit cell's read device
+       length, the dummy's read device, sd loaded by a kit mux, wclk's delay
+       in the write driver.
+     - minor
+     - Corrected. sd is loaded by a bagel_wdrv instance in the bitline and
+       sense benches.
+     - reading
+   * - 6.11
+     - The pattern's walk down first read the word that Q already held.
+     - minor
+     - Every read changes Q, and the generator stops if one does not.
+     - pattern
+   * - 6.12
+     - crossing() counted samples, so a glitch back was timed early.
+     - minor
+     - The last crossing before the sampling instant.
+     - tests/test_bench_measures.py
+   * - 6.13
+     - The power-down current at the worst corner was not given.
+     - minor
+     - The datasheet gives the ff figure beside tt.
+     - standby at ff
+   * - 6.14
+     - The replica wordline and bitline wires are MIM capacitors, which move
+       with the capacitor corner.
+     - minor
+     - Not changed yet. They are replaced by drawn wire when the row decoder
+       is drawn.
+     - open
+
+Seventh reading
+---------------
+
+Lines 7.1 to 7.7 are the findings numbered 32 to 38 in the review of the
+plan for the drawn periphery, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 7.1
+     - The model bench found the sense pair by the schematic's device names,
+       which Magic's extraction renames and splits into fingers.
+     - serious
+     - The pair is found by its nets and its fingers are merged.
+     - tests/test_sense_pair.py; model bench on the extracted sense amplifier
+   * - 7.2
+     - The model-moving fault patched the sense amplifier's schematic, which
+       is no longer simulated once the block is drawn.
+     - serious
+     - One pair device drawn and written at 0.8 um in place of 1.0 um in both
+       the schematic and the layout script, which LVS cannot see.
+     - sense_offset with tests/faults/sense_pair_length.patch; model bench
+       with and without it
+   * - 7.3
+     - Two sense amplifiers in a cell of two columns would not match the
+       one-column schematic.
+     - serious
+     - One column in one tier at 4.3 um.
+     - bagel_sa drc and lvs
+   * - 7.4
+     - A run-time budget of 300 CPU-minutes does not fit a two-core machine.
+     - serious
+     - The budget is 200 CPU-minutes, and the writes at the setup and hold
+       limits ride in the pattern while access stays at ss.
+     - CI run time in the design notes
+   * - 7.5
+     - Run-time levers judged over a window without reads or the ss stop.
+     - serious
+     - Levers are judged up to 400 ns, and an integration change is run to
+       the end at ss and sf.
+     - open, with the run-time work
+   * - 7.6
+     - A real-cell case in the sense bench, every run of which is a mismatch
+       sample.
+     - minor
+     - The case is in the bitline bench.
+     - bitline
+   * - 7.7
+     - The precharge row had no bound, the reference-width fault had the
+       width written into it, and wbl crosses cells that have no port for it.
+     - minor
+     - A 2.5 ns restore bound, the fault regenerated with the reference, and
+       the crossing stated in the design notes.
+     - bagel_precharge restore row; lvs fault of bagel_array
