@@ -251,8 +251,72 @@ v2 2.15 $qb_low
 # see the same neighbours: sae_late 0.3, sd 0.71, set 1.12, bit 1.64, tail or sd_b 2.15, ref 2.66,
 # reset 3.18, sae 3.59 stepping to 4.0 above sae_late_b's end, sae_late_b 4.0
 
+# sense latch nmos above the output stage, out of the latch; the fingers of each nor gate are
+# alike, so their gates are placed for the lanes
+set vss_E [expr {$yB + 1.1}]
+set yE [expr {$vss_E + 0.56}]
+rail $vss_E
+fet sd_n nmos 0.15 0.13 2 0.83 $yE
+fet sdb_n nmos 0.15 0.13 2 3.47 $yE
+foreach {name i} {sd_n 0 sd_n 2 sdb_n 0 sdb_n 2} { tie $name $i $vss_E }
+dn sd_n 1
+v2 0.71 [expr {$yE - 0.07}]
+h m2 [expr {$yE - 0.07}] 0.6 1.3
+dn sdb_n 1
+h m2 [expr {$yE - 0.07}] 2.15 3.47
+v2 2.15 [expr {$yE - 0.07}]
+foreach {name i} {sd_n 0 sd_n 1 sdb_n 0 sdb_n 1} { gate $name $i }
+set track1 [expr {$yE + 0.5}]
+set track2 [expr {$yE + 0.96}]
+set track3 [expr {$yE + 1.42}]
+set track4 [expr {$yE + 1.88}]
+h m2 $track1 1.115 2.15
+v2 2.15 $track1
+v m2 3.185 $track1 $track2
+h m2 $track2 1.12 3.185
+v2 1.12 $track2
+v m2 0.545 $track1 $track3
+h m2 $track3 0.545 3.18
+v2 3.18 $track3
+v m2 3.755 $track1 $track4
+h m2 $track4 0.71 3.755
+v2 0.71 $track4
+
+# sense latch pmos in a vddp well of its own, with a well tap between
+set yM [expr {$yE + 2.5}]
+set vddp_M [expr {$yM - 0.69}]
+rail $vddp_M
+rect nwell -0.35 [expr {$yM - 0.8}] [expr {$pitch + 0.35}] [expr {$yM + 0.5}]
+fet sd_p pmos 0.6 0.13 2 0.77 [expr {$yM - 0.15}]
+fet sdb_p pmos 0.6 0.13 2 3.53 [expr {$yM - 0.15}]
+foreach {name i} {sd_p 0 sdb_p 2} { tie $name $i $vddp_M }
+tap n 2.15 [expr {$yM - 0.15}] 0.6
+rect m1 2.02 $vddp_M 2.28 [expr {$yM - 0.15}]
+on sd_p 2
+v2 0.71 [expr {$yM - 0.15}]
+h m2 [expr {$yM - 0.15}] 0.71 1.35
+on sdb_p 0
+h m2 [expr {$yM - 0.15}] 2.15 3.02
+v2 2.15 [expr {$yM - 0.15}]
+foreach {name i} {sd_p 1 sdb_p 0 sdb_p 1} { gate $name $i }
+set top_M [expr {$yM + 0.5}]
+h m2 $top_M 1.025 2.15
+v2 2.15 $top_M
+v m2 3.275 $top_M [expr {$top_M + 0.46}]
+h m2 [expr {$top_M + 0.46}] 0.71 3.275
+v2 0.71 [expr {$top_M + 0.46}]
+# reset's cut sits left of its gate, clear of sd's track
+rect m1 0.07 [expr {$pady(sd_p) - 0.08}] 0.645 [expr {$pady(sd_p) + 0.08}]
+v1 0.2 $top_M
+v m2 0.2 $top_M [expr {$top_M + 0.92}]
+h m2 [expr {$top_M + 0.92}] 0.2 3.18
+v2 3.18 [expr {$top_M + 0.92}]
+v m2 3.785 $top_M [expr {$top_M + 1.38}]
+h m2 [expr {$top_M + 1.38}] 1.12 3.785
+v2 1.12 [expr {$top_M + 1.38}]
+
 # latch tail, with the third sae inverter's nmos beside it
-set vss_T [expr {$yB + 1.1}]
+set vss_T [expr {$yM + 1.9}]
 set yT [expr {$vss_T + 0.55}]
 rail $vss_T
 tap p 0.8 $vss_T 0.6 0.5
@@ -260,14 +324,6 @@ fet tail nmos 0.5 0.13 2 2.15 $yT
 fet sae_lbn nmos 0.15 0.13 1 3.7 [expr {$yT + 0.1}]
 foreach {name i} {tail 0 tail 2 sae_lbn 0} { tie $name $i $vss_T }
 
-# sd leaves the bottom edge on its own lane; set and reset step over to theirs
-v m3 4.195 0.1 $vss_T
-tag sd m3 4.195 0.1
-v2 4.195 $vss_T
-h m2 $vss_T 0.71 4.195
-v2 0.71 $vss_T
-h m3 $vss_T 1.12 1.64
-h m3 $vss_T 2.66 3.18
 
 # sae_late on the tail gates; sae_late_b and the tail on their lanes
 set top_T [expr {$yT + 0.6}]
@@ -351,38 +407,8 @@ v m2 0.79 $yI $vss_IE
 h m2 $vss_IE 0.79 2.66
 v2 2.66 $vss_IE
 
-# sense latch nmos; the fingers of each nor gate are alike, so their gates are placed for the lanes
-set yE [expr {$yI + 1.62}]
-fet sd_n nmos 0.15 0.13 2 0.83 $yE
-fet sdb_n nmos 0.15 0.13 2 3.47 $yE
-foreach {name i} {sd_n 0 sd_n 2 sdb_n 0 sdb_n 2} { tie $name $i $vss_IE }
-dn sd_n 1
-v2 0.71 [expr {$yE - 0.07}]
-h m2 [expr {$yE - 0.07}] 0.6 1.3
-dn sdb_n 1
-h m2 [expr {$yE - 0.07}] 2.15 3.47
-v2 2.15 [expr {$yE - 0.07}]
-foreach {name i} {sd_n 0 sd_n 1 sdb_n 0 sdb_n 1} { gate $name $i }
-set track1 [expr {$yE + 0.5}]
-set track2 [expr {$yE + 0.96}]
-set track3 [expr {$yE + 1.42}]
-set track4 [expr {$yE + 1.88}]
-h m2 $track1 1.115 2.15
-v2 2.15 $track1
-v m2 3.185 $track1 $track2
-h m2 $track2 1.12 3.185
-v2 1.12 $track2
-v m2 0.545 $track1 $track3
-h m2 $track3 0.545 3.18
-v2 3.18 $track3
-v m2 3.755 $track1 $track4
-h m2 $track4 0.71 3.755
-v2 0.71 $track4
-set vss_EJ $track2
-rail $vss_EJ
-
 # sae inverters beside the set and reset inverters, nmos under pmos with their gates joined in poly
-set yJ [expr {$yE + 2.22}]
+set yJ [expr {$vss_IE + 0.6}]
 set yK [expr {$yJ + 2.07}]
 set gates_bit [expr {$yJ + 0.62}]
 set gates_sae_b [expr {$yJ + 1.08}]
@@ -390,11 +416,10 @@ set gates_sae [expr {$yJ + 1.54}]
 fet sae_ln nmos 0.3 0.13 1 0.6 $yJ none
 fet set_n nmos 0.15 0.13 2 2.15 $yJ none
 fet sae_bn nmos 0.15 0.13 1 3.7 $yJ none
-rect nwell -0.35 [expr {$yJ + 0.8}] [expr {$pitch + 0.35}] [expr {$yK + 6.9}]
 fet sae_lp pmos 0.6 0.13 1 0.6 $yK none
 fet set_p pmos 0.3 0.13 2 2.15 $yK none
 fet sae_bp pmos 0.3 0.13 1 3.7 $yK none
-foreach {name i} {sae_ln 1 set_n 1 sae_bn 0} { tie $name $i $vss_EJ }
+foreach {name i} {sae_ln 1 set_n 1 sae_bn 0} { tie $name $i $vss_IE }
 poly 0.6 [expr {$yJ + 0.2}] [expr {$yK - 0.4}]
 poly 3.7 [expr {$yJ + 0.2}] [expr {$yK - 0.25}]
 rect poly 1.8 [expr {$yJ + 0.2}] 1.93 [expr {$gates_bit + 0.1}]
@@ -460,8 +485,8 @@ rect m1 2.02 [expr {$link - 0.08}] 3.575 [expr {$link + 0.08}]
 tie loads 1 [expr {$link - 0.08}]
 tie head 0 [expr {$link - 0.08}]
 # ref and sae_late_b step down in metal1 to their own tracks, under bit's
-set late_b_KL [expr {$yK + 1.09}]
-set ref_KL [expr {$yK + 1.55}]
+set ref_KL [expr {$yK + 1.09}]
+set late_b_KL [expr {$yK + 1.55}]
 rect m1 1.39 [expr {$ref_KL - 0.18}] 1.65 $yL
 v1 1.52 $ref_KL
 h m2 $ref_KL 1.52 2.66
@@ -481,40 +506,12 @@ h m2 [expr {$yL + 0.5}] 3.7 4.0
 v2 4.0 [expr {$yL + 0.5}]
 pad2 4.0 [expr {$yL + 0.5}]
 
-# sense latch pmos, with a well tap between
-set vddp_LM [expr {$yL + 0.96}]
-set yM [expr {$yL + 1.65}]
-rail $vddp_LM
-fet sd_p pmos 0.6 0.13 2 0.77 [expr {$yM - 0.15}]
-fet sdb_p pmos 0.6 0.13 2 3.53 [expr {$yM - 0.15}]
-foreach {name i} {sd_p 0 sdb_p 2} { tie $name $i $vddp_LM }
-tap n 2.15 [expr {$yM - 0.15}] 0.6
-rect m1 2.02 $vddp_LM 2.28 [expr {$yM - 0.15}]
-on sd_p 2
-v2 0.71 [expr {$yM - 0.15}]
-h m2 [expr {$yM - 0.15}] 0.71 1.35
-on sdb_p 0
-h m2 [expr {$yM - 0.15}] 2.15 3.02
-v2 2.15 [expr {$yM - 0.15}]
-foreach {name i} {sd_p 1 sdb_p 0 sdb_p 1} { gate $name $i }
-set top_M [expr {$yM + 0.5}]
-h m2 $top_M 1.025 2.15
-v2 2.15 $top_M
-v m2 3.275 $top_M [expr {$top_M + 0.46}]
-h m2 [expr {$top_M + 0.46}] 0.71 3.275
-v2 0.71 [expr {$top_M + 0.46}]
-# reset's cut sits left of its gate, clear of sd's track
-rect m1 0.07 [expr {$pady(sd_p) - 0.08}] 0.645 [expr {$pady(sd_p) + 0.08}]
-v1 0.2 $top_M
-v m2 0.2 $top_M [expr {$top_M + 0.92}]
-h m2 [expr {$top_M + 0.92}] 0.2 3.18
-v2 3.18 [expr {$top_M + 0.92}]
-v m2 3.785 $top_M [expr {$top_M + 1.38}]
-h m2 [expr {$top_M + 1.38}] 1.12 3.785
-v2 1.12 [expr {$top_M + 1.38}]
-
-# isolation
-set yN [expr {$yM + 2.5}]
+# isolation, with the big well's tap on a rail of its own below
+set vddp_LN [expr {$yL + 0.96}]
+rail $vddp_LN
+tap n 2.15 $vddp_LN 0.5
+set yN [expr {$yL + 1.55}]
+rect nwell -0.35 [expr {$yJ + 0.8}] [expr {$pitch + 0.35}] [expr {$yN + 0.85}]
 fet iso_rbl pmos 0.3 0.13 1 1.4 $yN
 fet iso_ref pmos 0.3 0.13 1 2.9 $yN
 dn iso_rbl 1
@@ -538,14 +535,21 @@ v2 4.0 $sae_bus
 
 # lanes
 v m3 0.3 $top_T [expr {$yL + 0.5}]
-v m3 0.71 $vss_T [expr {$top_M + 0.46}]
-v m3 1.64 $top_D $vss_T
-v m3 1.12 $vss_T [expr {$top_M + 1.38}]
+v m3 4.195 0.1 $vss_E
+tag sd m3 4.195 0.1
+v2 4.195 $vss_E
+h m2 $vss_E 0.71 4.195
+v2 0.71 $vss_E
+h m3 $vss_E 1.12 1.64
+h m3 $vss_E 2.66 3.18
+v m3 0.71 $vss_E [expr {$top_M + 0.46}]
+v m3 1.64 $top_D $vss_E
+v m3 1.12 $vss_E [expr {$yK - 0.07}]
 v m3 1.64 $yH [expr {$yN - 0.07}]
 v m3 2.15 [expr {$yE - 0.07}] $top_M
 v m3 2.66 $yH [expr {$yN - 0.07}]
-v m3 2.66 $top_D $vss_T
-v m3 3.18 $vss_T [expr {$top_M + 0.92}]
+v m3 2.66 $top_D $vss_E
+v m3 3.18 $vss_E [expr {$yK - 0.07}]
 v m3 3.59 $gates_sae [expr {$yL + 1.1}]
 h m3 [expr {$yL + 1.1}] 3.59 4.0
 v m3 4.0 [expr {$yL + 1.1}] $sae_bus
@@ -570,14 +574,14 @@ v m3 1.145 [expr {$yN - 0.07}] $sae_bus
 h m3 $sae_bus 0.38 1.145
 v m3 0.38 $sae_bus [expr {$height - 0.1}]
 
-# a vddp strap from the well tap among the sense latch pmos up to the lower track
-rect m1 2.07 [expr {$yM - 0.15}] 2.23 [expr {$shield_low - 0.18}]
+# a vddp strap from the big well's tap up to the lower track
+rect m1 2.07 $vddp_LN 2.23 [expr {$shield_low - 0.18}]
 v1 2.15 $shield_low
 
 # ports; each rail is labelled, and the level above joins the pieces of a supply
 foreach y [list 0.35 $vdd_CB] { tag vdd m1 2.9 $y }
-foreach y [list $vss_AD $vss_DC $vss_T $vss_IE $vss_EJ] { tag vss m1 2.9 $y }
-foreach y [list $vddp_KL $vddp_LM] { tag vddp m1 2.9 $y }
+foreach y [list $vss_AD $vss_DC $vss_E $vss_T $vss_IE] { tag vss m1 2.9 $y }
+foreach y [list $vddp_M $vddp_KL $vddp_LN] { tag vddp m1 2.9 $y }
 tag rblref m2 2.0 $rblref_bus
 tag rbl m3 0.38 [expr {$height - 0.1}]
 
