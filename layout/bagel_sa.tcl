@@ -574,6 +574,14 @@ v m3 1.145 [expr {$yN - 0.07}] $sae_bus
 h m3 $sae_bus 0.38 1.145
 v m3 0.38 $sae_bus [expr {$height - 0.1}]
 
+# vddp shields above the set and reset lanes, so that sae and sae_late see bit and ref alike
+foreach x {1.12 3.18} {
+    v m3 $x [expr {$yK + 0.45}] $vddp_LN
+    rect via1 [expr {$x - 0.1}] [expr {$vddp_LN - 0.1}] [expr {$x + 0.1}] [expr {$vddp_LN + 0.1}]
+    rect m2 [expr {$x - 0.31}] [expr {$vddp_LN - 0.12}] [expr {$x + 0.31}] [expr {$vddp_LN + 0.12}]
+    v2 $x $vddp_LN
+}
+
 # a vddp strap from the big well's tap up to the lower track
 rect m1 2.07 $vddp_LN 2.23 [expr {$shield_low - 0.18}]
 v1 2.15 $shield_low
