@@ -359,6 +359,7 @@ v2 2.15 $yH 0.24
 v2 2.66 $yH
 v2 2.15 $yI 0.24
 v m3 2.15 $yT $yI
+rect m3 2.15 [expr {$yH + 0.98}] 2.35 $yI
 
 # gate pads without a wire get metal for the minimum area
 rect m1 1.45 [expr {$yH + 0.36}] 1.94 [expr {$yH + 0.55}]
@@ -403,9 +404,8 @@ gate pull_bit_b 0
 h m2 [expr {$yI + 0.6}] 2.4 3.0
 v2 2.66 [expr {$yI + 0.6}]
 h m2 $yI 0.79 1.47
-v m2 0.79 $yI $vss_IE
-h m2 $vss_IE 0.79 2.66
-v2 2.66 $vss_IE
+v m2 0.79 $yI [expr {$yI + 0.6}]
+h m2 [expr {$yI + 0.6}] 0.79 2.4
 
 # sae inverters beside the set and reset inverters, nmos under pmos with their gates joined in poly
 set yJ [expr {$vss_IE + 0.6}]
@@ -531,6 +531,7 @@ gate iso_ref 0
 set sae_bus [expr {$yN + 0.5}]
 h m2 $sae_bus 0 $pitch
 tag sae m2 0.2 $sae_bus
+rect m2 1.55 [expr {$yN + 0.29}] 1.95 $sae_bus
 v2 4.0 $sae_bus
 
 # lanes
@@ -581,6 +582,7 @@ foreach x {1.12 3.18} {
     rect m2 [expr {$x - 0.31}] [expr {$vddp_LN - 0.12}] [expr {$x + 0.31}] [expr {$vddp_LN + 0.12}]
     v2 $x $vddp_LN
 }
+rect m3 1.44 [expr {$yK + 0.6}] 1.54 [expr {$vddp_LN - 0.2}]
 
 # a vddp strap from the big well's tap up to the lower track
 rect m1 2.07 $vddp_LN 2.23 [expr {$shield_low - 0.18}]
