@@ -248,8 +248,9 @@ v m3 2.15 [expr {$pady(q_n) + 0.13}] $qb_low
 v2 2.15 $qb_low
 
 # vertical lanes in metal3 over the latch, mirrored about the cell's centre so that bit and ref
-# see the same neighbours: sae_late 0.3, sd 0.71, set 1.12, bit 1.64, tail or sd_b 2.15, ref 2.66,
-# reset 3.18, sae 3.59 stepping to 4.0 above sae_late_b's end, sae_late_b 4.0
+# see the same neighbours: sae_late 0.3, set 1.12, bit 1.64, tail 2.15, ref 2.66, reset 3.18,
+# sae 3.59 stepping to 4.0 above sae_late_b's end, sae_late_b 4.0; set and reset end at their
+# inverters, and vddp shields go on above them; sd 0.71 and sd_b 2.15 stay in the sense latch
 
 # sense latch nmos above the output stage, out of the latch; the fingers of each nor gate are
 # alike, so their gates are placed for the lanes
@@ -359,6 +360,7 @@ v2 2.15 $yH 0.24
 v2 2.66 $yH
 v2 2.15 $yI 0.24
 v m3 2.15 $yT $yI
+# the tail lane widens toward ref, because bit's crossing under it gives bit more of the tail
 rect m3 2.15 [expr {$yH + 0.98}] 2.35 $yI
 
 # gate pads without a wire get metal for the minimum area
@@ -531,6 +533,7 @@ gate iso_ref 0
 set sae_bus [expr {$yN + 0.5}]
 h m2 $sae_bus 0 $pitch
 tag sae m2 0.2 $sae_bus
+# a tab over bit's drain matches what the sae lane couples into ref
 rect m2 1.55 [expr {$yN + 0.29}] 1.95 $sae_bus
 v2 4.0 $sae_bus
 
@@ -582,6 +585,7 @@ foreach x {1.12 3.18} {
     rect m2 [expr {$x - 0.31}] [expr {$vddp_LN - 0.12}] [expr {$x + 0.31}] [expr {$vddp_LN + 0.12}]
     v2 $x $vddp_LN
 }
+# bit widens toward its shield to match the wire that ref has to the vss rail and the header
 rect m3 1.44 [expr {$yK + 0.6}] 1.54 [expr {$vddp_LN - 0.2}]
 
 # a vddp strap from the big well's tap up to the lower track
