@@ -534,21 +534,23 @@ ff      0.560
 sf      0.863
 fs      0.776
 ======  ============
+
 Sense amplifier layout
 ----------------------
 
 The sense amplifier is drawn by layout/bagel_sa.tcl from Magic's kit device
 generators as one column of cells/bagel_sa.spice at the 4.3 um pitch. The cell
-is 4.3 um by 27.78 um, above the 25 um aimed at, so the column slice keeps
-about 18 um for the precharge device and the write driver within its 50 um.
-The rows run from the output stage at the bottom edge (the q latch and the
-read gates on vdd) through the latch tail, the two rows of the pair, the sense
-latch's nmos, the set and reset inverters with the sae inverters beside them,
-the loads, the sense latch's pmos and the isolation devices, to the rblref
-bus at the top edge. Each supply is a set of horizontal Metal1 rails, one for
-each row pair. The cell does not join them, so its configuration lists vdd,
-vss and vddp as joined by the level above, and the column assembly must strap
-them together.
+is 4.3 um by 27.96 um, so the column slice keeps 22.0 um of its 50 um for the
+4.4 um precharge row and the write driver. From the bottom edge the
+rows hold the output stage (the q latch and the read gates on vdd), the sense
+latch (its nmos, then its pmos in a vddp well of its own), the latch tail, the
+two rows of the pair, the set and reset inverters with the sae inverters
+beside them, the loads with the header, and the isolation devices, with the
+rblref bus at the top edge. The private nodes bit and ref therefore run only
+from the pair to the isolation devices, about 9 um, and no net of the sense
+latch passes beside them. Each supply is a set of horizontal Metal1 rails. The
+cell does not join them, so its configuration lists vdd, vss and vddp as
+joined by the level above, and the column assembly must strap them together.
 
 =========  ==================================================
 port       layer and place
@@ -556,7 +558,7 @@ port       layer and place
 rbl        Metal3 at x = 0.38 um, entering at the top edge
 rblref     Metal2 bus across the cell near the top edge
 sae, rd    Metal2 buses across the cell
-vddp       Metal1 rails across the cell, two pieces
+vddp       Metal1 rails across the cell, three pieces
 vdd        Metal1 rails across the cell, two pieces
 vss        Metal1 rails across the cell, five pieces
 q          Metal2 at x = 1.895 um, at the bottom edge
@@ -572,70 +574,117 @@ the first row, ref, bit in the second) with a dummy gate at each row end. Each
 dummy's gate is tied to the drain beside it, so that it is shorted and LVS
 drops it. The gates cross over between the rows, one in poly and one in
 Metal1. The isolation pair and the loads are mirrored about the cell's
-centre. The vertical Metal3 lanes are mirrored as well, so bit and ref each
-run between the set or reset lane and a centre lane (the tail, then sd_b).
-The rblref bus is Metal2 between two vddp tracks 0.8 um away, with a vddp
-Metal3 plate under the write bitline's Metal4 crossing. The cell uses no
-Metal4.
+centre. The vertical Metal3 lanes are mirrored as well: set runs beside bit
+and reset beside ref up to their inverters, vddp shields take their places
+from there to the isolation row, and the tail runs between bit and ref over
+the pair. The rblref bus is Metal2 between two vddp tracks 0.8 um away, with a
+vddp Metal3 plate under the write bitline's Metal4 crossing at x = 1.50 to
+1.70 um. The cell uses no Metal4.
+
+Where the rows are not mirror images, three drawn trims keep bit and ref
+alike. The tail lane widens toward ref over the second pair row, because
+bit's Metal2 crossing runs under the tail lane. A tab of the sae bus reaches
+over bit's isolation drain to match the sae lane's coupling into ref. Bit's
+lane widens toward its shield, so that bit carries as much wire to the
+supplies and the header as ref does. Each trim was sized on the extraction and then checked on the
+offset bench. Ref's second-row drains join its lane at the second row's gate
+track, not along the vss rail above it.
 
 The extraction holds 51 devices against the schematic's 44: the pair in four
 fingers each side counted as two devices, four shorted dummies and the tail in
 two fingers. Sixteen cells therefore add 112 devices to a whole-macro bench.
-The figures below come from this worktree's runs on the extracted cell.
+The wire below is the sum of the extracted capacitors on each net
+(`signoff extract signoff/bagel_sa.toml bagel_sa`, layout of commit ecbf377).
+
+======  =============  =============  =========
+net     one cell (fF)  sixteen cells  aim per
+                       (fF)           cell (fF)
+======  =============  =============  =========
+bit     6.47                          2.5
+ref     6.59                          2.5
+sae     3.91           62.6           1.5
+rd      1.81           28.9
+rblref  1.36           21.8           0.62
+rbl     1.25
+======  =============  =============  =========
+
+Bit and ref are within 2 % of each other. While SAE is low each ref node is
+joined to rblref, so sixteen cells hang 105 fF of latch wire on rblref
+besides the 21.8 fF of bus, against 139 fF and 20.9 fF in the first layout.
+The aims for bit, ref, sae and rblref, and the rblref budget of 10 fF for
+sixteen cells, are not met. Of sae's wire, 1.76 fF is to vddp (the shields
+and the track above the bus) and 0.81 fF to sae_late_b, whose lane runs
+beside it. Of rblref's, 0.81 fF is to the vddp tracks, plate and well and
+0.19 fF to sae.
+
+The switching nets couple into bit and ref as follows (same extraction).
+
+==========================  ===========  ===========
+net                         to bit (fF)  to ref (fF)
+==========================  ===========  ===========
+sae                         0.129        0.134
+sae_b                       0.200        0.210
+sae_late                    0.198        0.177
+sae_late_b                  0.358        0.350
+tail                        0.576        0.589
+head                        0.075        0.154
+set to bit, reset to ref    0.919        0.956
+reset to bit, set to ref    0.068        0.103
+==========================  ===========  ===========
+
+Head is 0.079 fF apart because the header sits at the right end of the loads'
+row, so its link crosses under ref's lane and over ref's load gate with no
+counterpart on bit's side. The trims above take it up in the offset.
 
 ======  ============  =================
 corner  sense_offset  with the sense
         (mV)          pair fault (mV)
 ======  ============  =================
-tt      0.82          29.46
-ss      0.60          23.39
-ff      4.07          39.22
-sf      -0.27         23.37
-fs      3.63          38.01
+tt      0.79          24.40
+ss      -0.23         18.87
+ff      1.61          32.43
+sf      -0.15         19.09
+fs      1.67          31.72
 ======  ============  =================
 
 The offsets are from `signoff run -j 1 signoff/bagel_sa.toml` at commit
-297e255 (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
-`signoff sim signoff/bagel_sa.toml sense_offset` at each corner on a copy of
-the same commit with tests/faults/sense_pair_length.patch applied and
-`make layout` rerun. The row limit of 10 mV is met at every corner. The plan's
-budget of 2 mV is met at tt, ss and sf but not at ff (4.07 mV) or fs
-(3.63 mV), where the wire that is still one-sided weighs most (0.34 fF from
-sae_late_b to ref against 0.06 fF to bit, and 0.16 fF from set to ref against
-0.09 fF from reset to bit).
+ecbf377 (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
+`signoff sim -j 1 signoff/bagel_sa.toml sense_offset` at each corner on a
+copy of the same commit with tests/faults/sense_pair_length.patch applied and
+`make layout` rerun. The row limit of 10 mV and the plan's budget of 2 mV are
+met at every corner, and the fault leaves the row at every corner.
 
-The rblref net carries 1.30 fF of extracted wire in one cell, so sixteen
-abutted cells put 20.9 fF on rblref against the budget of 10 fF (0.65 fF of
-each cell's figure is to the vddp tracks, plate and well, 0.19 fF to sae and
-0.15 fF to ref at the isolation device). The budget is not met. Wider spacing
-to the vddp tracks cost 0.5 um of height for each 0.2 fF saved.
+The bitline bench at ff and 1.08 V (`signoff sim -j 1 signoff/bagel_store.toml
+bitline --corner ff`, extracted array, precharge row and sense amplifier) was
+run on this cell at commit ecbf377 and on the first layout at commit e107ac7,
+which holds the same precharge row and reference column.
 
-The latch nodes carry more wire than the bus. bit holds 8.1 fF and ref 8.7 fF
-of extracted wire in each cell, most of it to the set, reset and centre lanes
-that run beside them over the 14 um from the pair to the isolation devices.
-While SAE is low, each isolation device joins its ref node to rblref, so
-sixteen cells hang about 139 fF of latch wire on rblref and 8 fF on each rbl.
-rblref then falls slowly: in the bitline bench at tt and 1.08 V on commit
-297e255 (`signoff sim signoff/bagel_store.toml bitline --corner tt`) rblref
-stood at 1.022 V when SAE rose against 0.908 V with the schematic sense
-amplifier (the same bench on a copy of commit fdc2e92), and the low-side
-margin fell from 173.1 mV to 64.6 mV. At ff and 1.08 V, where the row read_margin_low_supply (at least
-100 mV) is judged, the same bench gave 41.6 mV (`--corner ff`) against
-119.2 mV with the schematic sense amplifier in the macro's last full run. The
-reference column, or the cell with its isolation devices beside the pair and
-shorter latch lanes, must be reworked before the macro's read margins hold
-again.
+============================================  ============  ===========
+bitline figure at ff, 1.08 V                  first layout  this cell
+============================================  ============  ===========
+margin_low_mv (read_margin_low_supply)        26.5          33.0
+margin_high_mv                                225.1         224.3
+dv_ref_mv, rblref's fall by SAE               27.0          34.8
+split_low_mv                                  35.6          43.9
+split_high_mv                                 124.8         125.3
+t_rwl_sae_ns                                  0.543         0.541
+t_margin_ns                                   0.742         0.722
+latch_input_glitch_mv                         24.4          18.6
+sd_disturb_mv                                 90.1          27.3
+read_errors                                   0             0
+============================================  ============  ===========
 
-The drawn buses also replace the macro's estimates for sae and rd, 11.9 fF
-each: the extraction puts 4.19 fF on sae and 1.81 fF on rd in each cell, so
-67 fF and 29 fF for sixteen cells. In the same bitline runs SAE rose 40 ps
-later after RWL than with the schematic sense amplifier (0.696 ns against
-0.656 ns at tt and 1.08 V).
+The shorter latch nodes let rblref fall 7.8 mV further by the time SAE rises,
+and the low-side margin grows by 6.6 mV, but it stays far below the row's
+100 mV. Each run took about 7 minutes (411 s and 434 s of CPU). The margin
+needs the reference column and the SAE timing retuned as well, and less wire
+on ref than this cell has.
 
 The error model at tt and 85 C (`signoff sim signoff/bagel_store.toml model
 --corner tt --at temp=85`, extracted array and sense amplifier) found the
-sense pair's systematic offset and the retention below, on this worktree's
-commit 297e255 and on a copy of it with the sense pair fault applied.
+sense pair's systematic offset and the retention below on the first layout
+(commit 297e255) and on a copy of it with the sense pair fault applied. It
+has not been rerun on the present cell.
 
 =====================================  ==============  ===============
 model figure                           without fault   with fault
@@ -651,12 +700,13 @@ The fault moves the pair offset by 40 mV and lowers the trip level by 89 mV,
 which lets a stored 1 decay further before it reads 0, so both retention
 figures grow by about 29 %.
 
-The sense bench ran on the extracted cell of commit 05f3604 with two mismatch
-samples (`signoff sim signoff/bagel_store.toml sense --corner tt --samples 2`),
-with a write driver on sd7 in place of the kit multiplexer: 0 wrong
-decisions in each. With 59.7 mV to 60.3 mV applied between rbl7 and rblref at
-the instant SAE rose, the latch nodes of xsa7 were split by 51.4 mV to
-65.0 mV at that instant, the smaller split when rbl7 sat above rblref.
+The sense bench ran on the extracted cell of commit ecbf377 with two mismatch
+samples (`signoff sim -j 1 signoff/bagel_store.toml sense --corner tt
+--samples 2`, 115 s of CPU): 0 wrong decisions in the six reads of each. With
+59.7 mV to 60.3 mV applied between rbl7 and rblref at the instant SAE rose,
+the latch nodes of xsa7 were split by 57.5 mV to 59.2 mV at that instant,
+against 51.4 mV to 65.0 mV in the first layout, where the split was smaller
+whenever rbl7 sat above rblref.
 
 Latch offset of -93 mV in the first drawn cell
    The first cell passed LVS but decided only beyond -82 mV to -100 mV at
@@ -694,6 +744,30 @@ rblref wire of 45 fF
    with the Metal3 plate only where the write bitline crosses, the tracks
    0.8 um off and the vddp well ended below the bus, it is 1.30 fF a cell,
    still over the budget.
+
+Private nodes long beside other lanes
+   The first cell placed the sense latch's nmos between the pair and the set
+   and reset inverters and its pmos between the loads and the isolation
+   devices. Bit and ref ran as Metal3 lanes 14 um long beside the set, reset
+   and sd_b lanes and carried 8.1 fF and 8.7 fF a cell. While SAE is low each
+   ref node hangs on rblref, so sixteen cells put about 139 fF on rblref,
+   which then fell too slowly. The low-side margin of the bitline bench at ff
+   and 1.08 V fell to 41.6 mV, against 119.2 mV with the schematic sense
+   amplifier. The sense latch now sits below the latch tail, its pmos in a
+   vddp well of its own, and bit and ref end at the isolation devices 9 um
+   from the pair.
+
+Offset of 22 mV once the sense latch moved
+   With the sense latch gone from the private span, the set and reset lanes
+   ended at their inverters, and above them the sae lane faced ref and the
+   sae_late lane faced bit with nothing between. The offset went to 17.9 mV
+   to 26.0 mV across the corners (`signoff run -j 1 signoff/bagel_sa.toml`
+   at commit 4d07415). Vddp shields in the set and reset positions, ref's
+   drains moved off the vss rail and the three trims brought it within
+   1.67 mV. Ngspice runs of the offset bench's deck at tt on copies of the
+   extracted netlist, with one net's coupling made equal on bit and ref at a
+   time, showed sae to weigh most, about 150 mV for each fF of difference,
+   since it switches as the isolation devices close.
 
 Error model
 -----------
