@@ -547,8 +547,8 @@ latch (its nmos, then its pmos in a vddp well of its own), the latch tail, the
 two rows of the pair, the set and reset inverters with the sae inverters
 beside them, the loads with the header, and the isolation devices, with the
 rblref bus at the top edge. The private nodes bit and ref therefore run only
-from the pair to the isolation devices, about 9 um, and no net of the sense
-latch passes beside them. Each supply is a set of horizontal Metal1 rails. The
+from the pair to the isolation devices, about 9 um, and neither sd nor sd_b
+passes beside them. Each supply is a set of horizontal Metal1 rails. The
 cell does not join them, so its configuration lists vdd, vss and vddp as
 joined by the level above, and the column assembly must strap them together.
 
