@@ -11,70 +11,70 @@ rclk_user clk_source clk_user 50
 vpd pd_source 0 pwl(0.000n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0})
 rpd pd_source pd 50
 cwpd pd 0 17f
-vce ce_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 68.450n {vdd*0} 68.550n {vdd*1} 100.200n {vdd*1} 100.300n {vdd*0})
+vce ce_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 68.450n {vdd*0} 68.550n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0})
 rce ce_source ce 50
 cwce ce 0 17f
-vwe we_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0})
+vwe we_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0})
 rwe we_source we 50
 cwwe we 0 17f
-va0 a0_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 78.450n {vdd*0} 78.550n {vdd*1} 88.450n {vdd*1} 88.550n {vdd*0} 98.450n {vdd*0} 98.550n {vdd*1} 100.200n {vdd*1} 100.300n {vdd*0})
+va0 a0_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 78.450n {vdd*0} 78.550n {vdd*1} 88.450n {vdd*1} 88.550n {vdd*0} 98.450n {vdd*0} 98.550n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0})
 ra0 a0_source a0 50
 cwa0 a0 0 17f
 va1 a1_source 0 pwl(0.000n {vdd*0})
 ra1 a1_source a1 50
 cwa1 a1 0 17f
-va2 a2_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 78.450n {vdd*0} 78.550n {vdd*1} 88.450n {vdd*1} 88.550n {vdd*0} 98.450n {vdd*0} 98.550n {vdd*1} 100.200n {vdd*1} 100.300n {vdd*0})
+va2 a2_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 78.450n {vdd*0} 78.550n {vdd*1} 88.450n {vdd*1} 88.550n {vdd*0} 98.450n {vdd*0} 98.550n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0})
 ra2 a2_source a2 50
 cwa2 a2 0 17f
 va3 a3_source 0 pwl(0.000n {vdd*0})
 ra3 a3_source a3 50
 cwa3 a3 0 17f
-vd0 d0_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd0 d0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd0 d0_source d0 50
 cwd0 d0 0 17f
-vd1 d1_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd1 d1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd1 d1_source d1 50
 cwd1 d1 0 17f
-vd2 d2_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd2 d2_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd2 d2_source d2 50
 cwd2 d2 0 17f
-vd3 d3_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd3 d3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd3 d3_source d3 50
 cwd3 d3 0 17f
-vd4 d4_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd4 d4_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd4 d4_source d4 50
 cwd4 d4 0 17f
-vd5 d5_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd5 d5_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd5 d5_source d5 50
 cwd5 d5 0 17f
-vd6 d6_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd6 d6_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd6 d6_source d6 50
 cwd6 d6 0 17f
-vd7 d7_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd7 d7_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd7 d7_source d7 50
 cwd7 d7 0 17f
-vd8 d8_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd8 d8_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd8 d8_source d8 50
 cwd8 d8 0 17f
-vd9 d9_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd9 d9_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd9 d9_source d9 50
 cwd9 d9 0 17f
-vd10 d10_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd10 d10_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd10 d10_source d10 50
 cwd10 d10 0 17f
-vd11 d11_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd11 d11_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd11 d11_source d11 50
 cwd11 d11 0 17f
-vd12 d12_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd12 d12_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd12 d12_source d12 50
 cwd12 d12 0 17f
-vd13 d13_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd13 d13_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd13 d13_source d13 50
 cwd13 d13 0 17f
-vd14 d14_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd14 d14_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd14 d14_source d14 50
 cwd14 d14 0 17f
-vd15 d15_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd15 d15_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd15 d15_source d15 50
 cwd15 d15 0 17f
 
@@ -124,199 +124,199 @@ let half = v(vdd)[0] / 2
 let t_access = 0
 let side = (v(q0)[8000,9000] - half) * (v(q0)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q1)[8000,9000] - half) * (v(q1)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q2)[8000,9000] - half) * (v(q2)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q3)[8000,9000] - half) * (v(q3)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q4)[8000,9000] - half) * (v(q4)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q5)[8000,9000] - half) * (v(q5)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q6)[8000,9000] - half) * (v(q6)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q7)[8000,9000] - half) * (v(q7)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q8)[8000,9000] - half) * (v(q8)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q9)[8000,9000] - half) * (v(q9)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q10)[8000,9000] - half) * (v(q10)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q11)[8000,9000] - half) * (v(q11)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q12)[8000,9000] - half) * (v(q12)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q13)[8000,9000] - half) * (v(q13)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q14)[8000,9000] - half) * (v(q14)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q15)[8000,9000] - half) * (v(q15)[8000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q0)[9000,10000] - half) * (v(q0)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q1)[9000,10000] - half) * (v(q1)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q2)[9000,10000] - half) * (v(q2)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q3)[9000,10000] - half) * (v(q3)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q4)[9000,10000] - half) * (v(q4)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q5)[9000,10000] - half) * (v(q5)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q6)[9000,10000] - half) * (v(q6)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q7)[9000,10000] - half) * (v(q7)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q8)[9000,10000] - half) * (v(q8)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q9)[9000,10000] - half) * (v(q9)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q10)[9000,10000] - half) * (v(q10)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q11)[9000,10000] - half) * (v(q11)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q12)[9000,10000] - half) * (v(q12)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q13)[9000,10000] - half) * (v(q13)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q14)[9000,10000] - half) * (v(q14)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q15)[9000,10000] - half) * (v(q15)[9000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q0)[10000,11000] - half) * (v(q0)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q1)[10000,11000] - half) * (v(q1)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q2)[10000,11000] - half) * (v(q2)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q3)[10000,11000] - half) * (v(q3)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q4)[10000,11000] - half) * (v(q4)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q5)[10000,11000] - half) * (v(q5)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q6)[10000,11000] - half) * (v(q6)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q7)[10000,11000] - half) * (v(q7)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q8)[10000,11000] - half) * (v(q8)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q9)[10000,11000] - half) * (v(q9)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q10)[10000,11000] - half) * (v(q10)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q11)[10000,11000] - half) * (v(q11)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q12)[10000,11000] - half) * (v(q12)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q13)[10000,11000] - half) * (v(q13)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q14)[10000,11000] - half) * (v(q14)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(q15)[10000,11000] - half) * (v(q15)[10000] - half)
 let kept = side gt 0
-let t_bit = mean(kept) * length(kept) * 1e-11
+let t_bit = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let t_access = t_access + (t_bit gt t_access) * (t_bit - t_access)
 let side = (v(xdut.sae)[9000,9500] - half) * (v(xdut.sae)[9000] - half)
 let kept = side gt 0
-let t_sae = mean(kept) * length(kept) * 1e-11
+let t_sae = vecmax(kept * (vector(length(kept)) + 1)) * 1e-11
 let at_sae = nint((9e-08 + t_sae) / 1e-11)
 let dv_one = 10
 let dv_zero = 10

@@ -1,4 +1,4 @@
-read_power: continuous reads at 100 MHz
+read_power: continuous reads at 100 MHz, every line switching
 .include ../cells/bagel_store.spice
 
 vdd vdd 0 {vdd}
@@ -11,70 +11,70 @@ rclk_user clk_source clk_user 50
 vpd pd_source 0 pwl(0.000n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0})
 rpd pd_source pd 50
 cwpd pd 0 17f
-vce ce_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 290.200n {vdd*1} 290.300n {vdd*0})
+vce ce_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
 rce ce_source ce 50
 cwce ce 0 17f
-vwe we_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0})
+vwe we_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0})
 rwe we_source we 50
 cwwe we 0 17f
-va0 a0_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 60.200n {vdd*0} 60.300n {vdd*1} 70.200n {vdd*1} 70.300n {vdd*0} 80.200n {vdd*0} 80.300n {vdd*1} 90.200n {vdd*1} 90.300n {vdd*0} 100.200n {vdd*0} 100.300n {vdd*1} 110.200n {vdd*1} 110.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 130.200n {vdd*1} 130.300n {vdd*0} 140.200n {vdd*0} 140.300n {vdd*1} 150.200n {vdd*1} 150.300n {vdd*0} 160.200n {vdd*0} 160.300n {vdd*1} 170.200n {vdd*1} 170.300n {vdd*0} 180.200n {vdd*0} 180.300n {vdd*1} 190.200n {vdd*1} 190.300n {vdd*0} 200.200n {vdd*0} 200.300n {vdd*1} 210.200n {vdd*1} 210.300n {vdd*0} 220.200n {vdd*0} 220.300n {vdd*1} 230.200n {vdd*1} 230.300n {vdd*0} 240.200n {vdd*0} 240.300n {vdd*1} 250.200n {vdd*1} 250.300n {vdd*0} 260.200n {vdd*0} 260.300n {vdd*1} 270.200n {vdd*1} 270.300n {vdd*0} 280.200n {vdd*0} 280.300n {vdd*1} 290.200n {vdd*1} 290.300n {vdd*0})
+va0 a0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0} 190.150n {vdd*0} 190.250n {vdd*1} 200.150n {vdd*1} 200.250n {vdd*0} 210.150n {vdd*0} 210.250n {vdd*1} 220.150n {vdd*1} 220.250n {vdd*0} 230.150n {vdd*0} 230.250n {vdd*1} 240.150n {vdd*1} 240.250n {vdd*0} 250.150n {vdd*0} 250.250n {vdd*1} 260.150n {vdd*1} 260.250n {vdd*0} 270.150n {vdd*0} 270.250n {vdd*1} 280.150n {vdd*1} 280.250n {vdd*0})
 ra0 a0_source a0 50
 cwa0 a0 0 17f
-va1 a1_source 0 pwl(0.000n {vdd*0})
+va1 a1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0} 200.150n {vdd*0} 200.250n {vdd*1} 210.150n {vdd*1} 210.250n {vdd*0} 220.150n {vdd*0} 220.250n {vdd*1} 230.150n {vdd*1} 230.250n {vdd*0} 240.150n {vdd*0} 240.250n {vdd*1} 250.150n {vdd*1} 250.250n {vdd*0} 260.150n {vdd*0} 260.250n {vdd*1} 270.150n {vdd*1} 270.250n {vdd*0} 280.150n {vdd*0} 280.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
 ra1 a1_source a1 50
 cwa1 a1 0 17f
-va2 a2_source 0 pwl(0.000n {vdd*0})
+va2 a2_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0} 190.150n {vdd*0} 190.250n {vdd*1} 200.150n {vdd*1} 200.250n {vdd*0} 210.150n {vdd*0} 210.250n {vdd*1} 220.150n {vdd*1} 220.250n {vdd*0} 230.150n {vdd*0} 230.250n {vdd*1} 240.150n {vdd*1} 240.250n {vdd*0} 250.150n {vdd*0} 250.250n {vdd*1} 260.150n {vdd*1} 260.250n {vdd*0} 270.150n {vdd*0} 270.250n {vdd*1} 280.150n {vdd*1} 280.250n {vdd*0})
 ra2 a2_source a2 50
 cwa2 a2 0 17f
-va3 a3_source 0 pwl(0.000n {vdd*0})
+va3 a3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0} 200.150n {vdd*0} 200.250n {vdd*1} 210.150n {vdd*1} 210.250n {vdd*0} 220.150n {vdd*0} 220.250n {vdd*1} 230.150n {vdd*1} 230.250n {vdd*0} 240.150n {vdd*0} 240.250n {vdd*1} 250.150n {vdd*1} 250.250n {vdd*0} 260.150n {vdd*0} 260.250n {vdd*1} 270.150n {vdd*1} 270.250n {vdd*0} 280.150n {vdd*0} 280.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
 ra3 a3_source a3 50
 cwa3 a3 0 17f
-vd0 d0_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd0 d0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd0 d0_source d0 50
 cwd0 d0 0 17f
-vd1 d1_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd1 d1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd1 d1_source d1 50
 cwd1 d1 0 17f
-vd2 d2_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd2 d2_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd2 d2_source d2 50
 cwd2 d2 0 17f
-vd3 d3_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd3 d3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd3 d3_source d3 50
 cwd3 d3 0 17f
-vd4 d4_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd4 d4_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd4 d4_source d4 50
 cwd4 d4 0 17f
-vd5 d5_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd5 d5_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd5 d5_source d5 50
 cwd5 d5 0 17f
-vd6 d6_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd6 d6_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd6 d6_source d6 50
 cwd6 d6 0 17f
-vd7 d7_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd7 d7_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd7 d7_source d7 50
 cwd7 d7 0 17f
-vd8 d8_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd8 d8_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd8 d8_source d8 50
 cwd8 d8 0 17f
-vd9 d9_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd9 d9_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd9 d9_source d9 50
 cwd9 d9 0 17f
-vd10 d10_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd10 d10_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd10 d10_source d10 50
 cwd10 d10 0 17f
-vd11 d11_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd11 d11_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd11 d11_source d11 50
 cwd11 d11 0 17f
-vd12 d12_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd12 d12_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd12 d12_source d12 50
 cwd12 d12 0 17f
-vd13 d13_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd13 d13_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd13 d13_source d13 50
 cwd13 d13 0 17f
-vd14 d14_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0})
+vd14 d14_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
 rd14 d14_source d14 50
 cwd14 d14 0 17f
-vd15 d15_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1})
+vd15 d15_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1})
 rd15 d15_source d15 50
 cwd15 d15 0 17f
 

@@ -11,70 +11,70 @@ rclk_user clk_source clk_user 50
 vpd pd_source 0 pwl(0.000n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0} 74.950n {vdd*0} 75.050n {vdd*1} 118.950n {vdd*1} 119.050n {vdd*0})
 rpd pd_source pd 50
 cwpd pd 0 17f
-vce ce_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 70.200n {vdd*1} 70.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 140.200n {vdd*1} 140.300n {vdd*0})
+vce ce_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0})
 rce ce_source ce 50
 cwce ce 0 17f
-vwe we_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 130.200n {vdd*1} 130.300n {vdd*0})
+vwe we_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0})
 rwe we_source we 50
 cwwe we 0 17f
-va0 a0_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 60.200n {vdd*0} 60.300n {vdd*1} 70.200n {vdd*1} 70.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 140.200n {vdd*1} 140.300n {vdd*0})
+va0 a0_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0})
 ra0 a0_source a0 50
 cwa0 a0 0 17f
-va1 a1_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 50.200n {vdd*0} 50.300n {vdd*1} 60.200n {vdd*1} 60.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 140.200n {vdd*1} 140.300n {vdd*0})
+va1 a1_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0})
 ra1 a1_source a1 50
 cwa1 a1 0 17f
-va2 a2_source 0 pwl(0.000n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1} 140.200n {vdd*1} 140.300n {vdd*0})
+va2 a2_source 0 pwl(0.000n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0})
 ra2 a2_source a2 50
 cwa2 a2 0 17f
-va3 a3_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 50.200n {vdd*1} 50.300n {vdd*0} 60.200n {vdd*0} 60.300n {vdd*1} 70.200n {vdd*1} 70.300n {vdd*0})
+va3 a3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0})
 ra3 a3_source a3 50
 cwa3 a3 0 17f
-vd0 d0_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd0 d0_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd0 d0_source d0 50
 cwd0 d0 0 17f
-vd1 d1_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd1 d1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd1 d1_source d1 50
 cwd1 d1 0 17f
-vd2 d2_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd2 d2_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd2 d2_source d2 50
 cwd2 d2 0 17f
-vd3 d3_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd3 d3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd3 d3_source d3 50
 cwd3 d3 0 17f
-vd4 d4_source 0 pwl(0.000n {vdd*0} 30.200n {vdd*0} 30.300n {vdd*1} 40.200n {vdd*1} 40.300n {vdd*0} 120.200n {vdd*0} 120.300n {vdd*1})
+vd4 d4_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1})
 rd4 d4_source d4 50
 cwd4 d4 0 17f
-vd5 d5_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd5 d5_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd5 d5_source d5 50
 cwd5 d5 0 17f
-vd6 d6_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd6 d6_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd6 d6_source d6 50
 cwd6 d6 0 17f
-vd7 d7_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd7 d7_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd7 d7_source d7 50
 cwd7 d7 0 17f
-vd8 d8_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd8 d8_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd8 d8_source d8 50
 cwd8 d8 0 17f
-vd9 d9_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd9 d9_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd9 d9_source d9 50
 cwd9 d9 0 17f
-vd10 d10_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd10 d10_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd10 d10_source d10 50
 cwd10 d10 0 17f
-vd11 d11_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd11 d11_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd11 d11_source d11 50
 cwd11 d11 0 17f
-vd12 d12_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd12 d12_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd12 d12_source d12 50
 cwd12 d12 0 17f
-vd13 d13_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd13 d13_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd13 d13_source d13 50
 cwd13 d13 0 17f
-vd14 d14_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd14 d14_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd14 d14_source d14 50
 cwd14 d14 0 17f
-vd15 d15_source 0 pwl(0.000n {vdd*0} 40.200n {vdd*0} 40.300n {vdd*1} 120.200n {vdd*1} 120.300n {vdd*0})
+vd15 d15_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0})
 rd15 d15_source d15 50
 cwd15 d15 0 17f
 
@@ -123,10 +123,10 @@ linearize
 let half = v(vdd)[0] / 2
 let side = (v(ready)[500,1100] - half) * (v(ready)[500] - half)
 let kept = side gt 0
-let t_falling = mean(kept) * length(kept) * 5e-11
+let t_falling = vecmax(kept * (vector(length(kept)) + 1)) * 5e-11
 let side = (v(ready)[2380,2980] - half) * (v(ready)[2380] - half)
 let kept = side gt 0
-let t_setup = mean(kept) * length(kept) * 5e-11
+let t_setup = vecmax(kept * (vector(length(kept)) + 1)) * 5e-11
 let t_ready = t_falling
 let t_ready = t_ready + (t_setup gt t_ready) * (t_setup - t_ready)
 let errors = 0

@@ -1,13 +1,12 @@
 import numpy as np
 
 from . import spice
+from .timing import CONTROL_LAUNCH, EDGE
 from .waveform import WaveformError, crossings, logic_level, read_wrdata, value_at
 
 ROWS = 16
 COLUMNS = 16
-EDGE = 100e-12
 WRITE_EDGE = 2e-9
-LAUNCH = 0.4e-9
 SAMPLE = 9e-9
 TEST_ROW = 0
 TEST_COLUMN = 7
@@ -31,10 +30,10 @@ def fixture(header, netlist_path, vdd, vwl, read_edge, read_row, levels, write, 
     """The read path on the extracted array: a write of ones into the test row at 2 ns when
     `write` is set, then a read of `read_row` at `read_edge` with the clock stopped between."""
     clock = [(WRITE_EDGE, 1), (WRITE_EDGE + 5e-9, 0), (read_edge, 1), (read_edge + 5e-9, 0)]
-    rd = [(read_edge + LAUNCH, 1)]
-    wr = [(WRITE_EDGE + LAUNCH, 1), (WRITE_EDGE + 10e-9 + LAUNCH, 0)] if write else []
+    rd = [(read_edge + CONTROL_LAUNCH, 1)]
+    wr = [(WRITE_EDGE + CONTROL_LAUNCH, 1), (WRITE_EDGE + 10e-9 + CONTROL_LAUNCH, 0)] if write else []
     wbl = [(WRITE_EDGE + 0.5e-9, 1), (WRITE_EDGE + 10.5e-9, 0)] if write else []
-    address = {bit: [(read_edge + LAUNCH, 1)] if (read_row >> bit) & 1 else [] for bit in range(4)}
+    address = {bit: [(read_edge + CONTROL_LAUNCH, 1)] if (read_row >> bit) & 1 else [] for bit in range(4)}
 
     lines = [
         "one column read after a hold, extracted array",

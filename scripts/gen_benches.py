@@ -3,11 +3,9 @@
 import os
 import sys
 
-PERIOD = 10e-9
-FIRST_EDGE = 10e-9
-EDGE = 100e-12
-LAUNCH = 0.2e-9
-SETUP = 1.5e-9
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.timing import EDGE, FIRST_EDGE, HOLD, PERIOD, SETUP  # noqa: E402
+
 BITS = 16
 CHECKER = 0x5555
 REQUEST_PERIOD = 32
@@ -27,8 +25,9 @@ class Sequence:
     """Per-cycle pin values and the reads to check.
 
     Cycle k is sampled at rising edge k, at FIRST_EDGE + k * PERIOD. Its
-    inputs are launched LAUNCH after the edge before, as a user's flops on the
-    same clock would launch them.
+    inputs cross half the supply HOLD after the edge before, as a user's flops
+    on the same clock would launch them, or SETUP before their own edge when
+    the cycle is late.
     """
 
     def __init__(self):
@@ -47,9 +46,10 @@ class Sequence:
     def write(self, address, word, late=False):
         self.cycles.append(dict(ce=1, we=1, address=address, data=word, late=late))
 
-    def read(self, address, expect, late=False):
+    def read(self, address, expect, late=False, data=None):
+        """A read; `data` moves the D pins, which a read ignores."""
         self.check(len(self.cycles) + 1, expect)
-        self.cycles.append(dict(ce=1, we=0, address=address, data=None, late=late))
+        self.cycles.append(dict(ce=1, we=0, address=address, data=data, late=late))
 
     def check(self, cycle, expect):
         """Compare the user's capture register after rising edge `cycle`."""
@@ -77,7 +77,7 @@ class Sequence:
         for cycle, values in enumerate(self.cycles[1:], start=1):
             new = value_of(values)
             if new != level:
-                start = self.edge(cycle - 1) + LAUNCH
+                start = self.edge(cycle - 1) + HOLD - EDGE / 2
                 if values["late"]:
                     start = self.edge(cycle) - SETUP - EDGE / 2
                 points += [(start, level), (start + EDGE, new)]
@@ -213,16 +213,17 @@ def check_refresh(sequence, cycle, row):
 
 
 def crossing(name, vector, start, stop, step, threshold):
-    """Time from `start` until `vector` first crosses `threshold`, on a linearized plot.
+    """Time from `start` until `vector` last crosses `threshold` before `stop`, on a linearized plot.
 
-    Counts the samples that keep the starting side, so a signal that never
-    crosses gives the whole window.
+    Takes the last sample on the starting side, so a signal that crosses and
+    glitches back is timed at its final crossing, and one that never crosses
+    gives the whole window.
     """
     first, last = round(start / step), round(stop / step)
     return [
         f"let side = ({vector}[{first},{last}] - {threshold}) * ({vector}[{first}] - {threshold})",
         "let kept = side gt 0",
-        f"let {name} = mean(kept) * length(kept) * {step:.4g}",
+        f"let {name} = vecmax(kept * (vector(length(kept)) + 1)) * {step:.4g}",
     ]
 
 
@@ -261,9 +262,16 @@ def pattern():
     wake_up(sequence)
     for address in range(16):
         sequence.write(address, checker(address))
+
+    # walk up
+    # the inverse of word 7 has D and WE launched at the setup limit, and the
+    # read after the inverse of word 10 moves D and WE at the hold limit
+    setup_word, hold_word = 7, 10
     for address in range(16):
-        sequence.read(address, checker(address))
-        sequence.write(address, checker(address) ^ 0xFFFF)
+        data = checker(hold_word) if address == hold_word + 1 else None
+        sequence.read(address, checker(address), data=data)
+        sequence.write(address, checker(address) ^ 0xFFFF, late=address == setup_word)
+
     # the request raised during the walk up is served in the idle cycle, so
     # the walk down reads every word after row 0 has been written back from
     # its sense latches. the read of row 1 just before leaves the sense
@@ -271,12 +279,19 @@ def pattern():
     sequence.read(1, checker(1) ^ 0xFFFF)
     refresh_cycle = len(sequence.cycles)
     sequence.idle()
-    for address in reversed(range(16)):
+
+    # walk down
+    # it starts at row 14 and ends at row 15, so every read moves Q
+    for address in [*reversed(range(15)), 15]:
         sequence.read(address, checker(address) ^ 0xFFFF)
     sequence.idle(2)
+
     refreshed = refreshes(sequence)
     if not refreshed or refreshed[0] != (refresh_cycle, 0):
         raise SystemExit(f"pattern: refreshes {refreshed}, expected row 0 in cycle {refresh_cycle}")
+    for (_, before), (cycle, after) in zip(sequence.reads, sequence.reads[1:]):
+        if before == after:
+            raise SystemExit(f"pattern: the read checked at edge {cycle} leaves Q at {after:#06x}")
     wordlines = " ".join(f"v(xdut.rwl{row}) v(xdut.wwl{row})" for row in range(ROWS))
 
     def control(sequence, step):
@@ -300,7 +315,8 @@ def pattern():
     gear = ["* gear in place of damped trapezoidal integration: with it this run stops at ss",
             "* (timestep too small at 542.6 ns, doc/design_notes.rst); gear, same trtol, runs to the end",
             ".option method=gear"]
-    return deck("pattern: checkerboard, address walk and inverse, refresh between the walks", sequence, control, extra=gear)
+    return deck("pattern: checkerboard, address walk and inverse with writes at the setup and hold limits, "
+                "refresh between the walks", sequence, control, extra=gear)
 
 
 def access():
@@ -406,13 +422,16 @@ def wake():
 
 
 def read_power():
+    # rows 5 and 10 differ in every address bit and hold inverse words, so
+    # every address, decoder, bitline and Q line moves in every cycle
+    rows = (5, 10)
     sequence = Sequence()
     wake_up(sequence)
-    sequence.write(0, CHECKER)
-    sequence.write(1, CHECKER ^ 0xFFFF)
+    sequence.write(rows[0], CHECKER)
+    sequence.write(rows[1], CHECKER ^ 0xFFFF)
     first = len(sequence.cycles)
     for index in range(24):
-        sequence.read(index % 2, CHECKER if index % 2 == 0 else CHECKER ^ 0xFFFF)
+        sequence.read(rows[index % 2], CHECKER if index % 2 == 0 else CHECKER ^ 0xFFFF)
     sequence.idle(2)
     start, stop = sequence.edge(first + 4), sequence.edge(first + 24)
 
@@ -435,7 +454,7 @@ def read_power():
             "print errors",
         ]
 
-    return deck("read_power: continuous reads at 100 MHz", sequence, control, step=0.05e-9)
+    return deck("read_power: continuous reads at 100 MHz, every line switching", sequence, control, step=0.05e-9)
 
 
 def standby():

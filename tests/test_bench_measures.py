@@ -33,6 +33,14 @@ def test_crossing_both_directions(low, high):
     assert figures["t"] == pytest.approx(4.5e-9, abs=1.5 * STEP)
 
 
+def test_crossing_takes_the_last_one_before_the_window_closes():
+    # rises at 4 ns, glitches back at 5 ns and rises for good at 8 ns; counting the samples on the
+    # starting side would time it at 5 ns after the window opens
+    circuit = ["va a 0 pwl(0 0 4n 0 4.2n 1.2 5n 1.2 5.2n 0 8n 0 8.2n 1.2)", "ra a 0 1k"]
+    figures = run(circuit, [*gen_benches.crossing("t", "v(a)", 2e-9, 12e-9, STEP, "0.6"), "print t"])
+    assert figures["t"] == pytest.approx(6.1e-9, abs=1.5 * STEP)
+
+
 def test_crossing_absent_gives_whole_window():
     figures = run(ramp("a", 15, 0, 1.2), [*gen_benches.crossing("t", "v(a)", 2e-9, 12e-9, STEP, "0.6"), "print t"])
     assert figures["t"] == pytest.approx(10e-9, abs=STEP)
@@ -82,9 +90,9 @@ def test_input_launch_follows_the_edge_and_setup():
     sequence.write(1, 0x0001)
     sequence.read(1, 0x0001, late=True)
     points = sequence.pin_pwl(lambda values: values["we"])
-    # we rises for cycle 1 at edge 0 plus the hold launch, falls for cycle 2 at the setup limit
-    assert points[1][0] == pytest.approx(sequence.edge(0) + gen_benches.LAUNCH)
-    assert points[3][0] == pytest.approx(sequence.edge(2) - gen_benches.SETUP - gen_benches.EDGE / 2)
+    # we crosses half swing at the hold limit after edge 0 for cycle 1, and at the setup limit before edge 2
+    assert points[1][0] + gen_benches.EDGE / 2 == pytest.approx(sequence.edge(0) + gen_benches.HOLD)
+    assert points[3][0] + gen_benches.EDGE / 2 == pytest.approx(sequence.edge(2) - gen_benches.SETUP)
 
 
 def wake_and(sequence, commands):
