@@ -3,9 +3,11 @@
 .subckt bagel_wdrv wclk d ref sd wen wbl vddp vss
 
 * hold delay
-* wclk can rise 0.95 ns after d changes, so d reaches the flop about 1.0 ns later at tt, 1.1 ns at
-* sf and 1.5 ns at ss and 85 c. three long stages share the delay, because two slower stages
-* slewed so much that the 1.7 ns data window shrank below the setup need at ss and 85 c.
+* d may change 0.2 ns after the clock pin and wclk rise up to 0.95 ns after it at 1.08 v, so the
+* master must keep its bit for 0.75 ns after d moves. the wdrv bench runs its hold edges 0.2 ns
+* later still. d reaches the flop about 1.0 ns after it changes at tt, 1.1 ns at sf and 1.5 ns at
+* ss and 85 c. three long stages share the delay, because two slower stages slewed so much that
+* the 1.7 ns data window shrank below the setup need at ss and 85 c.
 xdelay1_n d_delay1 d vss vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xdelay1_p d_delay1 d vddp vddp sg13_lv_pmos w=0.4u l=0.8u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xdelay2_n d_delay2 d_delay1 vss vss sg13_lv_nmos w=0.3u l=0.8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
