@@ -27,25 +27,22 @@ module bagel_ctrl (
     logic       timer_clock;
     logic       request;
     logic       serve;
+    logic       flag_enable;
+    logic       flag_clock;
     logic [3:0] refresh_row;
     logic       row_clock;
 
     // input hold delay
     // the pins may change 0.2 ns after CLK, earlier than clkg reaches the
-    // flops at the slow corner, so each sampled pin passes a delay cell
+    // flops at the slow corner, so each sampled pin passes a delay cell.
+    // the address moves in every cycle of a run of reads and reaches its
+    // flops through the row mux, so it takes the shortest and cheapest cell.
     sg13g2_dlygate4sd3_1 ce_delay (.X(ce_held), .A(ce));
     sg13g2_dlygate4sd3_1 we_delay (.X(we_held), .A(we));
-    sg13g2_dlygate4sd3_1 a0_delay (.X(a_held[0]), .A(a0));
-    sg13g2_dlygate4sd3_1 a1_delay (.X(a_held[1]), .A(a1));
-    sg13g2_dlygate4sd3_1 a2_delay (.X(a_held[2]), .A(a2));
-    sg13g2_dlygate4sd3_1 a3_delay (.X(a_held[3]), .A(a3));
-
-    // ready rises at the first edge that samples pd low
-    always_ff @(posedge clk or posedge pd)
-        if (pd)
-            ready <= 1'b0;
-        else
-            ready <= 1'b1;
+    sg13g2_dlygate4sd1_1 a0_delay (.X(a_held[0]), .A(a0));
+    sg13g2_dlygate4sd1_1 a1_delay (.X(a_held[1]), .A(a1));
+    sg13g2_dlygate4sd1_1 a2_delay (.X(a_held[2]), .A(a2));
+    sg13g2_dlygate4sd1_1 a3_delay (.X(a_held[3]), .A(a3));
 
     // refresh timer
     // bit 0 toggles on every edge, and the upper four bits count on a clock
@@ -71,13 +68,29 @@ module bagel_ctrl (
         else
             timer[4:1] <= timer[4:1] + 4'd1;
 
-    // refresh request
+    // ready and refresh request
+    // ready rises at the first edge that samples pd low. the request is
     // raised every 32 edges and held until an edge without a user command.
     // a request that falls due while one still waits is merged with it, and
     // the row counter moves only when a row is served, so no row is skipped.
+    // both flags change only at the edges that this gate lets through, so
+    // neither sees the other edges of a run of reads.
     assign serve = request & ~ce_held;
+    assign flag_enable = ~ready | (&timer) | serve;
 
-    always_ff @(posedge clk or posedge pd)
+    sg13g2_lgcp_1 flag_clock_gate (
+        .GCLK(flag_clock),
+        .CLK (clk),
+        .GATE(flag_enable)
+    );
+
+    always_ff @(posedge flag_clock or posedge pd)
+        if (pd)
+            ready <= 1'b0;
+        else
+            ready <= 1'b1;
+
+    always_ff @(posedge flag_clock or posedge pd)
         if (pd)
             request <= 1'b0;
         else if (&timer)
@@ -86,9 +99,11 @@ module bagel_ctrl (
             request <= 1'b0;
 
     // refresh row
+    // its gate hangs from the flag clock, since serve opens that gate too,
+    // so no gate of the row counter sees the edges of a run of reads
     sg13g2_lgcp_1 row_clock_gate (
         .GCLK(row_clock),
-        .CLK (clk),
+        .CLK (flag_clock),
         .GATE(serve)
     );
 
