@@ -218,6 +218,12 @@ xsae sense_b sae vddp vss bagel_rowdec_inv wn=3u wp=6u
 * the pulse ends this delay after the falling edge even if the clock stops low
 xwrite_cycle_b wr ref write_cycle_b vddp vss bagel_rowdec_nor2
 xwrite_cycle write_cycle_b write_cycle vddp vss bagel_rowdec_inv
+
+* write select clock
+* the row latches open only in write and refresh cycles, so a read moves none of their sixteen
+* clock pairs. wr and ref rise after the edge but well before the row select settles.
+xselect_clock_b clk write_cycle select_clock_b vddp vss bagel_rowdec_nand2 wn=0.6u wp=0.6u
+xselect_clock select_clock_b select_clock vddp vss bagel_rowdec_inv wn=0.6u wp=1.2u
 xwrite_delay1 clk_late write_cycle write_delay1 vddp vss bagel_rowdec_nand2 wn=0.3u wp=0.3u
 xwrite_delay2 write_delay1 write_delay2 vddp vss bagel_rowdec_inv wn=0.3u wp=0.3u l=0.65u
 xwrite_delay3 write_delay2 write_delay3 vddp vss bagel_rowdec_inv wn=0.3u wp=0.3u l=0.5u
@@ -231,22 +237,22 @@ xpulse_b clk_b clk_write pd_b pulse_b vddp vss bagel_rowdec_nand3 wn=1.5u wp=2u
 xwrite_pulse pulse_b write_pulse vddp vss bagel_rowdec_inv wn=3u wp=4u
 
 * rows
-xrow0 select_b0 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
-xrow1 select_b1 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
-xrow2 select_b2 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
-xrow3 select_b3 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
-xrow4 select_b4 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
-xrow5 select_b5 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
-xrow6 select_b6 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
-xrow7 select_b7 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
-xrow8 select_b8 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
-xrow9 select_b9 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
-xrow10 select_b10 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
-xrow11 select_b11 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
-xrow12 select_b12 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
-xrow13 select_b13 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
-xrow14 select_b14 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
-xrow15 select_b15 fire_b write_pulse clk_i clk_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
+xrow0 select_b0 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
+xrow1 select_b1 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
+xrow2 select_b2 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
+xrow3 select_b3 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
+xrow4 select_b4 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
+xrow5 select_b5 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
+xrow6 select_b6 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
+xrow7 select_b7 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
+xrow8 select_b8 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
+xrow9 select_b9 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
+xrow10 select_b10 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
+xrow11 select_b11 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
+xrow12 select_b12 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
+xrow13 select_b13 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
+xrow14 select_b14 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
+xrow15 select_b15 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
 
 * replica write wordline
 xreplica_write write_pulse vddp replica_in_b vddp vss bagel_rowdec_nand2 wn=1.2u wp=1.2u
