@@ -23,8 +23,10 @@ module bagel_ctrl (
     logic       ce_held;
     logic       we_held;
     logic [3:0] a_held;
-    logic [4:0] timer;
-    logic       timer_clock;
+    logic [1:0] phase;
+    logic [2:0] count;
+    logic       count_clock;
+    logic       due;
     logic       request;
     logic       serve;
     logic       flag_enable;
@@ -45,28 +47,32 @@ module bagel_ctrl (
     sg13g2_dlygate4sd1_1 a3_delay (.X(a_held[3]), .A(a3));
 
     // refresh timer
-    // bit 0 toggles on every edge, and the upper four bits count on a clock
-    // gated by it, so only one flop and the gate see every edge. a ripple
-    // counter would draw about 4 uA less at 100 MHz by the Liberty figures,
-    // but its stages would be clocked from flop outputs, which the stock flow
-    // leaves untimed.
+    // a two-bit johnson counter divides the edges by four, so each of its
+    // flops toggles on every second edge and the enable of the count gate on
+    // every fourth. the count of eight runs on that gate, and the timer is
+    // due at the 32nd edge. a binary bit 0 with a gate enabled by it drew more,
+    // since its flop toggles and its gate latches on every edge. a ripple
+    // counter would draw less still, but its stages would be clocked from
+    // flop outputs, which the stock flow leaves untimed.
     always_ff @(posedge clk or posedge pd)
         if (pd)
-            timer[0] <= 1'b0;
+            phase <= 2'b00;
         else
-            timer[0] <= ~timer[0];
+            phase <= {phase[0], ~phase[1]};
 
-    sg13g2_lgcp_1 timer_clock_gate (
-        .GCLK(timer_clock),
+    sg13g2_lgcp_1 count_clock_gate (
+        .GCLK(count_clock),
         .CLK (clk),
-        .GATE(timer[0])
+        .GATE(phase == 2'b10)
     );
 
-    always_ff @(posedge timer_clock or posedge pd)
+    always_ff @(posedge count_clock or posedge pd)
         if (pd)
-            timer[4:1] <= 4'd0;
+            count <= 3'd0;
         else
-            timer[4:1] <= timer[4:1] + 4'd1;
+            count <= count + 3'd1;
+
+    assign due = (phase == 2'b10) & (&count);
 
     // ready and refresh request
     // ready rises at the first edge that samples pd low. the request is
@@ -76,7 +82,7 @@ module bagel_ctrl (
     // both flags change only at the edges that this gate lets through, so
     // neither sees the other edges of a run of reads.
     assign serve = request & ~ce_held;
-    assign flag_enable = ~ready | (&timer) | serve;
+    assign flag_enable = ~ready | due | serve;
 
     sg13g2_lgcp_1 flag_clock_gate (
         .GCLK(flag_clock),
@@ -93,7 +99,7 @@ module bagel_ctrl (
     always_ff @(posedge flag_clock or posedge pd)
         if (pd)
             request <= 1'b0;
-        else if (&timer)
+        else if (due)
             request <= 1'b1;
         else if (serve)
             request <= 1'b0;
