@@ -403,6 +403,89 @@ Operating point slowed by initial conditions
    storage nodes are left to the operating point, which holds them near 0
    through the write devices.
 
+Read current with every line switching
+--------------------------------------
+
+The read_power bench reads rows 5 and 10 in turn. Their addresses differ in
+every bit and they hold 0x5555 and 0xaaaa, so every address, predecode,
+bitline, sense and Q line moves in every cycle. The committed bench, which read
+rows 0 and 1 (only A0 moving), gave 189.1 uA at tt in the last CI run. The new bench on the same
+circuit gave 210.0 uA, over the 200 uA limit. Each figure below is VDD and VWL
+together at tt from `signoff sim signoff/bagel_store.toml read_power --corner
+tt` in this worktree, with the extracted array and the schematic periphery,
+and VWL stays below 0.1 nA throughout.
+
+A copy of the composed deck, not committed, with a 0 V source in each block's
+supply, run to 145 ns and averaged over 100 ns to 140 ns, gave this split on the committed
+circuit:
+
+=======================================  ============
+supply of                                current (uA)
+=======================================  ============
+controller (VDD)                         54.7
+row decoder (vddp)                       54.9
+sense amplifiers (vddp)                  37.9
+sense amplifiers (VDD, read gates, Q)    22.8
+precharge (vddp)                         24.2
+CLK gate and power-down drivers (VDD)    14.8
+write drivers and array                  below 0.1
+sum                                      209.7
+=======================================  ============
+
+The row decoder alone, in a copy of its bench that reads rows 5 and 10, drew
+55.4 uA: 8.8 uA for the SAE driver, 8.3 uA for the clock buffers, 7.2 uA for
+fire_b into the sixteen read wordline gates, 5.9 uA for the address buffers
+and predecoders, 4.4 uA each for the rows and the replica sense, 4.1 uA for the
+replica read wordline, 3.7 uA for the precharge driver and 8.7 uA for the rest.
+Half the clock buffers' load was the sixteen write-select latches, which a read
+does not need. A deck of single kit cells at tt gave the energy per 10 ns
+cycle that the controller's choices rest on: 19 fJ for a dfrbpq_1 whose clock
+runs with D still, 52 fJ more for each Q toggle, 14 fJ for an lgcp_1 with its
+gate low, and 22 fJ (dlygate4sd3_1) against 14 fJ (dlygate4sd1_1) for each
+input edge of a delay cell, each cell's clock pin load aside.
+
+The changes, in the order made:
+
+============================================  ============  ===========  ========
+circuit                                       read current  through the  change
+                                              (uA)          header (uA)  (uA)
+============================================  ============  ===========  ========
+committed                                     210.01        117.46
+READY and the request on a clock gate of      207.66        117.40       -2.35
+their own, opened only at the edges where
+either can change
+row counter's gate clocked by that gate       205.83        117.42       -1.83
+instead of CLK
+write-select latches clocked only in write    201.41        112.89       -4.42
+and refresh cycles
+address delay cells dlygate4sd1_1 in place    198.57        112.89       -2.84
+of dlygate4sd3_1
+refresh timer from a two-bit Johnson          195.46        112.94       -3.11
+counter and a gated count of eight
+============================================  ============  ===========  ========
+
+Every step read 0 errors. The address pins take the sd1 cell because their
+flops see them through the row mux as well, while CE and WE, which the write
+clock gate latches directly, keep the sd3 cell. The write-select
+latches open when wr or ref has risen, some 0.4 ns after the edge and well
+before the row select settles. After the controller changes the logic and
+logic_reset benches gave 0 failures and 0 unknown outputs, and the flow gave 0
+violations with a slack of 0.0157 ns at the slow corner and 0.0332 ns at the
+fast one (0.0093 ns and 0.0403 ns with the first change alone). The planted refresh fault still
+fails the logic bench (786 failures). With every change in, the rowdec and
+rowdec_pd benches gave 0 errors at all five corners, access at ss gave
+3.38 ns and 0 errors, and wake at tt gave 5.50 ns and 0 errors (5.35 ns
+before, since READY now passes the flag gate).
+
+The aim of 180 uA is not reached. What is left is mostly fixed by the read
+itself: the four address flops toggling with their 17 fF lines (about
+24 uA by the kit-cell figures), the sense amplifiers and Q drivers (60.7 uA,
+of which about 11 uA charges the bench's Q loads), the precharge of sixteen
+bitlines, rblref and the latch nodes that the isolation devices hand back
+(24.2 uA), and the SAE, fire_b and precharge drivers. A thinner SAE and
+precharge load per column, or address flops of the row decoder's own design in
+place of the kit flops, are the next levers.
+
 Block bench figures
 -------------------
 
@@ -521,6 +604,20 @@ Access bench saved one capture flop
    the save line listed only the first capture flop. ngspice reported each
    missing vector and signoff voided the run, so no figure was taken from it.
    The save line now lists all sixteen.
+
+Walk down's first read left Q alone
+   The pattern's walk down began at row 15 (0x5555) right after the read of
+   row 1 had left Q at 0x5555, so a read that never moved Q passed there. The
+   walk down now starts at row 14 and ends at row 15, and the generator
+   refuses a pattern in which two successive checked reads expect the same
+   word.
+
+Crossing timed before a glitch
+   crossing() counted the samples on the starting side, so a Q or READY that
+   crossed, fell back and crossed again was timed by the sum of its stretches
+   on the starting side, before its last crossing. It now takes the last
+   sample on the starting side before the window closes, and a unit test with
+   such a glitch fails on the counting version.
 
 Simulation time
 ---------------
