@@ -474,8 +474,13 @@ violations with a slack of 0.0157 ns at the slow corner and 0.0332 ns at the
 fast one (0.0093 ns and 0.0403 ns with the first change alone). The planted refresh fault still
 fails the logic bench (786 failures). With every change in, the rowdec and
 rowdec_pd benches gave 0 errors at all five corners, access at ss gave
-3.38 ns and 0 errors, and wake at tt gave 5.50 ns and 0 errors (5.35 ns
-before, since READY now passes the flag gate).
+3.38 ns and 0 errors, wake at tt gave 5.50 ns and 0 errors (5.35 ns
+before, since READY now passes the flag gate), standby at tt and 85 C gave
+0.202 uA (0.170 uA with the clock stopped), and retention at ff gave 0 errors
+through the first refresh with 7.50 ms on the column. The pattern bench at
+tt, with its writes at the setup and hold limits, ran to its end with 0
+errors in 33 reads both before and after the changes. It was not run at the
+other corners.
 
 The aim of 180 uA is not reached. What is left is mostly fixed by the read
 itself: the four address flops toggling with their 17 fF lines (about
@@ -651,6 +656,9 @@ ss, same                               98 709                    2841
 ff, same                               89 169                    2619
 sf, same                               95 435                    2759
 fs, same                               93 141                    2717
+tt, gear, 71 cycles with the setup     100 454     19 348        2823
+and hold writes, signoff sim
+tt, same, read current changes in      97 460      18 895        2689
 =====================================  ==========  ============  ===========
 
 A run costs about 100 Newton iterations a simulated nanosecond with damped
