@@ -201,10 +201,12 @@ xreplica_store1 replica_mid1 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0
 xreplica_rwl1 replica_rbl replica_rwl replica_mid1 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 xreplica_store2 replica_mid2 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0.68u ps=0.98u
 xreplica_rwl2 replica_rbl replica_rwl replica_mid2 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
-* thirteen unselected cells, a sense amplifier input and the 15.4 fF that a drawn read bitline carries
+* thirteen unselected cells, a sense amplifier input and a read bitline's wire
 xreplica_idle replica_rbl vss replica_idle_mid vss sg13_lv_nmos w=1.95u l=0.8u ng=13 ad=0.663p as=0.377p pd=12.74u ps=8.84u
 xreplica_sa replica_rbl vddp replica_sa vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xreplica_rbl_wire replica_rbl vss cap_cmim w=3.15u l=3.15u
+* 3.9 um rather than the 15.4 fF of a drawn bitline, so sae waits until rblref has left a stored 0
+* by 100 mv at ff and 1.08 v with the narrower reference of the shielded array
+xreplica_rbl_wire replica_rbl vss cap_cmim w=3.9u l=3.9u
 
 * replica bitline sense
 * a plain inverter, since a trip point above half of vddp would rest on a pmos near threshold at 1.08 v

@@ -50,9 +50,8 @@ def top():
     lines += ["", "* estimated wire loads"]
     for bit in BITS:
         lines.append(wire(f"sd{bit}", 10))
-    # sae and rd run through the sixteen drawn sense amplifiers and pclk through the drawn
-    # precharge row, whose extractions carry them
-    for name in ("wen", "wclk", "ref"):
+    # pclk runs through the drawn precharge row, whose extraction carries it
+    for name in ("sae", "wen", "wclk", "rd", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
         lines.append(wire(name, CONTROL_UM))
