@@ -684,7 +684,8 @@ The error model at tt and 85 C (`signoff sim signoff/bagel_store.toml model
 --corner tt --at temp=85`, extracted array and sense amplifier) found the
 sense pair's systematic offset and the retention below on the first layout
 (commit 297e255) and on a copy of it with the sense pair fault applied. It
-has not been rerun on the present cell.
+has not been rerun on the present cell, and the macro now simulates the
+schematic cell (see below).
 
 =====================================  ==============  ===============
 model figure                           without fault   with fault
@@ -768,6 +769,31 @@ Offset of 22 mV once the sense latch moved
    extracted netlist, with one net's coupling made equal on bit and ref at a
    time, showed sae to weigh most, about 150 mV for each fF of difference,
    since it switches as the isolation devices close.
+
+Drawn cell too costly for the macro
+   With the drawn cell in every whole-macro bench, read_power at tt read
+   263.0 uA (172.3 uA of it into vddp) against 192.9 uA with the schematic
+   cell and otherwise the same circuit (`signoff sim -j 1
+   signoff/bagel_store.toml read_power --corner tt`, drawn array and
+   precharge row, commit e53993b and a copy of it without the sense
+   amplifier's layout key). The cell's lanes run most of its height, so the
+   sae chain, the tail, the latch nodes, set, reset and the sense latch
+   switch some 30 fF more in each column every read. The ref nodes also keep
+   rblref loaded by about 105 fF while SAE is low, and the bitline bench's
+   margin_low_mv at ff and 1.08 V stayed at 33.0 mV. A third drawing with the
+   isolation devices, loads and pair in two adjacent bands (DRC and LVS
+   clean, not committed) still left 4.3 fF to 4.9 fF on bit and ref, of which
+   about 2.6 fF sits in the pair's two rows of fingers (1.07 fF of it bit to
+   ref, where one row's gate crossing runs under the other's Metal1 bar),
+   and its offset was 3.4 mV to 5.4 mV. The macro therefore simulates the
+   schematic sense amplifier with its estimated sae and rd wires, and the
+   drawn cell is signed off on its own (signoff/bagel_sa.toml). It enters
+   the macro once its whole switched wire, not only the latch nodes, is a
+   fraction of today's, which needs the pair re-routed with single
+   perpendicular crossings and the isolation devices under the rblref bus.
+   A tap drawn under a gate's poly endcap in that attempt made Magic take
+   the device for a varactor, write ThickGateOx and hang in ext2spice, so
+   signoff's extraction timed out; taps are kept clear of poly.
 
 Error model
 -----------
