@@ -222,8 +222,8 @@ set wr_vecnames
 
 * level of the real cell in column 15 for 60 mv below rblref at sae, from short runs through the
 * first sae. the stored 0 and the weak high of the other columns bound it, and each run narrows
-* the bound by false position.
-tran 5p 4.6n 0 10p
+* the bound by false position. the runs end 0.6 ns after sae at ss, where it rises at 4.6 ns.
+tran 5p 5.2n 0 10p
 let half = v(vdd)[0] / 2
 meas tran t_probe when v(sae)=$&half rise=1
 meas tran ref_probe find v(rblref) at=$&t_probe
@@ -252,7 +252,7 @@ repeat 3
   set level_try = $&level_try
   alterparam test_level = $level_try
   reset
-  tran 5p 4.6n 0 10p
+  tran 5p 5.2n 0 10p
   let half = v(vdd)[0] / 2
   meas tran t_probe when v(sae)=$&half rise=1
   meas tran ref_probe find v(rblref) at=$&t_probe
