@@ -201,11 +201,11 @@ xreplica_store1 replica_mid1 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0
 xreplica_rwl1 replica_rbl replica_rwl replica_mid1 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
 xreplica_store2 replica_mid2 vddp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.029p as=0.051p pd=0.68u ps=0.98u
 xreplica_rwl2 replica_rbl replica_rwl replica_mid2 vss sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.029p pd=0.98u ps=0.68u
-* thirteen unselected cells, a sense amplifier input and a read bitline's wire
+* thirteen unselected cells and a sense amplifier input
 xreplica_idle replica_rbl vss replica_idle_mid vss sg13_lv_nmos w=1.95u l=0.8u ng=13 ad=0.663p as=0.377p pd=12.74u ps=8.84u
 xreplica_sa replica_rbl vddp replica_sa vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 3.9 um rather than the 15.4 fF of a drawn bitline, so sae waits until rblref has left a stored 0
-* by 100 mv at ff and 1.08 v with the narrower reference of the shielded array
+* a mim stands in for the wire until the decoder is drawn. it is larger than a bitline's 15.4 ff, so
+* that sae waits until rblref is 100 mv below a stored 0 at ff and 1.08 v
 xreplica_rbl_wire replica_rbl vss cap_cmim w=3.9u l=3.9u
 
 * replica bitline sense
