@@ -1195,7 +1195,8 @@ array, signoff sim
 tt, hand-written driver, schematic     70 304      13 345        1718
 array, signoff sim
 ss, same                               72 633      13 389        1723
-tt, extracted array, CI run of a80d21f 69 635      about 13 300  2139
+tt, extracted array, CI run of         69 635      about 13 300  2139
+a80d21f
 ss, same, stopped at 542.6 ns          58 177      10 643        1829
 tt, gear, CI run of 5b9d71e            94 842                    2741
 ss, same                               98 709                    2841
@@ -1204,7 +1205,8 @@ sf, same                               95 435                    2759
 fs, same                               93 141                    2717
 tt, gear, 71 cycles with the setup     100 454     19 348        2823
 and hold writes, signoff sim
-tt, same, read current changes in      97 460      18 895        2689
+tt, same, with the read current        97 460      18 895        2689
+changes, signoff sim
 =====================================  ==========  ============  ===========
 
 A run costs about 100 Newton iterations a simulated nanosecond with damped
