@@ -43,7 +43,9 @@ VSS          supply             ground
 
 Input timing (changed). A, CE, WE and D need 1.5 ns of setup before the
 rising edge and 0.2 ns of hold after it, both at the CLK pin. Each of these
-pins passes a kit delay cell (sg13g2_dlygate4sd3_1) before its flop or clock
+pins passes a kit delay cell (sg13g2_dlygate4sd3_1 for CE and WE,
+sg13g2_dlygate4sd1_1 for the address, which moves in every cycle of a run of
+reads) before its flop or clock
 gate enable, because the clock reaches the flops through the CLK gate later
 than 0.2 ns at the slow corner. The CLK gate's driver keeps the CLK pin to
 clkg insertion at or below 0.35 ns at ss. PD changes only while CLK is low
@@ -114,7 +116,9 @@ bitline driven.
 RWL is gated by a delayed clock so that no row sees the address change, and
 falls a set delay after SAE rises, so the bitlines and rblref are never fully
 discharged. The row select for writing is held by a latch that
-is transparent while CLK is high and closed for the whole low phase.
+is transparent while CLK is high and closed for the whole low phase. Its
+clock runs only in write and refresh cycles (wr or ref high), so a run of
+reads moves none of the sixteen row latches.
 
 Blocks
 ------
@@ -140,7 +144,9 @@ bagel_ctrl       clk pd ce we a0..3 ra0..3 rd wr ref ready     VDD
 bagel_ctrl is SystemVerilog synthesised by Yosys to kit standard cells and
 simulated as their transistors. Every flop is reset asynchronously by PD.
 All outputs into the periphery (ra, rd, wr, ref, wclk) are low in reset.
-READY is a flop with D tied high, reset by PD.
+READY is a flop with D tied high, reset by PD. It and the refresh request
+are clocked through a kit clock gate that is open only while READY is low,
+when the timer is due and when a request is served.
 
 The periphery runs from vddp behind a PMOS header in bagel_power. The
 controller, the CLK gate (clkg = CLK and not PD), the Q latches and drivers and
@@ -171,13 +177,14 @@ write pulse and wen run as in a write, and each column drives sd, which its
 select passes while ref is high, back into the same row. wclk does not pulse,
 so the data flops keep the last written word.
 
-Timer bit 0 toggles on every edge and clocks the upper four bits through a
-kit clock gate (sg13g2_lgcp_1) that it enables, and the row counter is clocked
-through a second gate enabled only in refresh cycles. A ripple counter, which
-the first review proposed for the read current, would draw about 4 uA less by
-the Liberty figures, but its stages would be clocked from flop outputs, which
-the stock OpenROAD flow leaves untimed. With the timer the controller is 900
-MOS devices against 334 before.
+The timer is a two-bit Johnson counter that divides the edges by four and
+a 3-bit count clocked through a kit clock gate (sg13g2_lgcp_1) that the
+Johnson counter opens at every fourth edge, so the timer is due at every 32nd
+edge and no flop of it toggles at every edge. The row counter is clocked
+through a second gate, enabled only when a request is served and fed from the
+READY and request gate. A ripple counter would draw less, but its stages would
+be clocked from flop outputs, which the stock OpenROAD flow leaves untimed.
+The controller is 74 kit cells and 916 MOS devices.
 
 Sense amplifier (changed)
 -------------------------
@@ -248,12 +255,57 @@ which the Metal5 plate of the storage capacitor sets (0.6 um past the MIM and
 0.24 um between wide Metal5 plates). The storage node is the Metal5 bottom
 plate, and a TopMetal1 strip on vss covers each row's capacitors as their
 top plates. Wordlines run on Metal2 to the left edge, and the bitlines,
-rblref and the reference column's vdd on Metal3 to the bottom edge. The
-reference column sits at the data pitch with the same tracks and
+rblref and the reference column's vdd on Metal3 to the bottom edge. In each
+column rbl runs at x + 0.28 um to 0.48 um, a vss shield at x + 1.00 um to
+1.20 um and wbl at x + 1.50 um to 1.70 um, so rbl couples at most 0.91 fF to
+any switching line (the neighbouring column's wbl) in the extraction. The
+reference column has rblref, its shield and its vdd track in the same places.
+Its read device is 0.22 um wide. The reference column sits at the data pitch with the same tracks and
 neighbours as a data column, and its cells keep a write device and
 capacitor tied to vss, so that the read devices see the same surroundings.
 A ring of edge dummy cells, every terminal on vss, surrounds the array, and
 every tile has a substrate tie. The array is 84.9 um by 77.4 um.
+
+Drawn periphery
+---------------
+
+The periphery is drawn block by block below the array, one column slice per
+column at the array's 4.3 um pitch: the precharge device next to the array
+edge, then the sense amplifier, then the write driver. Each block is drawn by
+a Magic script of its own from the kit's device generators and signed off in
+a configuration of kind analog (DRC, LVS, capacitance extraction and one row
+on the block alone).
+
+===============  ===================  ==============================================
+block            size                 configuration and row
+===============  ===================  ==============================================
+bagel_precharge  81.7 um by 4.4 um    signoff/bagel_precharge.toml, a discharged rbl
+                                      back within 50 mV of vddp at most 2.5 ns after
+                                      the falling edge
+bagel_sa         4.3 um by 27.96 um   signoff/bagel_sa.toml, sense_offset within
+                                      10 mV
+===============  ===================  ==============================================
+
+The precharge row uses Metal1 to Metal3 only. Its rbl and rblref tracks run
+through it at the array's x positions, with the pins at its top edge, and
+pclk and vddp run as Metal1 buses. wbl passes over the precharge row and the
+sense amplifier on Metal4 to the write driver, drawn with the column's
+assembly, so its coupling to them is not simulated until the column is
+extracted as a whole.
+
+The sense amplifier is one column in one tier. Its latch pair is split into
+0.5 um fingers on a common centroid in two rows with a dummy gate at each row
+end, and the isolation and load pairs are mirrored about the cell's centre.
+rblref is a shielded Metal2 bus across the cell. Each supply is a set of
+Metal1 rails that the column assembly joins.
+
+The macro simulates the drawn array and precharge row. It keeps the
+schematic sense amplifier with its estimated sae and rd wires, because the
+drawn cell's wire adds about 70 uA to the read current and loads rblref with
+some 105 fF more than the reference column can follow (doc/design_notes.rst).
+The replica bitline's capacitor is 3.9 um square, so that SAE rises when
+rblref is at least 100 mV below a stored 0 at ff and 1.08 V with the shielded
+array's 0.22 um reference.
 
 Error model
 -----------
@@ -274,7 +326,7 @@ the sense amplifier's offset, both referred to the node:
 .. math::
 
    P_{error}(t) = \Phi\left(\frac{V_{trip} - V_{sn}(t)}{\sigma_{sn}}\right),
-   \qquad \sigma_{sn}^2 = \sigma_{kTC}^2 + \left(\frac{\sigma_{offset}}{A_{latch}}\right)^2
+   \qquad \sigma_{sn}^2 = \sigma_{kTC}^2 + \left(\frac{\sigma_{offset}}{A_{latch}}\right)^2 + \sigma_{cell}^2
 
 The retention t_ret is the hold at which P_error reaches 0.5. That is the
 level compared with the transistors, because a transient run has neither
@@ -313,8 +365,14 @@ For the transistor retention it writes a word of ones into row 0, stops the
 clock with WBL low and reads row 0, and the hold is correct when all sixteen
 bits read 1. The search starts 1.25 times either side of the model's t_ret,
 widens an end by 1.5 times, at most twice, when it misses, and then bisects
-twice on a logarithmic scale. The transistor retention is the geometric
-middle of the last bracket, which is 12 % wide.
+on a logarithmic scale until the bracket is at most 4 % wide (at most six
+bisections). The model's error is judged against the end of the bracket
+farther from the model.
+
+The storage device's threshold acts on the read one to one, so sigma_cell is
+the spread of the cell's trip level over 200 fixed-seed mismatch copies of
+the extracted cell at the model's corner, each driven to the nominal cell's
+read current at V_trip. The hold at 1e-6 is printed with and without it.
 
 The trip level of a weak high depends on the other bits of the word, by some
 40 mV between a word of zeros and a word near the trip level at tt and 85 C.
@@ -376,10 +434,21 @@ flops hold 0x5555. A write-back of the data flops, or a refresh that fails to
 set the sense latches, fails the walk down, which reads every word after the
 refresh. Because every even row also holds 0xaaaa, a write-back into another
 row is caught by the wordline check: the bench counts a missing RWL or WWL
-pulse of row 0 in that cycle, and a pulse of any other row, as errors. The pattern is 65 user cycles
-after wake (71 in all), with every input launched at the hold limit. The
-decoder is also checked on its own bench, which walks all sixteen addresses
-and counts any missing or stray wordline.
+pulse of row 0 in that cycle, and a pulse of any other row, as errors. The
+walk down reads rows 14 to 0 and then row 15, so every read changes Q, and
+the generator refuses a pattern in which two reads in a row expect the same
+word. Every input crosses half the supply 0.2 ns after the rising edge (the
+hold limit), except that the inverse of word 7 is written with D and WE
+launched at the 1.5 ns setup limit, and the read that follows the write of
+word 10's inverse moves D and WE at the hold limit of that write. Both words
+are read back in the walk down, so the pattern checks a write at its setup
+and at its hold limit at every corner. The pattern is 65 user cycles after
+wake (71 in all). The decoder is also checked on its own bench, which walks
+all sixteen addresses and counts any missing or stray wordline.
+
+The read_power bench reads rows 5 and 10 in turn, which hold 0x5555 and
+0xaaaa, so every address, predecode, bitline, data and Q line switches in
+every cycle.
 
 The controller's RTL is checked in Icarus by a self-checking testbench around
 a behavioural model of the macro, in which a row that is neither written nor
