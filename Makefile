@@ -24,28 +24,12 @@ build/ctrl/bagel_ctrl.spice: build/ctrl/bagel_ctrl.json scripts/json2spice.py
 layout: build/layout/bagel_array.gds build/layout/bagel_precharge.gds build/layout/bagel_sa.gds
 
 # magic exits 0 after a failed script, so the log must reach its end
-build/layout/bagel_array.gds: layout/bagel_array.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(CURDIR)/layout/bagel_array.tcl </dev/null >magic.log 2>&1
-	grep -q "^layout written$$" $(@D)/magic.log
-	test -s $@
-
-build/layout/bagel_precharge.gds: layout/bagel_precharge.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(CURDIR)/layout/bagel_precharge.tcl </dev/null >bagel_precharge.log 2>&1
-	grep -q "^layout written$$" $(@D)/bagel_precharge.log
-	test -s $@
-
-build/layout/bagel_sa.gds: layout/bagel_sa.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		$(CURDIR)/layout/bagel_sa.tcl </dev/null >magic_sa.log 2>&1
-	grep -q "^layout written$$" $(@D)/magic_sa.log
+		$(CURDIR)/$< </dev/null >$*.log 2>&1
+	grep -q "^layout written$$" $(@D)/$*.log
 	test -s $@
 
 doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
