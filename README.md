@@ -157,7 +157,8 @@ make check
 ```
 
 It synthesises the controller to kit cells (`build/ctrl/bagel_ctrl.spice`),
-draws the array with Magic (`build/layout/bagel_array.gds`), runs the Python
+draws the array, the precharge row and the sense amplifier with Magic
+(`build/layout/*.gds`), runs the Python
 tests and then `signoff run` on every configuration in `signoff/`. One bench
 at one corner is `make sim-pattern CORNER=ss`. The project also needs Magic
 and KLayout with its Python module. The datasheet's curves are drawn by
@@ -174,7 +175,7 @@ and fast Liberty corners, with a 5 % derate. Its constraints are in
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block; `bagel_store.spice` and `bagel_array.spice` are typed out by the scripts beside them |
-| layout/ | the Magic script that draws the array and its reference column |
+| layout/ | the Magic scripts that draw the array with its reference column, the precharge row and the sense amplifier |
 | crossings/ | the configuration and script that run the block benches at the crossings |
 | rtl/ | the controller in SystemVerilog and its Yosys script |
 | flow/ | the controller's OpenROAD flow: configuration, constraints, timing report and figure reader |
