@@ -208,6 +208,10 @@ cw_q14 q14 0 10f
 cw_sd15 sd15 0 3.5f
 cw_q15 q15 0 10f
 
+* gear in place of damped trapezoidal integration: with it sample 24 stops at ss
+* (timestep too small at 37.34 ns, doc/design_notes.rst); gear, same trtol, runs to the end
+.option method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(rwl0) v(sae) v(rblref) v(rbl7) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref)

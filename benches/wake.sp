@@ -114,6 +114,9 @@ cq14 q14 0 8f
 xcapture15 captured15 captured_n15 clk_user q15 vbench vbench 0 sg13g2_dfrbp_1
 cq15 q15 0 8f
 xready ready_captured ready_captured_n clk_user ready vbench vbench 0 sg13g2_dfrbp_1
+* gear in place of damped trapezoidal integration: with it this run stops at sf
+* (timestep too small at 31.48 ns, doc/design_notes.rst); gear, same trtol, runs to the end
+.option method=gear
 
 .control
 set num_threads=1

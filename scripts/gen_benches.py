@@ -243,6 +243,18 @@ def header(title):
     return [title, ".include ../cells/bagel_store.spice", ""]
 
 
+def gear(corner, instant):
+    """Gear in place of the configuration's damped trapezoidal integration.
+
+    Gear with the same trtol runs a deck to its end that the trapezoidal
+    setting stops with "timestep too small" near a sense event, at about 40 %
+    more Newton iterations.
+    """
+    return [f"* gear in place of damped trapezoidal integration: with it this run stops at {corner}",
+            f"* (timestep too small at {instant}, doc/design_notes.rst); gear, same trtol, runs to the end",
+            ".option method=gear"]
+
+
 def deck(title, sequence, body_control, step=0.5e-9, extra=()):
     lines = header(title)
     lines += [sources(sequence), "", macro(), *extra, "", ".control", "set num_threads=1"]
@@ -308,15 +320,8 @@ def pattern():
             "print errors reads wordline_errors",
         ]
 
-    # The one bench with its own integration method: with the committed damped
-    # trapezoidal setting, this run at ss on the extracted array stops with
-    # "timestep too small" at 542.6 ns (doc/design_notes.rst); gear with the
-    # same trtol runs it to its end at about 41 % more Newton iterations.
-    gear = ["* gear in place of damped trapezoidal integration: with it this run stops at ss",
-            "* (timestep too small at 542.6 ns, doc/design_notes.rst); gear, same trtol, runs to the end",
-            ".option method=gear"]
     return deck("pattern: checkerboard, address walk and inverse with writes at the setup and hold limits, "
-                "refresh between the walks", sequence, control, extra=gear)
+                "refresh between the walks", sequence, control, extra=gear("ss", "542.6 ns"))
 
 
 def access():
@@ -418,7 +423,8 @@ def wake():
         ]
         return lines
 
-    return deck("wake: release at the falling edge and at the setup limit", sequence, control, step=step)
+    return deck("wake: release at the falling edge and at the setup limit", sequence, control, step=step,
+                extra=gear("sf", "31.48 ns"))
 
 
 def read_power():
@@ -505,7 +511,7 @@ def standby():
         lines.append("print ready_max_v wwl_max_v")
         return lines
 
-    extra = ["", "* every shifter starts with its wordline high"]
+    extra = gear("tt and 85 c", "421.4 ns") + ["", "* every shifter starts with its wordline high"]
     extra += [f".ic v(xdut.wwl{row})={{vwl}}" for row in range(16)]
     return deck("standby: power-down current with the clock running", sequence, control, step=0.5e-9, extra=extra)
 
