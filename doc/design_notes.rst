@@ -159,6 +159,22 @@ Pattern at ss stops on the extracted array
    them ran to its end at every corner. In the CI run of 5b9d71e the pattern
    ran to its end at all five corners with 0 errors.
 
+Wake, standby and one sense sample stop after the later SAE
+   In the clean-clone CI run of 9eb08b5, the first with the drawn precharge
+   row, the retimed controller and row latches and the larger replica
+   capacitor, three runs stopped with "timestep too small", each naming a
+   clock or control pin: wake at sf at 31.48 ns (the read after the first
+   write that follows the wake), standby at tt and 85 C at 421.4 ns, and
+   sample 24 of the sense bench at ss at 37.34 ns. The wake deck still
+   printed figures from its truncated vectors (t_ready_ns 30.05 and
+   errors 0), which signoff voids because ngspice reported the stop. Copies of
+   the three failing decks with gear integration and the same trtol ran to
+   their end: wake at sf with READY 5.60 ns after release and 0 errors,
+   standby with 0.203 uA (0.170 uA with the clock stopped), and the sense
+   sample with 0 wrong decisions. Fix: the wake, standby and sense decks set
+   gear integration, with the reason beside the option, as the pattern deck
+   does. Gear costs about 40 % more Newton iterations in those runs.
+
 Sense bench operating point failed at ss
    In the first sense runs at ss, 9 of 40 samples failed at the operating
    point with every node at nan, and the bench still printed wrong = 0 for
