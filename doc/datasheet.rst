@@ -73,15 +73,15 @@ In a read cycle the controller registers the address at the rising edge, the
 read wordline rises once the decode has settled, and a replica row and
 bitline time the sense enable (SAE). Each column's latch compares its read
 bitline with rblref, the line that the reference column discharges at about
-half the rate of a stored high, and sets the Q latch. Q is valid 3.56 ns
+half the rate of a stored high, and sets the Q latch. Q is valid 3.53 ns
 after the rising edge at the slow corner (access bench, CI run, extracted
-array) and stays until the next read. At
+array and precharge row) and stays until the next read. At
 the falling edge the read wordline falls and the bitlines are precharged.
 
 In a write cycle the data flops take D at the rising edge. At the falling
 edge the write window opens, the write bitlines are driven from the flops,
-and a self-timed pulse raises the write wordline to VWL for 1.58 ns (ff)
-to 2.14 ns (ss) (rowdec bench in the CI run, schematic row decoder). The bitlines return low after the wordline has fallen, so a
+and a self-timed pulse raises the write wordline to VWL for 1.54 ns (ff)
+to 2.02 ns (ss) (rowdec bench in the CI run, schematic row decoder). The bitlines return low after the wordline has fallen, so a
 stopped clock never leaves a wordline high or a bitline driven.
 
 A refresh cycle reads a row into the sense latches only, without touching Q,
@@ -96,8 +96,9 @@ While PD is high the core header is off, CLK is blocked at the input, the
 controller is held in reset and every write wordline is held low. The array
 contents are lost, and Q keeps the last word read. PD must change only while
 CLK is low and at least 1.0 ns before the next rising edge. READY rises at
-the first rising edge that samples PD low, 5.25 ns to 5.55 ns after PD falls
-(wake bench, CI run, extracted array).
+the first rising edge that samples PD low, 5.35 ns to 5.75 ns after PD falls
+(wake bench at every corner, signoff sim of commit 36b3459, extracted array
+and precharge row).
 
 .. image:: read_waveforms.png
    :width: 80%
@@ -147,9 +148,12 @@ Reference level of the read bitline
    is a column of dummy cells at the data pitch, with the same line length
    and neighbours, whose storage device is wider and tied to VDD. Loaded by
    the sixteen latch inputs and a wider precharge device, rblref falls at
-   about half the rate of a stored high. The array bench on the extracted
-   array gives at least 139 mV between rbl and rblref on both sides at every
-   corner.
+   about half the rate of a stored high. A vss shield runs between each
+   read bitline and its write bitline, and beside rblref, so no switching
+   line couples more than 0.91 fF into either. The array bench on the
+   extracted array gives at least 111 mV between rbl and rblref on both
+   sides at every corner, and SAE waits until rblref is at least 119 mV below
+   a stored low at ff and 1.08 V.
 
 .. image:: hold_ff.png
    :width: 80%
@@ -167,41 +171,41 @@ devices. The parameters come from simulations of the extracted cell, the
 sense amplifier pair and one column that the model bench runs at the corner
 it is given.
 
-The figures below come from one run of the model bench, `signoff sim
-signoff/bagel_store.toml model --corner tt --at temp=85`, on commit b264625
-(extracted array, schematic periphery).
+The figures below come from the model bench in the CI run of commit 9eb08b5,
+`signoff sim signoff/bagel_store.toml model --corner tt --at temp=85`
+(extracted array and precharge row, schematic sense amplifier).
 
 ==================================  ====================  =================
 parameter at tt and 85 C            value                 circuit
 ==================================  ====================  =================
-leakage of a stored high, I_leak    0.96 pA               extracted cell
-storage capacitance, C_sn           15.6 fF               extracted cell
+leakage of a stored high, I_leak    0.95 pA               extracted cell
+storage capacitance, C_sn           15.7 fF               extracted cell
 kT/C noise, sigma_kTC               0.58 mV (.noise       extracted cell
                                     estimate)
 sense offset, sigma_offset          9.9 mV                schematic pair
-cell trip spread, sigma_cell        29.3 mV               extracted cell,
+cell trip spread, sigma_cell        29.1 mV               extracted cell,
                                                           200 mismatch
                                                           copies
-trip level, V_trip                  0.663 V               column
-retention at P = 0.5                22.25 ms              model
-retention at P = 1e-6               10.64 ms              model
-retention at P = 1e-6 without the   17.29 ms              model
+trip level, V_trip                  0.628 V               column
+retention at P = 0.5                25.48 ms              model
+retention at P = 1e-6               13.25 ms              model
+retention at P = 1e-6 without the   21.22 ms              model
 cell's mismatch
-retention measured, last hold read  21.05 ms              column on
+retention measured, last hold read  24.78 ms              column on
 correctly                                                 transistors
-retention measured, first hold      21.64 ms              column on
+retention measured, first hold      25.48 ms              column on
 read wrongly                                              transistors
 ==================================  ====================  =================
 
 The transistor search bisects until its bracket is at most 4 % wide (2.8 %
 in this run, six column runs). The model's retention is judged against the
-end of the bracket farther from it, 21.05 ms, and lies 5.7 % above it. The
+end of the bracket farther from it, 24.78 ms, and lies 2.8 % above it. The
 cell's mismatch (sigma_cell, the storage level at which each of 200 mismatch
 copies of the extracted cell draws the nominal cell's read current at the
 trip level) is the largest term of the spread, so it brings the retention at
-1e-6 from 17.29 ms to 10.64 ms and leaves the median unchanged. At ff and
+1e-6 from 21.22 ms to 13.25 ms and leaves the median unchanged. At ff and
 85 C a stored high in a column on transistors still read correctly after
-7.5 ms and failed after 11.5 ms (retention bench, ff, signoff sim), so the
+7.5 ms and failed after 11.5 ms (retention bench, ff, CI run), so the
 10 us of the specification and the 100 us stretch goal are both held with a
 wide margin.
 
@@ -212,44 +216,53 @@ Results
 -------
 
 Every figure below names the run that made it and the circuit it was
-simulated on: the extracted array (the drawn array, capacitance extracted,
-with the other blocks as schematics), the schematic, the routed controller or
-the model. The CI run is the run of ``.ci/run`` on a clean clone of commit
-f1b6d8c, which ended with SIGNOFF PASS.
+simulated on: extracted (the drawn array and precharge row, capacitance
+extracted, with the other blocks as schematics), the schematic, the routed
+controller or the model. The CI run is the run of ``.ci/run`` on a clean
+clone of commit 9eb08b5. In it the wake bench at sf, the standby bench and
+one sense sample at ss stopped with "timestep too small", so those benches
+were run again with gear integration on commit 36b3459 (signoff sim, every
+corner of the row), and their figures come from that run.
 
 ===============================  ===========  =========================  ====================  ==================
 quantity                         limit        figure                     run                   circuit
 ===============================  ===========  =========================  ====================  ==================
-checkerboard and inverse, 33     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted array
+checkerboard and inverse, 33     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted
 reads and a refresh
-access time, CLK to Q            5 ns         3.56 ns at ss              CI run, access        extracted array
-retention, stored high after     0 errors     0 at ff                    CI run, retention     extracted array
+access time, CLK to Q            5 ns         3.53 ns at ss              CI run, access        extracted
+retention, stored high after     0 errors     0 at ff                    CI run, retention     extracted
 10 us
-longest hold read correctly      100 us       7.5 ms at ff               CI run, retention     extracted array,
+longest hold read correctly      100 us       7.5 ms at ff               CI run, retention     extracted,
 (stretch)                                                                                      one column
-sense, 60 mV from rblref, 40     0 wrong      0 at tt and at ss          CI run, sense         schematic
-mismatch samples
+sense, 60 mV from rblref, 40     0 wrong      SENSE_DS                   36b3459, sense        extracted array,
+mismatch samples                                                                               schematic sense
+                                                                                               amplifier
 sense amplifier offset           10 mV        -0.05 mV to 0.13 mV        CI run, sense_offset  schematic
-wake, PD low to READY            20 ns        5.25 ns (ff) to 5.55 ns    CI run, wake          extracted array
+                                              -0.23 mV to 1.67 mV        CI run, bagel_sa      extracted sense
+                                                                                               amplifier
+wake, PD low to READY            20 ns        5.35 ns (ff) to 5.75 ns    36b3459, wake         extracted
                                               (ss)
-read current, both rails         200 uA       189.1 uA at tt             CI run, read_power    extracted array
-power-down current, 85 C         1 uA (tt)    0.203 uA at tt             CI run, standby       extracted array
-                                              (0.171 uA, clock stopped)
+read current, both rails         200 uA       196.3 uA at tt, every      CI run, read_power    extracted
+                                              line switching
+power-down current, 85 C         1 uA (tt)    0.203 uA at tt             36b3459, standby      extracted
+                                              (0.170 uA, clock stopped)
                                               1.18 uA at ff              standby at ff,        extracted array
                                               (1.15 uA, clock stopped)   fdc2e92
-read margin, rbl to rblref       100 mV       139.0 mV (sf) to           CI run, bagel_array   extracted array
-                                              243.0 mV (fs)
-read margin at 1.08 V, ff        100 mV       119.2 mV                   CI run, bitline       extracted array
-model against transistors,       25 %         5.7 % against 21.05 ms     model at tt and       model, extracted
-retention at tt and 85 C                      (bracket 21.05 ms to       85 C, b264625         array
-                                              21.64 ms)
-controller logic bench           0 failures   0 in 16 466 Q checks and   logic, 9fc2764        RTL
+read margin, rbl to rblref       100 mV       111.0 mV (ss) to           CI run, bagel_array   extracted array
+                                              236.6 mV (ff)
+read margin at 1.08 V, ff        100 mV       119.2 mV                   CI run, bitline       extracted
+precharge of a discharged rbl    2.5 ns       0.56 ns (ff) to 1.14 ns    CI run,               extracted
+                                              (ss)                       bagel_precharge       precharge row
+model against transistors,       25 %         2.8 % against 24.78 ms     CI run, model at tt   model, extracted
+retention at tt and 85 C                      (bracket 24.78 ms to       and 85 C
+                                              25.48 ms)
+controller logic bench           0 failures   0 in 16 466 Q checks and   CI run, logic         RTL
                                               507 refreshes
 controller, route violations     0            0                          CI run, flow          routed controller
-controller slack, slow / fast    0 ns         0.009 ns / 0.040 ns        CI run, flow          routed controller
+controller slack, slow / fast    0 ns         0.016 ns / 0.033 ns        CI run, flow          routed controller
 ===============================  ===========  =========================  ====================  ==================
 
-The 3 ns stretch goal for access time is not met (3.56 ns at ss). The
+The 3 ns stretch goal for access time is not met (3.53 ns at ss). The
 power-down limit is stated at tt and 85 C. At ff, whose corner is at 85 C,
 the macro draws 1.18 uA in power-down with the clock running and 1.15 uA with
 it stopped (`signoff sim signoff/bagel_store.toml standby --corner ff` on

@@ -1251,3 +1251,15 @@ CPU-minutes that a two-core CI machine allows. The levers left are fewer
 devices in the sense amplifier and the row decoder, and a cheaper sense
 bench, whose samples each simulate the whole row decoder for its timing.
 
+The clean-clone CI run of 9eb08b5, with the drawn precharge row, the pattern
+writes at the setup and hold limits, the retimed controller and the sense
+amplifier's own configuration, reached the verdict of bagel_store in about
+66 minutes on 8 cores with one or two other simulations beside it for most
+of the run. It ended in SIGNOFF FAIL (three runs stopped and one fault patch
+no longer applied; see the entry on the stops after the SAE retiming), so
+`make check` failed and the shell's CPU times were not printed. The five
+pattern runs took 94 178 to 101 068 iterations (18 668 to 18 898 accepted
+points) and 229 CPU-minutes of analysis, wake 22.5, read_power 13.8, access
+6.6 and standby 2.9. Gear in the wake, standby and sense decks adds about
+40 % to those three benches.
+
