@@ -234,7 +234,7 @@ retention, stored high after     0 errors     0 at ff                    CI run,
 10 us
 longest hold read correctly      100 us       7.5 ms at ff               CI run, retention     extracted,
 (stretch)                                                                                      one column
-sense, 60 mV from rblref, 40     0 wrong      SENSE_DS                   36b3459, sense        extracted array,
+sense, 60 mV from rblref, 40     0 wrong      0 at tt and at ss          36b3459, sense        extracted array,
 mismatch samples                                                                               schematic sense
                                                                                                amplifier
 sense amplifier offset           10 mV        -0.05 mV to 0.13 mV        CI run, sense_offset  schematic

@@ -86,8 +86,8 @@ built, is empty.
 | access_time_stretch | at most 3 ns | 3.53 ns | ss | extracted array and precharge | no (stretch) |
 | retention | 0 bits | 0 bits | ff | extracted array and precharge | yes |
 | retention_stretch | at least 100 us | 7.50 ms | ff | extracted array and precharge, one column | yes (stretch) |
-| sense_tt | 0 decisions, 40 samples | SENSE_TT | tt | extracted array and precharge, schematic sense amplifier | yes |
-| sense_ss | 0 decisions, 40 samples | SENSE_SS | ss | extracted array and precharge, schematic sense amplifier | yes |
+| sense_tt | 0 decisions, 40 samples | 0 in 40 samples, run of 36b3459 | tt | extracted array and precharge, schematic sense amplifier | yes |
+| sense_ss | 0 decisions, 40 samples | 0 in 40 samples, run of 36b3459 | ss | extracted array and precharge, schematic sense amplifier | yes |
 | wake_time | at most 20 ns | 5.50 (tt), 5.75 (ss), 5.35 (ff), 5.60 (sf), 5.45 ns (fs), run of 36b3459 | every corner | extracted array and precharge | yes |
 | wake_function | 0 bits | 0 at every corner, run of 36b3459 | every corner | extracted array and precharge | yes |
 | read_current | at most 200 uA | 196.3 uA (VDD 196.3 uA, of it 113.8 uA through the header; VWL below 0.1 nA), rows 5 and 10 with inverse words | tt | extracted array and precharge | yes |
