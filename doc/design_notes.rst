@@ -801,7 +801,15 @@ Drawn cell too costly for the macro
    clean, not committed) still left 4.3 fF to 4.9 fF on bit and ref, of which
    about 2.6 fF sits in the pair's two rows of fingers (1.07 fF of it bit to
    ref, where one row's gate crossing runs under the other's Metal1 bar),
-   and its offset was 3.4 mV to 5.4 mV. The macro therefore simulates the
+   and its offset was 3.4 mV to 5.4 mV. A retune for the drawn cell's loads
+   (reference read device 0.52 um, replica capacitor 4.5 um square, the
+   array bench with the drawn precharge row and sense amplifiers, not
+   committed) met the bitline row at 122.0 mV, but the array bench fell to
+   83.4 mV at ss and 96.2 mV at sf whatever the reference width: its two
+   sides add up to the swing between the worst 0 and the weak high 0.5 ns
+   after RWL, about 170 mV at ss with the drawn cell against 224 mV with the
+   schematic, because the drawn latch node and the pair dummies' diffusion
+   (about 2 um2 on each side) load each rbl. The macro therefore simulates the
    schematic sense amplifier with its estimated sae and rd wires, and the
    drawn cell is signed off on its own (signoff/bagel_sa.toml). It enters
    the macro once its whole switched wire, not only the latch nodes, is a
