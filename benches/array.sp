@@ -70,28 +70,31 @@ rrwl12 vss rwl12 50
 rrwl13 vss rwl13 50
 rrwl14 vss rwl14 50
 rsae vss sae 50
+rsae_late vss sae_late 50
+rsae_late_b vdd sae_late_b 50
+rrefresh vss refresh 50
 rrd vss rd 50
 
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vdd vss bagel_array
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vdd bagel_precharge
 
 * sense amplifiers as the bitline loads, sae low so their isolation devices conduct
-xsa0 rbl0 rblref sae rd sd0 q0 vdd vdd vss bagel_sa
-xsa1 rbl1 rblref sae rd sd1 q1 vdd vdd vss bagel_sa
-xsa2 rbl2 rblref sae rd sd2 q2 vdd vdd vss bagel_sa
-xsa3 rbl3 rblref sae rd sd3 q3 vdd vdd vss bagel_sa
-xsa4 rbl4 rblref sae rd sd4 q4 vdd vdd vss bagel_sa
-xsa5 rbl5 rblref sae rd sd5 q5 vdd vdd vss bagel_sa
-xsa6 rbl6 rblref sae rd sd6 q6 vdd vdd vss bagel_sa
-xsa7 rbl7 rblref sae rd sd7 q7 vdd vdd vss bagel_sa
-xsa8 rbl8 rblref sae rd sd8 q8 vdd vdd vss bagel_sa
-xsa9 rbl9 rblref sae rd sd9 q9 vdd vdd vss bagel_sa
-xsa10 rbl10 rblref sae rd sd10 q10 vdd vdd vss bagel_sa
-xsa11 rbl11 rblref sae rd sd11 q11 vdd vdd vss bagel_sa
-xsa12 rbl12 rblref sae rd sd12 q12 vdd vdd vss bagel_sa
-xsa13 rbl13 rblref sae rd sd13 q13 vdd vdd vss bagel_sa
-xsa14 rbl14 rblref sae rd sd14 q14 vdd vdd vss bagel_sa
-xsa15 rbl15 rblref sae rd sd15 q15 vdd vdd vss bagel_sa
+xsa0 rbl0 rblref sae sae_late sae_late_b rd refresh sd0 q0 vdd vdd vss bagel_sa
+xsa1 rbl1 rblref sae sae_late sae_late_b rd refresh sd1 q1 vdd vdd vss bagel_sa
+xsa2 rbl2 rblref sae sae_late sae_late_b rd refresh sd2 q2 vdd vdd vss bagel_sa
+xsa3 rbl3 rblref sae sae_late sae_late_b rd refresh sd3 q3 vdd vdd vss bagel_sa
+xsa4 rbl4 rblref sae sae_late sae_late_b rd refresh sd4 q4 vdd vdd vss bagel_sa
+xsa5 rbl5 rblref sae sae_late sae_late_b rd refresh sd5 q5 vdd vdd vss bagel_sa
+xsa6 rbl6 rblref sae sae_late sae_late_b rd refresh sd6 q6 vdd vdd vss bagel_sa
+xsa7 rbl7 rblref sae sae_late sae_late_b rd refresh sd7 q7 vdd vdd vss bagel_sa
+xsa8 rbl8 rblref sae sae_late sae_late_b rd refresh sd8 q8 vdd vdd vss bagel_sa
+xsa9 rbl9 rblref sae sae_late sae_late_b rd refresh sd9 q9 vdd vdd vss bagel_sa
+xsa10 rbl10 rblref sae sae_late sae_late_b rd refresh sd10 q10 vdd vdd vss bagel_sa
+xsa11 rbl11 rblref sae sae_late sae_late_b rd refresh sd11 q11 vdd vdd vss bagel_sa
+xsa12 rbl12 rblref sae sae_late sae_late_b rd refresh sd12 q12 vdd vdd vss bagel_sa
+xsa13 rbl13 rblref sae sae_late sae_late_b rd refresh sd13 q13 vdd vdd vss bagel_sa
+xsa14 rbl14 rblref sae sae_late sae_late_b rd refresh sd14 q14 vdd vdd vss bagel_sa
+xsa15 rbl15 rblref sae sae_late sae_late_b rd refresh sd15 q15 vdd vdd vss bagel_sa
 
 .control
 set num_threads=1

@@ -27,6 +27,9 @@ vra0 ra0_in 0 pwl(0 0 12.35n 0 12.45n {vdd})
 vrd rd_in 0 pwl(0 0 2.35n 0 2.45n {vdd})
 rra0 ra0_in ra0 50
 rrd rd_in rd 50
+* the sense latches are written on every read here, so each read checks sd as well as q
+vrefresh refresh_in 0 {vdd}
+rrefresh refresh_in refresh 50
 rra1 vss ra1 50
 rra2 vss ra2 50
 rra3 vss ra3 50
@@ -38,38 +41,36 @@ rpd vss pd 50
 vwbl2 wbl2_in 0 pwl(0 {vdd} 5.5n {vdd} 5.6n 0)
 rwbl2 wbl2_in wbl2 50
 
-* wire, the array's own lines and pclk come from the extracted array and precharge row
+* wire, the array's own lines, pclk, sae and rd come from the extracted array, precharge row and sense amplifiers
 cw_clk clk 0 17f
 cw_ra0 ra0 0 17f
 cw_ra1 ra1 0 17f
 cw_ra2 ra2 0 17f
 cw_ra3 ra3 0 17f
 cw_wr wr 0 17f
-cw_rd rd 0 11.9f
 cw_ref ref 0 11.9f
-cw_sae sae 0 11.9f
 
-xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss bagel_rowdec
+xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp vss bagel_array
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp bagel_precharge
 
 * sense amplifiers
-xsa0 rbl0 rblref sae rd sd0 q0 vddp vdd vss bagel_sa
-xsa1 rbl1 rblref sae rd sd1 q1 vddp vdd vss bagel_sa
-xsa2 rbl2 rblref sae rd sd2 q2 vddp vdd vss bagel_sa
-xsa3 rbl3 rblref sae rd sd3 q3 vddp vdd vss bagel_sa
-xsa4 rbl4 rblref sae rd sd4 q4 vddp vdd vss bagel_sa
-xsa5 rbl5 rblref sae rd sd5 q5 vddp vdd vss bagel_sa
-xsa6 rbl6 rblref sae rd sd6 q6 vddp vdd vss bagel_sa
-xsa7 rbl7 rblref sae rd sd7 q7 vddp vdd vss bagel_sa
-xsa8 rbl8 rblref sae rd sd8 q8 vddp vdd vss bagel_sa
-xsa9 rbl9 rblref sae rd sd9 q9 vddp vdd vss bagel_sa
-xsa10 rbl10 rblref sae rd sd10 q10 vddp vdd vss bagel_sa
-xsa11 rbl11 rblref sae rd sd11 q11 vddp vdd vss bagel_sa
-xsa12 rbl12 rblref sae rd sd12 q12 vddp vdd vss bagel_sa
-xsa13 rbl13 rblref sae rd sd13 q13 vddp vdd vss bagel_sa
-xsa14 rbl14 rblref sae rd sd14 q14 vddp vdd vss bagel_sa
-xsa15 rbl15 rblref sae rd sd15 q15 vddp vdd vss bagel_sa
+xsa0 rbl0 rblref sae sae_late sae_late_b rd refresh sd0 q0 vddp vdd vss bagel_sa
+xsa1 rbl1 rblref sae sae_late sae_late_b rd refresh sd1 q1 vddp vdd vss bagel_sa
+xsa2 rbl2 rblref sae sae_late sae_late_b rd refresh sd2 q2 vddp vdd vss bagel_sa
+xsa3 rbl3 rblref sae sae_late sae_late_b rd refresh sd3 q3 vddp vdd vss bagel_sa
+xsa4 rbl4 rblref sae sae_late sae_late_b rd refresh sd4 q4 vddp vdd vss bagel_sa
+xsa5 rbl5 rblref sae sae_late sae_late_b rd refresh sd5 q5 vddp vdd vss bagel_sa
+xsa6 rbl6 rblref sae sae_late sae_late_b rd refresh sd6 q6 vddp vdd vss bagel_sa
+xsa7 rbl7 rblref sae sae_late sae_late_b rd refresh sd7 q7 vddp vdd vss bagel_sa
+xsa8 rbl8 rblref sae sae_late sae_late_b rd refresh sd8 q8 vddp vdd vss bagel_sa
+xsa9 rbl9 rblref sae sae_late sae_late_b rd refresh sd9 q9 vddp vdd vss bagel_sa
+xsa10 rbl10 rblref sae sae_late sae_late_b rd refresh sd10 q10 vddp vdd vss bagel_sa
+xsa11 rbl11 rblref sae sae_late sae_late_b rd refresh sd11 q11 vddp vdd vss bagel_sa
+xsa12 rbl12 rblref sae sae_late sae_late_b rd refresh sd12 q12 vddp vdd vss bagel_sa
+xsa13 rbl13 rblref sae sae_late sae_late_b rd refresh sd13 q13 vddp vdd vss bagel_sa
+xsa14 rbl14 rblref sae sae_late sae_late_b rd refresh sd14 q14 vddp vdd vss bagel_sa
+xsa15 rbl15 rblref sae sae_late sae_late_b rd refresh sd15 q15 vddp vdd vss bagel_sa
 
 * loads, the write driver on sd and wbl and a capture flop on q
 * wbl2 is driven from its source above, so its driver works into a node of its own

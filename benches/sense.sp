@@ -17,6 +17,9 @@ vclk clk_in 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clk_in clk 50
 vrd rd_in 0 {vdd}
 rrd rd_in rd 50
+* the sense latches are written on every read here, so each read checks sd as well as q
+vrefresh refresh_in 0 {vdd}
+rrefresh refresh_in refresh 50
 rra0 vss ra0 50
 rra1 vss ra1 50
 rra2 vss ra2 50
@@ -84,7 +87,7 @@ cw_rbl14 rbl14 0 15.4f
 cw_rbl15 rbl15 0 15.4f
 cw_rblref rblref 0 15.4f
 
-xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss bagel_rowdec
+xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec
 
 * dummy column
 xref0 rwl0 rblref vddp vss bagel_dummy
@@ -153,22 +156,22 @@ rrbl15 odd_in rbl15 50
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp bagel_precharge
 
 * sense amplifiers
-xsa0 rbl0 rblref sae rd sd0 q0 vddp vdd vss bagel_sa
-xsa1 rbl1 rblref sae rd sd1 q1 vddp vdd vss bagel_sa
-xsa2 rbl2 rblref sae rd sd2 q2 vddp vdd vss bagel_sa
-xsa3 rbl3 rblref sae rd sd3 q3 vddp vdd vss bagel_sa
-xsa4 rbl4 rblref sae rd sd4 q4 vddp vdd vss bagel_sa
-xsa5 rbl5 rblref sae rd sd5 q5 vddp vdd vss bagel_sa
-xsa6 rbl6 rblref sae rd sd6 q6 vddp vdd vss bagel_sa
-xsa7 rbl7 rblref sae rd sd7 q7 vddp vdd vss bagel_sa
-xsa8 rbl8 rblref sae rd sd8 q8 vddp vdd vss bagel_sa
-xsa9 rbl9 rblref sae rd sd9 q9 vddp vdd vss bagel_sa
-xsa10 rbl10 rblref sae rd sd10 q10 vddp vdd vss bagel_sa
-xsa11 rbl11 rblref sae rd sd11 q11 vddp vdd vss bagel_sa
-xsa12 rbl12 rblref sae rd sd12 q12 vddp vdd vss bagel_sa
-xsa13 rbl13 rblref sae rd sd13 q13 vddp vdd vss bagel_sa
-xsa14 rbl14 rblref sae rd sd14 q14 vddp vdd vss bagel_sa
-xsa15 rbl15 rblref sae rd sd15 q15 vddp vdd vss bagel_sa
+xsa0 rbl0 rblref sae sae_late sae_late_b rd refresh sd0 q0 vddp vdd vss bagel_sa
+xsa1 rbl1 rblref sae sae_late sae_late_b rd refresh sd1 q1 vddp vdd vss bagel_sa
+xsa2 rbl2 rblref sae sae_late sae_late_b rd refresh sd2 q2 vddp vdd vss bagel_sa
+xsa3 rbl3 rblref sae sae_late sae_late_b rd refresh sd3 q3 vddp vdd vss bagel_sa
+xsa4 rbl4 rblref sae sae_late sae_late_b rd refresh sd4 q4 vddp vdd vss bagel_sa
+xsa5 rbl5 rblref sae sae_late sae_late_b rd refresh sd5 q5 vddp vdd vss bagel_sa
+xsa6 rbl6 rblref sae sae_late sae_late_b rd refresh sd6 q6 vddp vdd vss bagel_sa
+xsa7 rbl7 rblref sae sae_late sae_late_b rd refresh sd7 q7 vddp vdd vss bagel_sa
+xsa8 rbl8 rblref sae sae_late sae_late_b rd refresh sd8 q8 vddp vdd vss bagel_sa
+xsa9 rbl9 rblref sae sae_late sae_late_b rd refresh sd9 q9 vddp vdd vss bagel_sa
+xsa10 rbl10 rblref sae sae_late sae_late_b rd refresh sd10 q10 vddp vdd vss bagel_sa
+xsa11 rbl11 rblref sae sae_late sae_late_b rd refresh sd11 q11 vddp vdd vss bagel_sa
+xsa12 rbl12 rblref sae sae_late sae_late_b rd refresh sd12 q12 vddp vdd vss bagel_sa
+xsa13 rbl13 rblref sae sae_late sae_late_b rd refresh sd13 q13 vddp vdd vss bagel_sa
+xsa14 rbl14 rblref sae sae_late sae_late_b rd refresh sd14 q14 vddp vdd vss bagel_sa
+xsa15 rbl15 rblref sae sae_late sae_late_b rd refresh sd15 q15 vddp vdd vss bagel_sa
 
 * loads, the write driver that takes sd next and a capture flop on the column under test, their
 * input capacitance elsewhere; the driver is idle, its write bitline carries the array's wire

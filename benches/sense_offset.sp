@@ -1,5 +1,6 @@
 sense_offset
 .include ../cells/bagel_sa.spice
+.include ../cells/bagel_rowdec.spice
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -22,8 +23,21 @@ rsae sae_in sae 50
 vrd rd_in 0 {vdd}
 rrd rd_in rd 50
 cw_sae sae 0 11.9f
+vrefresh refresh_in 0 {vdd}
+rrefresh refresh_in refresh 50
 
-xsa rbl rblref sae rd sd q vddp vdd vss bagel_sa
+* the row decoder's tail and header drivers, with the other fifteen columns' isolation pairs, tails and
+* headers as their load
+xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=1u wp=2u
+xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=3u wp=6u
+xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
+xother_isolate vddp sae vddp vddp sg13_lv_pmos w=9u l=0.13u ng=30 ad=1.53p as=1.53p pd=29.4u ps=29.4u
+xother_tail vss sae_late vss vss sg13_lv_nmos w=15u l=0.13u ng=15 ad=2.55p as=2.55p pd=35.1u ps=35.1u
+xother_head vddp sae_late_b vddp vddp sg13_lv_pmos w=9u l=0.13u ng=15 ad=1.53p as=1.53p pd=20.4u ps=20.4u
+cw_sae_late sae_late 0 11.9f
+cw_sae_late_b sae_late_b 0 11.9f
+
+xsa rbl rblref sae sae_late sae_late_b rd refresh sd q vddp vdd vss bagel_sa
 cw_sd sd 0 3.5f
 cw_q q 0 10f
 

@@ -84,7 +84,7 @@ xin in_b in vddp vss bagel_rowdec_inv wn=1.2u wp=2u
 xshifter in in_b pd pd_hv_b wwl vwl vss bagel_rowdec_shifter
 .ends bagel_rowdec_row
 
-.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae pclk vddp vwl vdd vss
+.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss
 
 * power-down buffers
 * on vdd, so they keep driving the power-down devices while vddp collapses. the mims stand in for
@@ -215,6 +215,12 @@ xsense1 replica_rbl sense_set vddp vss bagel_rowdec_inv wn=0.5u wp=1.0u
 * sae, held until the falling edge
 xsense_b sense_set sae clk_i sense_b vddp vss bagel_rowdec_oai21
 xsae sense_b sae vddp vss bagel_rowdec_inv wn=3u wp=6u
+
+* latch tail and load header of the sixteen sense amplifiers, two and three gates after sae
+* each driver has the fanout that a column's own chain had, so the tail still waits for the isolation
+xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=1u wp=2u
+xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=3u wp=6u
+xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
 
 * write pulse timer, running only in write and refresh cycles
 * the pulse ends this delay after the falling edge even if the clock stops low

@@ -1,6 +1,6 @@
 * bagel_sa
 
-.subckt bagel_sa rbl rblref sae rd sd q vddp vdd vss
+.subckt bagel_sa rbl rblref sae sae_late sae_late_b rd refresh sd q vddp vdd vss
 
 * isolation
 xisolate_rbl rbl sae bit vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -11,18 +11,11 @@ xisolate_ref rblref sae ref vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0
 xpull_bit bit ref tail vss sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpull_ref ref bit tail vss sg13_lv_nmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xtail tail sae_late vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* the loads hang from a header that opens one gate after the tail, so they draw nothing from the
-* bitlines while sampling and the nmos pair alone sets the offset
+* the row decoder's sae_late follows sae by two gates, so no latch draws on rbl or the shared rblref,
+* and sae_late_b opens the loads' header one gate after the tail, so the nmos pair alone sets the offset
 xload_bit bit ref head vddp sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xload_ref ref bit head vddp sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xhead head sae_late_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xsae_bn sae_b sae vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsae_bp sae_b sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* the tail waits two gates for the isolation devices, so no latch draws on rbl or the shared rblref
-xsae_ln sae_late sae_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xsae_lp sae_late sae_b vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xsae_lbn sae_late_b sae_late vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsae_lbp sae_late_b sae_late vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * set and reset
 * only these inverters load the private nodes, because a nand latch on them loads each side by its
@@ -32,14 +25,19 @@ xset_p set bit vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 xreset_n reset ref vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xreset_p reset ref vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* sense latch
-xsd_n1 sd reset vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* sense latch, written only in refresh cycles
+* its set inputs share a footer on refresh, and a pmos on refresh beside each cut-off keeps the latch
+* static while refresh is low, so a user read moves neither sd nor the write driver's refresh input
+xsd_n1 sd reset foot vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsdb_n1 sd_b set foot vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xfoot foot refresh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xsd_n2 sd sd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xsd_p1 sd_m reset vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
-xsd_p2 sd sd_b sd_m vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
-xsdb_n1 sd_b set vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsdb_n2 sd_b sd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsd_p1 sd_m reset vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
+xsd_hold sd_m refresh vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xsd_p2 sd sd_b sd_m vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
 xsdb_p1 sdb_m set vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
+xsdb_hold sdb_m refresh vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xsdb_p2 sd_b sd sdb_m vddp sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=1.58u
 
 * read gates on vdd

@@ -47,6 +47,9 @@ def fixture(header, netlist_path, vdd, vwl, read_edge, read_row, levels, write, 
         "rclk clk_in clk 50",
         f"vrd rd_in 0 {step_wave(rd, vdd)}",
         "rrd rd_in rd 50",
+        # the sense latches are written on every read here, since each decision compares sd with q
+        f"vrefresh refresh_in 0 {vdd}",
+        "rrefresh refresh_in refresh 50",
         f"vwr wr_in 0 {step_wave(wr, vdd)}",
         "rwr wr_in wr 50",
         *[f"vra{bit} ra{bit}_in 0 {step_wave(address[bit], vdd)}\nrra{bit} ra{bit}_in ra{bit} 50" for bit in range(4)],
@@ -56,18 +59,18 @@ def fixture(header, netlist_path, vdd, vwl, read_edge, read_row, levels, write, 
         *[f"rwbl{column} wbl_in wbl{column} 50" for column in range(COLUMNS)],
     ]
     lines += ["cw_clk clk 0 17f", *[f"cw_ra{bit} ra{bit} 0 17f" for bit in range(4)], "cw_wr wr 0 17f",
-              "cw_rd rd 0 11.9f", "cw_ref ref 0 11.9f", "cw_sae sae 0 11.9f", "cw_pclk pclk 0 11.9f"]
+              "cw_ref ref 0 11.9f", "cw_pclk pclk 0 11.9f"]
     wwl = " ".join(f"wwl{row}" for row in range(ROWS))
     rwl = " ".join(f"rwl{row}" for row in range(ROWS))
     wbl_pins = " ".join(f"wbl{column}" for column in range(COLUMNS))
     rbl = " ".join(f"rbl{column}" for column in range(COLUMNS))
     lines += [
-        f"xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd {wwl} {rwl} wen sae pclk vddp vwl vdd vss bagel_rowdec",
+        f"xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd {wwl} {rwl} wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec",
         f"xarray {wwl} {rwl} {wbl_pins} {rbl} rblref vddp vss bagel_array",
         f"xprecharge pclk {rbl} rblref vddp bagel_precharge",
     ]
     for column in range(COLUMNS):
-        lines += [f"xsa{column} rbl{column} rblref sae rd sd{column} q{column} vddp vdd vss bagel_sa",
+        lines += [f"xsa{column} rbl{column} rblref sae sae_late sae_late_b rd refresh sd{column} q{column} vddp vdd vss bagel_sa",
                   f"cw_sd{column} sd{column} 0 3.5f", f"cw_q{column} q{column} 0 10f"]
 
     # the test row and the read row start from the given levels or 0, and every latch at 0

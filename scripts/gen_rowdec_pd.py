@@ -12,11 +12,12 @@ def loads(tag):
         out.append(f"xwwl_cells_{tag}{r} vss {tag}_wwl{r} vss vss sg13_hv_nmos w=4.8u l=1.0u ng=16 ad=0.816p as=0.816p pd=11.2u ps=11.2u")
         out.append(f"cw_wwl_{tag}{r} {tag}_wwl{r} 0 12f")
     out += [
-        f"xsae_tail_{tag} vss {tag}_sae vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u",
         f"xsae_isolate_{tag} {tag}_vddp {tag}_sae {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=1.632p as=1.632p pd=31.4u ps=31.4u",
-        f"xsae_inv_n_{tag} vss {tag}_sae vss vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.408p as=0.408p pd=15.2u ps=15.2u",
-        f"xsae_inv_p_{tag} {tag}_vddp {tag}_sae {tag}_vddp {tag}_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u",
         f"cw_sae_{tag} {tag}_sae 0 12f",
+        f"xsae_tail_{tag} vss {tag}_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u",
+        f"cw_sae_late_{tag} {tag}_sae_late 0 12f",
+        f"xsae_head_{tag} {tag}_vddp {tag}_sae_late_b {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u",
+        f"cw_sae_late_b_{tag} {tag}_sae_late_b 0 12f",
         f"xpclk_rbl_{tag} {tag}_vddp {tag}_pclk {tag}_vddp {tag}_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u",
         f"xpclk_ref_{tag} {tag}_vddp {tag}_pclk {tag}_vddp {tag}_vddp sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u",
         f"cw_pclk_{tag} {tag}_pclk 0 12f",
@@ -53,7 +54,7 @@ cw_ra1_{tag} {tag}_ra1 0 17f
 cw_ra2_{tag} {tag}_ra2 0 17f
 cw_ra3_{tag} {tag}_ra3 0 17f
 
-x{tag} {tag}_ra0 {tag}_ra1 {tag}_ra2 {tag}_ra3 {tag}_rd {tag}_wr {tag}_ref {tag}_clk {tag}_pd {rows} {tag}_wen {tag}_sae {tag}_pclk {tag}_vddp {tag}_vwl vdd vss bagel_rowdec
+x{tag} {tag}_ra0 {tag}_ra1 {tag}_ra2 {tag}_ra3 {tag}_rd {tag}_wr {tag}_ref {tag}_clk {tag}_pd {rows} {tag}_wen {tag}_sae {tag}_sae_late {tag}_sae_late_b {tag}_pclk {tag}_vddp {tag}_vwl vdd vss bagel_rowdec
 
 {loads(tag)}
 """
