@@ -187,14 +187,14 @@ def check_reads(sequence, step):
     return lines
 
 
-def check_refresh(sequence, cycle, row):
+def check_refresh(sequence, cycle, row, name="wordline_errors"):
     """Control lines that count missing and stray wordlines in a refresh cycle.
 
     The refreshed row's RWL must rise in the high phase and its WWL in the low
     phase, and no other row's. The peaks are taken on the simulator's own time
     points, before linearize, because an RWL pulse at ff is narrower than a
-    print step. The count is left in the variable wordline_errors, which
-    outlives the plot, and a missing wordline leaves it undefined.
+    print step. The count is left in the variable `name`, which outlives the
+    plot, and a missing wordline leaves it undefined.
     """
     start, middle, stop = sequence.edge(cycle), sequence.edge(cycle) + PERIOD / 2, sequence.edge(cycle + 1)
     lines = [
@@ -204,11 +204,11 @@ def check_refresh(sequence, cycle, row):
     wrong = []
     for other in range(ROWS):
         for line, phase, half in (("rwl", "high_phase", "v(vbench)[0]/2"), ("wwl", "low_phase", "v(vwl)[0]/2")):
-            name = f"{line}{other}_wrong"
+            flag = f"{line}{other}_wrong"
             test = "lt" if other == row else "gt"
-            lines.append(f"let {name} = vecmax(v(xdut.{line}{other}) * {phase}) {test} {half}")
-            wrong.append(name)
-    lines += [f"let wordline_errors = {' + '.join(wrong)}", 'set wordline_errors = "$&wordline_errors"']
+            lines.append(f"let {flag} = vecmax(v(xdut.{line}{other}) * {phase}) {test} {half}")
+            wrong.append(flag)
+    lines += [f"let {name} = {' + '.join(wrong)}", f'set {name} = "$&{name}"']
     return lines
 
 
@@ -286,21 +286,29 @@ def pattern():
 
     # the request raised during the walk up is served in the idle cycle, so
     # the walk down reads every word after row 0 has been written back from
-    # its sense latches. the read of row 1 just before leaves the sense
-    # latches and the data flops both holding the word that row 0 does not.
+    # its sense latches. the read of row 1 just before leaves the data flops
+    # holding the word that row 0 does not.
     sequence.read(1, checker(1) ^ 0xFFFF)
-    refresh_cycle = len(sequence.cycles)
+    first_refresh = len(sequence.cycles)
     sequence.idle()
 
     # walk down
     # it starts at row 14 and ends at row 15, so every read moves Q
     for address in [*reversed(range(15)), 15]:
         sequence.read(address, checker(address) ^ 0xFFFF)
+
+    # the next request refreshes row 1 while the sense latches still hold row
+    # 0, its inverse, so every bit of the write-back flips them
+    second_refresh = len(sequence.cycles)
+    sequence.idle()
+    sequence.read(0, checker(0) ^ 0xFFFF)
+    sequence.read(1, checker(1) ^ 0xFFFF)
     sequence.idle(2)
 
     refreshed = refreshes(sequence)
-    if not refreshed or refreshed[0] != (refresh_cycle, 0):
-        raise SystemExit(f"pattern: refreshes {refreshed}, expected row 0 in cycle {refresh_cycle}")
+    if refreshed[:2] != [(first_refresh, 0), (second_refresh, 1)]:
+        raise SystemExit(f"pattern: refreshes {refreshed}, expected row 0 in cycle {first_refresh} "
+                         f"and row 1 in cycle {second_refresh}")
     for (_, before), (cycle, after) in zip(sequence.reads, sequence.reads[1:]):
         if before == after:
             raise SystemExit(f"pattern: the read checked at edge {cycle} leaves Q at {after:#06x}")
@@ -311,17 +319,18 @@ def pattern():
             "save v(captured0) " + " ".join(f"v(captured{bit})" for bit in range(1, BITS))
             + f" v(vbench) v(vwl) {wordlines}",
             f"tran {step * 1e9:.3f}n {sequence.end() * 1e9:.1f}n",
-            *check_refresh(sequence, refresh_cycle, 0),
+            *check_refresh(sequence, first_refresh, 0, "first_wordline_errors"),
+            *check_refresh(sequence, second_refresh, 1, "second_wordline_errors"),
             "linearize",
             *check_reads(sequence, step),
-            "let wordline_errors = $wordline_errors",
+            "let wordline_errors = $first_wordline_errors + $second_wordline_errors",
             "let errors = errors + wordline_errors",
             f"let reads = {len(sequence.reads)}",
             "print errors reads wordline_errors",
         ]
 
     return deck("pattern: checkerboard, address walk and inverse with writes at the setup and hold limits, "
-                "refresh between the walks", sequence, control, extra=gear("ss", "542.6 ns"))
+                "refreshes between and after the walks", sequence, control, extra=gear("ss", "542.6 ns"))
 
 
 def access():
