@@ -71,7 +71,7 @@ cw_ra1 ra1 0 17f
 cw_ra2 ra2 0 17f
 cw_ra3 ra3 0 17f
 
-xdut ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec
+xdut ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b sense_refresh pclk vddp vwl vdd vss bagel_rowdec
 
 * row loads
 * sixteen read devices and the dummy column's on each rwl, sixteen write devices on each wwl
@@ -163,6 +163,11 @@ xsae_tail vss sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72
 cw_sae_late sae_late 0 12f
 xsae_head load sae_late_b load load sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
 cw_sae_late_b sae_late_b 0 12f
+
+* sense latch footers and hold pmos of sixteen columns
+xrefresh_foot vss sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u
+xrefresh_hold load sense_refresh load load sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u
+cw_sense_refresh sense_refresh 0 12f
 
 * precharge gates, sixteen bitlines and rblref
 xpclk_rbl load pclk load load sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u

@@ -47,7 +47,7 @@ cw_ra1_held held_ra1 0 17f
 cw_ra2_held held_ra2 0 17f
 cw_ra3_held held_ra3 0 17f
 
-xheld held_ra0 held_ra1 held_ra2 held_ra3 held_rd held_wr held_ref held_clk held_pd held_wwl0 held_wwl1 held_wwl2 held_wwl3 held_wwl4 held_wwl5 held_wwl6 held_wwl7 held_wwl8 held_wwl9 held_wwl10 held_wwl11 held_wwl12 held_wwl13 held_wwl14 held_wwl15 held_rwl0 held_rwl1 held_rwl2 held_rwl3 held_rwl4 held_rwl5 held_rwl6 held_rwl7 held_rwl8 held_rwl9 held_rwl10 held_rwl11 held_rwl12 held_rwl13 held_rwl14 held_rwl15 held_wen held_sae held_sae_late held_sae_late_b held_pclk held_vddp held_vwl vdd vss bagel_rowdec
+xheld held_ra0 held_ra1 held_ra2 held_ra3 held_rd held_wr held_ref held_clk held_pd held_wwl0 held_wwl1 held_wwl2 held_wwl3 held_wwl4 held_wwl5 held_wwl6 held_wwl7 held_wwl8 held_wwl9 held_wwl10 held_wwl11 held_wwl12 held_wwl13 held_wwl14 held_wwl15 held_rwl0 held_rwl1 held_rwl2 held_rwl3 held_rwl4 held_rwl5 held_rwl6 held_rwl7 held_rwl8 held_rwl9 held_rwl10 held_rwl11 held_rwl12 held_rwl13 held_rwl14 held_rwl15 held_wen held_sae held_sae_late held_sae_late_b held_sense_refresh held_pclk held_vddp held_vwl vdd vss bagel_rowdec
 
 * held loads
 xrwl_cells_held0 vss held_rwl0 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=11.2u ps=11.2u
@@ -136,6 +136,9 @@ xsae_tail_held vss held_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.7
 cw_sae_late_held held_sae_late 0 12f
 xsae_head_held held_vddp held_sae_late_b held_vddp held_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
 cw_sae_late_b_held held_sae_late_b 0 12f
+xrefresh_foot_held vss held_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u
+xrefresh_hold_held held_vddp held_sense_refresh held_vddp held_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u
+cw_sense_refresh_held held_sense_refresh 0 12f
 xpclk_rbl_held held_vddp held_pclk held_vddp held_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u
 xpclk_ref_held held_vddp held_pclk held_vddp held_vddp sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 cw_pclk_held held_pclk 0 12f
@@ -182,7 +185,7 @@ cw_ra1_collapse collapse_ra1 0 17f
 cw_ra2_collapse collapse_ra2 0 17f
 cw_ra3_collapse collapse_ra3 0 17f
 
-xcollapse collapse_ra0 collapse_ra1 collapse_ra2 collapse_ra3 collapse_rd collapse_wr collapse_ref collapse_clk collapse_pd collapse_wwl0 collapse_wwl1 collapse_wwl2 collapse_wwl3 collapse_wwl4 collapse_wwl5 collapse_wwl6 collapse_wwl7 collapse_wwl8 collapse_wwl9 collapse_wwl10 collapse_wwl11 collapse_wwl12 collapse_wwl13 collapse_wwl14 collapse_wwl15 collapse_rwl0 collapse_rwl1 collapse_rwl2 collapse_rwl3 collapse_rwl4 collapse_rwl5 collapse_rwl6 collapse_rwl7 collapse_rwl8 collapse_rwl9 collapse_rwl10 collapse_rwl11 collapse_rwl12 collapse_rwl13 collapse_rwl14 collapse_rwl15 collapse_wen collapse_sae collapse_sae_late collapse_sae_late_b collapse_pclk collapse_vddp collapse_vwl vdd vss bagel_rowdec
+xcollapse collapse_ra0 collapse_ra1 collapse_ra2 collapse_ra3 collapse_rd collapse_wr collapse_ref collapse_clk collapse_pd collapse_wwl0 collapse_wwl1 collapse_wwl2 collapse_wwl3 collapse_wwl4 collapse_wwl5 collapse_wwl6 collapse_wwl7 collapse_wwl8 collapse_wwl9 collapse_wwl10 collapse_wwl11 collapse_wwl12 collapse_wwl13 collapse_wwl14 collapse_wwl15 collapse_rwl0 collapse_rwl1 collapse_rwl2 collapse_rwl3 collapse_rwl4 collapse_rwl5 collapse_rwl6 collapse_rwl7 collapse_rwl8 collapse_rwl9 collapse_rwl10 collapse_rwl11 collapse_rwl12 collapse_rwl13 collapse_rwl14 collapse_rwl15 collapse_wen collapse_sae collapse_sae_late collapse_sae_late_b collapse_sense_refresh collapse_pclk collapse_vddp collapse_vwl vdd vss bagel_rowdec
 
 * collapse loads
 xrwl_cells_collapse0 vss collapse_rwl0 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=11.2u ps=11.2u
@@ -271,6 +274,9 @@ xsae_tail_collapse vss collapse_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=1
 cw_sae_late_collapse collapse_sae_late 0 12f
 xsae_head_collapse collapse_vddp collapse_sae_late_b collapse_vddp collapse_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
 cw_sae_late_b_collapse collapse_sae_late_b 0 12f
+xrefresh_foot_collapse vss collapse_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u
+xrefresh_hold_collapse collapse_vddp collapse_sense_refresh collapse_vddp collapse_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u
+cw_sense_refresh_collapse collapse_sense_refresh 0 12f
 xpclk_rbl_collapse collapse_vddp collapse_pclk collapse_vddp collapse_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u
 xpclk_ref_collapse collapse_vddp collapse_pclk collapse_vddp collapse_vddp sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 cw_pclk_collapse collapse_pclk 0 12f

@@ -84,7 +84,7 @@ xin in_b in vddp vss bagel_rowdec_inv wn=1.2u wp=2u
 xshifter in in_b pd pd_hv_b wwl vwl vss bagel_rowdec_shifter
 .ends bagel_rowdec_row
 
-.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss
+.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b sense_refresh pclk vddp vwl vdd vss
 
 * power-down buffers
 * on vdd, so they keep driving the power-down devices while vddp collapses. the mims stand in for
@@ -226,6 +226,10 @@ xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
 * the pulse ends this delay after the falling edge even if the clock stops low
 xwrite_cycle_b wr ref write_cycle_b vddp vss bagel_rowdec_nor2
 xwrite_cycle write_cycle_b write_cycle vddp vss bagel_rowdec_inv
+
+* sense latch enable of the sixteen columns, a copy of ref, so the controller's output sees one gate
+xsense_refresh_b ref sense_refresh_b vddp vss bagel_rowdec_inv
+xsense_refresh sense_refresh_b sense_refresh vddp vss bagel_rowdec_inv wn=1u wp=2u
 
 * write select clock
 * the row latches open only in write and refresh cycles, so a read moves none of their sixteen

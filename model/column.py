@@ -65,7 +65,7 @@ def fixture(header, netlist_path, vdd, vwl, read_edge, read_row, levels, write, 
     wbl_pins = " ".join(f"wbl{column}" for column in range(COLUMNS))
     rbl = " ".join(f"rbl{column}" for column in range(COLUMNS))
     lines += [
-        f"xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd {wwl} {rwl} wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec",
+        f"xrowdec ra0 ra1 ra2 ra3 rd wr ref clk pd {wwl} {rwl} wen sae sae_late sae_late_b sense_refresh pclk vddp vwl vdd vss bagel_rowdec",
         f"xarray {wwl} {rwl} {wbl_pins} {rbl} rblref vddp vss bagel_array",
         f"xprecharge pclk {rbl} rblref vddp bagel_precharge",
     ]

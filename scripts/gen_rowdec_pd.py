@@ -18,6 +18,9 @@ def loads(tag):
         f"cw_sae_late_{tag} {tag}_sae_late 0 12f",
         f"xsae_head_{tag} {tag}_vddp {tag}_sae_late_b {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u",
         f"cw_sae_late_b_{tag} {tag}_sae_late_b 0 12f",
+        f"xrefresh_foot_{tag} vss {tag}_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u",
+        f"xrefresh_hold_{tag} {tag}_vddp {tag}_sense_refresh {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u",
+        f"cw_sense_refresh_{tag} {tag}_sense_refresh 0 12f",
         f"xpclk_rbl_{tag} {tag}_vddp {tag}_pclk {tag}_vddp {tag}_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u",
         f"xpclk_ref_{tag} {tag}_vddp {tag}_pclk {tag}_vddp {tag}_vddp sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u",
         f"cw_pclk_{tag} {tag}_pclk 0 12f",
@@ -54,7 +57,7 @@ cw_ra1_{tag} {tag}_ra1 0 17f
 cw_ra2_{tag} {tag}_ra2 0 17f
 cw_ra3_{tag} {tag}_ra3 0 17f
 
-x{tag} {tag}_ra0 {tag}_ra1 {tag}_ra2 {tag}_ra3 {tag}_rd {tag}_wr {tag}_ref {tag}_clk {tag}_pd {rows} {tag}_wen {tag}_sae {tag}_sae_late {tag}_sae_late_b {tag}_pclk {tag}_vddp {tag}_vwl vdd vss bagel_rowdec
+x{tag} {tag}_ra0 {tag}_ra1 {tag}_ra2 {tag}_ra3 {tag}_rd {tag}_wr {tag}_ref {tag}_clk {tag}_pd {rows} {tag}_wen {tag}_sae {tag}_sae_late {tag}_sae_late_b {tag}_sense_refresh {tag}_pclk {tag}_vddp {tag}_vwl vdd vss bagel_rowdec
 
 {loads(tag)}
 """

@@ -37,21 +37,21 @@ def top():
         f"xctrl clkg pdi ce we {bus('a', 4)} {bus('ra', 4)} rd wr ref ready wclk vdd vss bagel_ctrl",
         "",
         "* periphery on vddp",
-        f"xrowdec {bus('ra', 4)} rd wr ref clkg pdi {bus('wwl')} {bus('rwl')} wen sae sae_late sae_late_b pclk vddp vwl vdd vss bagel_rowdec",
+        f"xrowdec {bus('ra', 4)} rd wr ref clkg pdi {bus('wwl')} {bus('rwl')} wen sae sae_late sae_late_b sense_refresh pclk vddp vwl vdd vss bagel_rowdec",
         f"xprecharge pclk {bus('rbl')} rblref vddp bagel_precharge",
         f"xarray {bus('wwl')} {bus('rwl')} {bus('wbl')} {bus('rbl')} rblref vddp vss bagel_array",
     ]
     for bit in BITS:
         lines.append(f"xwdrv{bit} wclk d{bit} ref sd{bit} wen wbl{bit} vddp vss bagel_wdrv")
     for bit in BITS:
-        lines.append(f"xsa{bit} rbl{bit} rblref sae sae_late sae_late_b rd ref sd{bit} q{bit} vddp vdd vss bagel_sa")
+        lines.append(f"xsa{bit} rbl{bit} rblref sae sae_late sae_late_b rd sense_refresh sd{bit} q{bit} vddp vdd vss bagel_sa")
 
     # the array's own wordlines and bitlines come from its extraction, pclk from the precharge row's
     lines += ["", "* estimated wire loads"]
     for bit in BITS:
         lines.append(wire(f"sd{bit}", 10))
-    # pclk, sae, sae_late, sae_late_b and rd run through the drawn precharge row and sense amplifiers,
-    # whose extraction carries them
+    # pclk, sae, sae_late, sae_late_b, sense_refresh and rd run through the drawn precharge row and sense
+    # amplifiers, whose extraction carries them
     for name in ("wen", "wclk", "ref"):
         lines.append(wire(name, ROW_UM))
     for name in ("clkg", "pdi", "wr", "ra0", "ra1", "ra2", "ra3"):
