@@ -159,9 +159,9 @@ cw_wwl15 wwl15 0 12f
 * sense amplifiers of sixteen columns: isolation pairs on sae, tails on sae_late, load headers on sae_late_b
 xsae_isolate load sae load load sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=1.632p as=1.632p pd=31.4u ps=31.4u
 cw_sae sae 0 12f
-xsae_tail vss sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u
+xsae_tail vss sae_late vss vss sg13_lv_nmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=30.0u ps=30.0u
 cw_sae_late sae_late 0 12f
-xsae_head load sae_late_b load load sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
+xsae_head load sae_late_b load load sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u
 cw_sae_late_b sae_late_b 0 12f
 
 * sense latch footers and hold pmos of sixteen columns

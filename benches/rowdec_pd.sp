@@ -132,9 +132,9 @@ xwwl_cells_held15 vss held_wwl15 vss vss sg13_hv_nmos w=4.8u l=1.0u ng=16 ad=0.8
 cw_wwl_held15 held_wwl15 0 12f
 xsae_isolate_held held_vddp held_sae held_vddp held_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=1.632p as=1.632p pd=31.4u ps=31.4u
 cw_sae_held held_sae 0 12f
-xsae_tail_held vss held_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u
+xsae_tail_held vss held_sae_late vss vss sg13_lv_nmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=30.0u ps=30.0u
 cw_sae_late_held held_sae_late 0 12f
-xsae_head_held held_vddp held_sae_late_b held_vddp held_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
+xsae_head_held held_vddp held_sae_late_b held_vddp held_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u
 cw_sae_late_b_held held_sae_late_b 0 12f
 xrefresh_foot_held vss held_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u
 xrefresh_hold_held held_vddp held_sense_refresh held_vddp held_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u
@@ -270,9 +270,9 @@ xwwl_cells_collapse15 vss collapse_wwl15 vss vss sg13_hv_nmos w=4.8u l=1.0u ng=1
 cw_wwl_collapse15 collapse_wwl15 0 12f
 xsae_isolate_collapse collapse_vddp collapse_sae collapse_vddp collapse_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=1.632p as=1.632p pd=31.4u ps=31.4u
 cw_sae_collapse collapse_sae 0 12f
-xsae_tail_collapse vss collapse_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u
+xsae_tail_collapse vss collapse_sae_late vss vss sg13_lv_nmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=30.0u ps=30.0u
 cw_sae_late_collapse collapse_sae_late 0 12f
-xsae_head_collapse collapse_vddp collapse_sae_late_b collapse_vddp collapse_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u
+xsae_head_collapse collapse_vddp collapse_sae_late_b collapse_vddp collapse_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u
 cw_sae_late_b_collapse collapse_sae_late_b 0 12f
 xrefresh_foot_collapse vss collapse_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u
 xrefresh_hold_collapse collapse_vddp collapse_sense_refresh collapse_vddp collapse_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u

@@ -168,11 +168,20 @@ xlate4 late3 clk_late vddp vss bagel_rowdec_inv wn=0.3u wp=0.3u l=0.5u
 xread_cycle_b rd ref read_cycle_b vddp vss bagel_rowdec_nor2
 xread_enable read_cycle_b sae read_enable vddp vss bagel_rowdec_nor2
 xfire_nand clk_late clk_i read_enable fire_nand vddp vss bagel_rowdec_nand3
-xfire fire_nand fire vddp vss bagel_rowdec_inv wn=0.6u wp=1.2u
-xfire_b fire fire_b vddp vss bagel_rowdec_inv wn=2u wp=4u
+xfire fire_nand fire vddp vss bagel_rowdec_inv wn=1u wp=2u
+
+* read fire of each group of four rows, so a read moves one group's line
+xfire_group0 fire high0 fire_b0 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group1 fire high1 fire_b1 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group2 fire high2 fire_b2 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group3 fire high3 fire_b3 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
 
 * replica read wordline
-* a real row's driver and load: sixteen cells, the dummy and the replica stacks below
+* a real row's drivers and loads: a group nand with the other three rows' nor inputs, then sixteen
+* cells, the dummy and the replica stacks below
+xfire_replica fire vddp fire_b vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_load_n vss fire_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 ad=0.51p as=0.51p pd=4.68u ps=4.68u
+xfire_load_p vddp fire_b vddp vddp sg13_lv_pmos w=4.5u l=0.13u ng=3 ad=1.53p as=1.53p pd=11.0u ps=11.0u
 xreplica_read vss fire_b replica_rwl vddp vss bagel_rowdec_nor2 wn=0.5u wp=1.5u
 xreplica_rwl3 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xreplica_rwl4 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -218,9 +227,9 @@ xsae sense_b sae vddp vss bagel_rowdec_inv wn=3u wp=6u
 
 * latch tail and load header of the sixteen sense amplifiers, two and three gates after sae
 * each driver has the fanout that a column's own chain had, so the tail still waits for the isolation
-xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=1u wp=2u
-xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=3u wp=6u
-xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
+xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=0.7u wp=1.4u
+xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=2u wp=4u
+xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=0.8u wp=1.6u
 
 * write pulse timer, running only in write and refresh cycles
 * the pulse ends this delay after the falling edge even if the clock stops low
@@ -249,22 +258,22 @@ xpulse_b clk_b clk_write pd_b pulse_b vddp vss bagel_rowdec_nand3 wn=1.5u wp=2u
 xwrite_pulse pulse_b write_pulse vddp vss bagel_rowdec_inv wn=3u wp=4u
 
 * rows
-xrow0 select_b0 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
-xrow1 select_b1 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
-xrow2 select_b2 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
-xrow3 select_b3 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
-xrow4 select_b4 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
-xrow5 select_b5 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
-xrow6 select_b6 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
-xrow7 select_b7 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
-xrow8 select_b8 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
-xrow9 select_b9 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
-xrow10 select_b10 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
-xrow11 select_b11 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
-xrow12 select_b12 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
-xrow13 select_b13 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
-xrow14 select_b14 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
-xrow15 select_b15 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
+xrow0 select_b0 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
+xrow1 select_b1 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
+xrow2 select_b2 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
+xrow3 select_b3 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
+xrow4 select_b4 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
+xrow5 select_b5 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
+xrow6 select_b6 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
+xrow7 select_b7 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
+xrow8 select_b8 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
+xrow9 select_b9 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
+xrow10 select_b10 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
+xrow11 select_b11 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
+xrow12 select_b12 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
+xrow13 select_b13 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
+xrow14 select_b14 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
+xrow15 select_b15 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
 
 * replica write wordline
 xreplica_write write_pulse vddp replica_in_b vddp vss bagel_rowdec_nand2 wn=1.2u wp=1.2u

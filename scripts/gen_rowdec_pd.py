@@ -14,9 +14,9 @@ def loads(tag):
     out += [
         f"xsae_isolate_{tag} {tag}_vddp {tag}_sae {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=1.632p as=1.632p pd=31.4u ps=31.4u",
         f"cw_sae_{tag} {tag}_sae 0 12f",
-        f"xsae_tail_{tag} vss {tag}_sae_late vss vss sg13_lv_nmos w=16u l=0.13u ng=16 ad=2.72p as=2.72p pd=37.4u ps=37.4u",
+        f"xsae_tail_{tag} vss {tag}_sae_late vss vss sg13_lv_nmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=30.0u ps=30.0u",
         f"cw_sae_late_{tag} {tag}_sae_late 0 12f",
-        f"xsae_head_{tag} {tag}_vddp {tag}_sae_late_b {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=16 ad=1.632p as=1.632p pd=21.6u ps=21.6u",
+        f"xsae_head_{tag} {tag}_vddp {tag}_sae_late_b {tag}_vddp {tag}_vddp sg13_lv_pmos w=4.8u l=0.13u ng=16 ad=0.816p as=0.816p pd=20.0u ps=20.0u",
         f"cw_sae_late_b_{tag} {tag}_sae_late_b 0 12f",
         f"xrefresh_foot_{tag} vss {tag}_sense_refresh vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=1.632p as=1.632p pd=20.0u ps=20.0u",
         f"xrefresh_hold_{tag} {tag}_vddp {tag}_sense_refresh {tag}_vddp {tag}_vddp sg13_lv_pmos w=9.6u l=0.13u ng=32 ad=3.264p as=3.264p pd=40.0u ps=40.0u",
