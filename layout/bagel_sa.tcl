@@ -41,19 +41,16 @@ proc v2 {x y} {
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 
-# a lone stack of cuts on a diffusion contact, its pads wide for the minimum areas
+# a lone stack of cuts, its pads large enough for the minimum areas: flat ones that reach out to one
+# side, or upright ones for side 0
 proc stack {x y {side -1}} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    if {!$side} {
-        rect m1 [expr {$x - 0.145}] [expr {$y - 0.18}] [expr {$x + 0.145}] [expr {$y + 0.18}]
-    }
-    if {$side} {
-        rect m1 [expr {$x + $side * 0.145}] [expr {$y - 0.105}] [expr {$x + $side * 0.455}] [expr {$y + 0.105}]
-    }
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     if {$side} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+        rect m1 [expr {$x + $side * 0.145}] [expr {$y - 0.105}] [expr {$x + $side * 0.455}] [expr {$y + 0.105}]
         rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
     } else {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.18}] [expr {$x + 0.145}] [expr {$y + 0.18}]
         rect m2 [expr {$x - 0.15}] [expr {$y - 0.24}] [expr {$x + 0.15}] [expr {$y + 0.24}]
     }
     v2 $x $y
@@ -95,8 +92,8 @@ proc tap {kind x y {width 0.6} {height 0.3}} {
 
 # devices from the kit's generators, placed by the centre line of their diffusion contacts
 # pads: none, top, bottom or both
-proc fet {name kind w l nf x y {pads none} {turn 0}} {
-    global cells cx gx cy
+proc fet {name kind w l nf x y {pads none}} {
+    global cells cx gx
     set key "$kind $w $l $nf $pads"
     if {![info exists cells($key)]} {
         load bagel_scratch
@@ -111,13 +108,8 @@ proc fet {name kind w l nf x y {pads none} {turn 0}} {
     set shift [expr {$w < 0.3 ? 0.135 : 0.095}]
     set offset [dict get [dict create none 0 both 0 top $shift bottom -$shift] $pads]
     load bagel_sa
-    if {$turn} {
-        box [expr {$x - $offset}]um ${y}um [expr {$x - $offset}]um ${y}um
-        getcell $cells($key) 90 child 0 0 parent [expr {$x - $offset}]um ${y}um
-    } else {
-        box ${x}um [expr {$y + $offset}]um ${x}um [expr {$y + $offset}]um
-        getcell $cells($key) child 0 0 parent ${x}um [expr {$y + $offset}]um
-    }
+    box ${x}um [expr {$y + $offset}]um ${x}um [expr {$y + $offset}]um
+    getcell $cells($key) child 0 0 parent ${x}um [expr {$y + $offset}]um
 
     set step [expr {$l + ($w < 0.3 ? 0.44 : 0.38)}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -126,28 +118,26 @@ proc fet {name kind w l nf x y {pads none} {turn 0}} {
     for {set i 0} {$i < $nf} {incr i} {
         set gx($name,$i) [expr {$x + ($i + 0.5 - $nf / 2.0) * $step}]
     }
-    set cy($name) $y
 }
 
 load bagel_sa
 
-# latch core, drawn downward from the isolation row
+# rows are placed downward from the isolation row, and the bottom of the cell comes out at y = 0
 set yP 16.44
 
-# isolation, loads and header in one row
+# isolation devices, loads and header in one row
 fet iso_rbl pmos 0.3 0.13 1 0.755 $yP top
 fet load_bit pmos 0.3 0.25 1 1.325 $yP
 fet head pmos 0.3 0.13 2 $centre $yP
 fet load_ref pmos 0.3 0.25 1 2.975 $yP
 fet iso_ref pmos 0.3 0.13 1 3.545 $yP top
 
-
 # above the row: sae in metal2 on the isolation gates, the vddp rail, rblref in metal3 and sae_late_b
 # in metal1 on the header's gates; buses of different layers side by side couple little
 set ySae [expr {$yP + 0.47}]
 set yVddpTop [expr {$ySae + 0.5}]
-set yLateB [expr {$yVddpTop + 0.8}]
-set height [expr {$yLateB + 0.4}]
+set yLateB [expr {$yVddpTop + 0.7}]
+set height [expr {$yLateB + 0.3}]
 
 foreach x [list $gx(iso_rbl,0) $gx(iso_ref,0)] { v1 $x $ySae }
 bus m2 $ySae
@@ -156,7 +146,7 @@ h poly $yLateB $gx(head,0) $gx(head,1) 0.3
 polycont $centre $yLateB
 bus m1 $yLateB 0.26
 
-# the header's drains meet in metal2 over its source
+# header drains meet over its source
 foreach i {0 2} { v1 $cx(head,$i) $yP }
 h m2 $yP $cx(head,0) $cx(head,2)
 v m1 $centre $yP $yVddpTop 0.16
@@ -176,7 +166,7 @@ v m1 $rblrefDrop $yP $yRblref 0.16
 stack $rblrefDrop $yRblref 0
 bus m3 $yRblref
 
-# pair in two rows on a common centroid: bit's fingers top left and bottom right
+# pair rows on a common centroid
 set yBitRef [expr {$yP - 0.44}]
 set yBranchRef [expr {$yP - 0.9}]
 set yBranchBit [expr {$yBranchRef - 0.4}]
@@ -185,41 +175,19 @@ set yGateJoin [expr {$yT - 0.76}]
 set yDummy [expr {$yT - 0.615}]
 set yU [expr {$yT - 1.23}]
 
-# each finger from the kit's generator, and beside it a dummy gate on tail's diffusion, which reaches
-# round the dummy's outer end, so that the dummy is shorted without a contact of its own
-set lineLeft 1.325
-set lineRight [expr {$pitch - $lineLeft}]
-foreach {row y} [list top $yT low $yU] {
-    fet pair_${row}_a nmos 0.5 0.3 1 $lineLeft $y
-    fet pair_${row}_b nmos 0.5 0.3 1 $lineRight $y
-    set cx(pair_${row}_left,0) 0.305
-    set cx(pair_${row}_left,1) $cx(pair_${row}_a,0)
-    set cx(pair_${row}_left,2) $cx(pair_${row}_a,1)
-    set cx(pair_${row}_right,0) $cx(pair_${row}_b,0)
-    set cx(pair_${row}_right,1) $cx(pair_${row}_b,1)
-    set cx(pair_${row}_right,2) [expr {$pitch - 0.305}]
-    set gx(pair_${row}_left,0) 0.645
-    set gx(pair_${row}_left,1) $lineLeft
-    set gx(pair_${row}_right,0) $lineRight
-    set gx(pair_${row}_right,1) [expr {$pitch - 0.645}]
-    set away [expr {$row eq "top" ? 1 : -1}]
-    foreach mirror {0 1} {
-        set sign [expr {$mirror ? -1 : 1}]
-        set base [expr {$mirror ? $pitch : 0}]
-        set ends {}
-        foreach x {0.265 0.835 0.425 0.865 1.105} { lappend ends [expr {$base + $sign * $x}] }
-        lassign $ends outer inner outerArm innerArm armEnd
-        rect ndiff $outer [expr {$y - 0.25}] $inner [expr {$y + 0.25}]
-        rect ndiff $outer [expr {$y + $away * 0.25}] $outerArm [expr {$y + $away * 0.75}]
-        rect ndiff $innerArm [expr {$y + $away * 0.25}] $armEnd [expr {$y + $away * 0.75}]
-        rect ndiff $outer [expr {$y + $away * 0.6}] $armEnd [expr {$y + $away * 0.75}]
-    }
-}
+# each side of a row is one device from the kit's generator, a finger and a dummy gate on tail's
+# diffusion; bit's pull-down sits top left and bottom right, ref's top right and bottom left
+fet pair_top_left nmos 0.5 0.3 2 0.985 $yT
+fet pair_top_right nmos 0.5 0.3 2 3.315 $yT
+fet pair_low_left nmos 0.5 0.3 2 0.985 $yU
+fet pair_low_right nmos 0.5 0.3 2 3.315 $yU
+set lineLeft $gx(pair_top_left,1)
+set lineRight $gx(pair_top_right,0)
 
-# the loads' gates run on into the upper row
+# load gates run on into the upper row
 foreach x [list $lineLeft $lineRight] { poly $x $yP $yT 0.25 }
 
-# bit and ref from the isolation row to the upper drains
+# bit and ref down to the upper drains
 foreach {name side} {bit 0 ref 1} {
     set outer [expr {$side ? $cx(iso_ref,0) : $cx(iso_rbl,1)}]
     set inner [expr {$side ? $cx(pair_top_right,0) : $cx(pair_top_left,2)}]
@@ -228,27 +196,29 @@ foreach {name side} {bit 0 ref 1} {
     v m1 $inner $yBitRef $yGateJoin 0.16
 }
 
-# each upper gate line takes its net from a poly branch under the other side's drain lane
+# upper gate lines cross in poly branches
 h poly $yBranchRef $lineLeft [expr {$cx(pair_top_right,0) - 0.145}] 0.13
 polycont [expr {$cx(pair_top_right,0) - 0.145}] $yBranchRef
 h poly $yBranchBit $lineRight [expr {$cx(pair_top_left,2) + 0.145}] 0.13
 polycont [expr {$cx(pair_top_left,2) + 0.145}] $yBranchBit
 
-# each lower gate line joins the upper drain above it
+# lower gate lines join the upper drains
 foreach {line drain} [list $lineLeft $cx(pair_top_left,2) $lineRight $cx(pair_top_right,0)] {
     poly $line $yU $yGateJoin 0.3
     polycont $line $yGateJoin 1
     h m1 $yGateJoin $line $drain 0.16
 }
 
-# the dummy gates of both rows in one line at each end, tied to the tail strap
-foreach {tail dummy} [list $cx(pair_top_left,1) $gx(pair_top_left,0) $cx(pair_top_right,1) $gx(pair_top_right,1)] {
-    poly $dummy [expr {$yT + 0.43}] [expr {$yU - 0.43}] 0.3
+# tail ladders at the row ends; each dummy is tied to the contacts on both its sides, so it is shorted
+foreach {tail outer dummy} [list $cx(pair_top_left,1) $cx(pair_top_left,0) $gx(pair_top_left,0) \
+        $cx(pair_top_right,1) $cx(pair_top_right,2) $gx(pair_top_right,1)] {
+    v m1 $outer $yT $yU 0.16
+    poly $dummy $yT $yU 0.3
     polycont $dummy $yDummy
-    h m1 $yDummy $dummy $tail 0.16
+    rect m1 [expr {min($tail, $outer) - 0.08}] [expr {$yDummy - 0.13}] [expr {max($tail, $outer) + 0.08}] [expr {$yDummy + 0.13}]
 }
 
-# each lower drain climbs in metal2 over the far gate line to that line's upper part
+# lower drains climb in metal2 to the far gate lines
 foreach {drain line} [list $cx(pair_low_left,2) $lineLeft $cx(pair_low_right,0) $lineRight] {
     v1 $drain $yU
     h m2 $yU $drain $line
@@ -260,7 +230,7 @@ foreach {drain line} [list $cx(pair_low_left,2) $lineLeft $cx(pair_low_right,0) 
     rect m2 [expr {$x - 0.15}] [expr {$yBranchBit + 0.04}] [expr {$x + 0.15}] [expr {$yBranchBit + 0.24}]
 }
 
-# latch tail between the lower gate lines, its gates joined over it
+# tail device between the lower gate lines
 set yTail [expr {$yU - 1.02}]
 set ySaeLate [expr {$yTail + 0.47}]
 set yVssTail [expr {$yTail - 0.64}]
@@ -276,6 +246,8 @@ rect via1 [expr {$centre - 0.1}] [expr {$yLateBus - 0.1}] [expr {$centre + 0.1}]
 rect m2 [expr {$centre - 0.2}] [expr {$yTail + 0.39}] [expr {$centre + 0.2}] [expr {$yTail + 0.75}]
 rect via2 [expr {$centre - 0.1}] [expr {$yLateBus - 0.1}] [expr {$centre + 0.1}] [expr {$yLateBus + 0.1}]
 bus m3 $yLateBus
+# a tab over ref's drain lane evens the coupling that bit's lower branch above takes from sae_late
+rect m3 1.5 $yLateBus 1.8 [expr {$yU + 0.1}]
 foreach {row end} [list [expr {$cx(pair_low_left,1) - 0.05}] $cx(tail,0) [expr {$cx(pair_low_right,1) + 0.05}] $cx(tail,2)] {
     v m1 $row $yT $yTail 0.16
     h m1 $yTail $row $end 0.16
@@ -283,7 +255,7 @@ foreach {row end} [list [expr {$cx(pair_low_left,1) - 0.05}] $cx(tail,0) [expr {
 v m1 $centre $yTail $yVssTail 0.16
 rail $yVssTail
 
-# set and reset inverters on the lower gate lines, their outputs outward
+# set and reset inverters on the lower gate lines
 set ySetN [expr {$yVssTail - 0.4}]
 set ySetP [expr {$ySetN - 0.92}]
 set yVddpSet [expr {$ySetP - 0.45}]
@@ -300,7 +272,7 @@ v m1 $cx(reset_p,0) $ySetP $yVddpSet 0.16
 rail $yVddpSet
 tap n $centre $yVddpSet 0.4 0.31
 
-# set and reset run on in poly beside the inverters' pmos to the gates below
+# set and reset continue in poly beside the inverters
 set setLine 0.78
 set resetLine [expr {$pitch - $setLine}]
 foreach {line n p} [list $setLine $cx(set_n,0) $cx(set_p,0) $resetLine $cx(reset_n,1) $cx(reset_p,1)] {
@@ -328,7 +300,9 @@ fet sl_n nmos 0.15 0.13 6 $centre $ySLN
 rect nwell -0.35 [expr {$ySLB - 0.46}] [expr {$pitch + 0.35}] [expr {$ySetN - 0.46}]
 foreach x {0.365 0.875 1.385 2.915 3.425 3.935} { v m1 $x $ySLA $ySLB 0.16 }
 
-# gate lines from the pmos through both rows to the nmos, each with a jog; refresh meets in the channel
+lappend sidePsd [expr {$ySLB - 0.45}] [expr {$ySLA + 0.45}]
+
+# sense latch gate lines, refresh joined between the rows
 set yJog [expr {($yMeet + $yRefresh) / 2}]
 foreach {top bottom} [list 0.62 $gx(sl_n,0) 1.13 $gx(sl_n,1) 3.17 $gx(sl_n,4) 3.68 $gx(sl_n,5)] {
     poly $top $ySLA $yJog
@@ -345,7 +319,7 @@ polycont $centre $yRefresh
 v1 $centre $yRefresh
 bus m2 $yRefresh
 
-# set and reset join their lines over the pmos
+# set and reset join over the pmos
 foreach {from to} [list $setLine 1.13 $resetLine 3.17] {
     poly $from $ySetMid $ySetJog
     h poly $ySetJog $from $to 0.13
@@ -353,7 +327,7 @@ foreach {from to} [list $setLine 1.13 $resetLine 3.17] {
 }
 foreach x {1.385 2.915} { v m1 $x $ySLA $yVddpSet 0.16 }
 
-# the pmos halves of each side meet below the rows, and sd_b and sd come down to the nmos
+# sense latch drains
 foreach {a b} {0.875 1.895 2.405 3.425} {
     v m1 $a $ySLB $yMeet 0.16
     v m1 $b $ySLB $yMeet 0.16
@@ -367,7 +341,7 @@ foreach {p n} [list 0.365 $cx(sl_n,1) 3.935 $cx(sl_n,5)] {
 foreach i {2 4} { v m1 $cx(sl_n,$i) $ySLN $yDown 0.16 }
 h m1 $yDown $cx(sl_n,2) $cx(sl_n,4) 0.16
 
-# cross coupling: sd_b over the pmos to its gate line, sd under the nmos to its own
+# cross coupling: sd_b above the pmos, sd below the nmos, which also takes it to its port
 v1 0.365 $ySLA
 v m2 0.365 $ySLA $yLink
 h m2 $yLink 0.365 3.68
@@ -390,7 +364,7 @@ poly $gx(sl_n,0) $ySLN $ySd
 polycont $gx(sl_n,0) $ySd
 v1 $gx(sl_n,0) $ySd
 
-# nmos sources to the rail, the outer ones stepping out to clear the gate contacts
+# sense latch sources
 foreach {x out} [list $cx(sl_n,0) 0.2 $cx(sl_n,6) 4.1] {
     h m1 $ySLN $x $out 0.16
     v m1 $out $ySLN $yVssSL 0.16
@@ -403,7 +377,6 @@ set sideLeft 0.77
 set sideRight [expr {$pitch - $sideLeft}]
 set yRGN [expr {$yVssSL - 0.65}]
 set yRGP [expr {$yRGN - 1.22}]
-set yVdd [expr {$yRGP - 0.76}]
 fet set_gn nmos 0.3 0.13 2 $sideLeft $yRGN
 fet reset_gn nmos 0.3 0.13 2 $sideRight $yRGN
 fet q_n nmos 0.5 0.13 1 $centre $yRGN
@@ -414,7 +387,7 @@ set yVdd [expr {$yRGP - 1.1}]
 set yRd [expr {$yRGN - 0.44}]
 set yOut [expr {$yRd - 0.44}]
 
-# set and reset step to their nand inputs under the rail
+# set and reset step to the nand inputs under the rail
 set yStep [expr {$yVssSL + 0.05}]
 foreach {from to} [list $gx(sl_n,1) $gx(set_gn,0) $gx(sl_n,4) $gx(reset_gn,1)] {
     poly $from $ySLN $yStep
@@ -428,6 +401,7 @@ foreach x [list $gx(set_gn,1) $gx(reset_gn,0)] {
 }
 bus m2 $yRd
 
+# read gate outputs and supplies
 foreach {n p} [list $cx(set_gn,0) $cx(set_gp,1) $cx(reset_gn,2) $cx(reset_gp,1)] {
     v m1 $n $yRGN $yOut 0.16
     h m1 $yOut $n $p 0.16
@@ -442,6 +416,7 @@ v m1 $cx(q_n,1) $yRGN [expr {$yRGP - 0.35}] 0.16
 rect nwell -0.35 [expr {$yRGP - 1.1}] [expr {$pitch + 0.35}] [expr {$yRGN - 0.56}]
 rail $yVdd
 tap n 1.3 $yVdd 0.4 0.31
+lappend sidePsd [expr {$yRGP - 0.45}] [expr {$yRGP + 0.45}]
 
 # q latch under the vdd rail; set_g and reset_g reach its gates through the rail in poly
 set yQP [expr {$yVdd - 0.65}]
@@ -470,7 +445,7 @@ foreach x [list $cx(q_in,1) $cx(q_bn,1)] {
     rect m1 [expr {$x - 0.18}] [expr {$yQN - 0.13}] [expr {$x + 0.18}] [expr {$yQN + 0.13}]
 }
 
-# q_i and q_b cross in the channel: q_i low on the left, q_b higher on the right
+# q_i and q_b cross between the rows
 set yQb [expr {$yQP - 0.45}]
 set yQi [expr {$yQb - 0.45}]
 v m1 $cx(q_ip,1) $yQP $yQi 0.16
@@ -492,7 +467,7 @@ v1 1.75 $yQb
 v1 $cx(q_bn,2) $yQb
 h m2 $yQb 1.75 $cx(q_bn,2)
 
-# q comes down in metal3 to its metal2 port
+# q down to its port
 set yQ [expr {$yRGP - 0.35}]
 stack $cx(q_p,1) $yQ 0
 v m3 $cx(q_p,1) $yQ [expr {$yVssBottom - 0.05}]
@@ -500,12 +475,14 @@ v2 $cx(q_p,1) [expr {$yVssBottom - 0.05}]
 h m2 [expr {$yVssBottom - 0.05}] 1.895 $cx(q_p,1)
 rect m2 1.795 0 1.995 [expr {$yVssBottom - 0.05}]
 
-# bottom of the cell at y = 0
-puts "BOTTOM [expr {$yVssBottom - 0.25}]"
-foreach name {yP yT yU yTail yVssTail ySetN ySetP yVddpSet ySLA ySLB yRefresh ySLN ySd yVssSL yRGN yRGP yVdd yQP yQN yVssBottom} {
-    puts "ROW $name [set $name]"
+# the pSD of the pmos rows that come near the sides runs out to them, to join the next cell's
+set hints {}
+foreach {low high} $sidePsd {
+    lappend hints 0 $low 0.3 $high [expr {$pitch - 0.3}] $low $pitch $high
 }
+property MASKHINTS_PSD $hints
 
+# ports and the inner nets that benches probe
 tag bit m1 $cx(pair_top_left,2) [expr {$yT + 0.5}]
 tag ref m1 $cx(pair_top_right,0) [expr {$yT + 0.5}]
 tag tail m1 $cx(pair_top_left,1) $yDummy
