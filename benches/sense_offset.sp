@@ -28,12 +28,12 @@ rrefresh refresh_in refresh 50
 
 * the row decoder's tail and header drivers, with the other fifteen columns' isolation pairs, tails and
 * headers as their load
-xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=1u wp=2u
-xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=3u wp=6u
-xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
+xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=0.7u wp=1.4u
+xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=2u wp=4u
+xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=0.8u wp=1.6u
 xother_isolate vddp sae vddp vddp sg13_lv_pmos w=9u l=0.13u ng=30 ad=1.53p as=1.53p pd=29.4u ps=29.4u
-xother_tail vss sae_late vss vss sg13_lv_nmos w=15u l=0.13u ng=15 ad=2.55p as=2.55p pd=35.1u ps=35.1u
-xother_head vddp sae_late_b vddp vddp sg13_lv_pmos w=9u l=0.13u ng=15 ad=1.53p as=1.53p pd=20.4u ps=20.4u
+xother_tail vss sae_late vss vss sg13_lv_nmos w=9u l=0.13u ng=15 ad=1.53p as=1.53p pd=28.2u ps=28.2u
+xother_head vddp sae_late_b vddp vddp sg13_lv_pmos w=4.5u l=0.13u ng=15 ad=0.765p as=0.765p pd=19.2u ps=19.2u
 cw_sae_late sae_late 0 11.9f
 cw_sae_late_b sae_late_b 0 11.9f
 

@@ -84,7 +84,7 @@ xin in_b in vddp vss bagel_rowdec_inv wn=1.2u wp=2u
 xshifter in in_b pd pd_hv_b wwl vwl vss bagel_rowdec_shifter
 .ends bagel_rowdec_row
 
-.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b pclk vddp vwl vdd vss
+.subckt bagel_rowdec ra0 ra1 ra2 ra3 rd wr ref clk pd wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wen sae sae_late sae_late_b sense_refresh pclk vddp vwl vdd vss
 
 * power-down buffers
 * on vdd, so they keep driving the power-down devices while vddp collapses. the mims stand in for
@@ -168,11 +168,17 @@ xlate4 late3 clk_late vddp vss bagel_rowdec_inv wn=0.3u wp=0.3u l=0.5u
 xread_cycle_b rd ref read_cycle_b vddp vss bagel_rowdec_nor2
 xread_enable read_cycle_b sae read_enable vddp vss bagel_rowdec_nor2
 xfire_nand clk_late clk_i read_enable fire_nand vddp vss bagel_rowdec_nand3
-xfire fire_nand fire vddp vss bagel_rowdec_inv wn=0.6u wp=1.2u
-xfire_b fire fire_b vddp vss bagel_rowdec_inv wn=2u wp=4u
+xfire fire_nand fire vddp vss bagel_rowdec_inv wn=1u wp=2u
+
+* read fire of each group of four rows, so a read moves one group's line
+xfire_group0 fire high0 fire_b0 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group1 fire high1 fire_b1 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group2 fire high2 fire_b2 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
+xfire_group3 fire high3 fire_b3 vddp vss bagel_rowdec_nand2 wn=1.5u wp=1.5u
 
 * replica read wordline
 * a real row's driver and load: sixteen cells, the dummy and the replica stacks below
+xfire_b fire fire_b vddp vss bagel_rowdec_inv wn=0.5u wp=1u
 xreplica_read vss fire_b replica_rwl vddp vss bagel_rowdec_nor2 wn=0.5u wp=1.5u
 xreplica_rwl3 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xreplica_rwl4 vss replica_rwl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -218,14 +224,18 @@ xsae sense_b sae vddp vss bagel_rowdec_inv wn=3u wp=6u
 
 * latch tail and load header of the sixteen sense amplifiers, two and three gates after sae
 * each driver has the fanout that a column's own chain had, so the tail still waits for the isolation
-xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=1u wp=2u
-xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=3u wp=6u
-xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=1.5u wp=3u
+xsae_b sae sae_b vddp vss bagel_rowdec_inv wn=0.7u wp=1.4u
+xsae_late sae_b sae_late vddp vss bagel_rowdec_inv wn=2u wp=4u
+xsae_late_b sae_late sae_late_b vddp vss bagel_rowdec_inv wn=0.8u wp=1.6u
 
 * write pulse timer, running only in write and refresh cycles
 * the pulse ends this delay after the falling edge even if the clock stops low
 xwrite_cycle_b wr ref write_cycle_b vddp vss bagel_rowdec_nor2
 xwrite_cycle write_cycle_b write_cycle vddp vss bagel_rowdec_inv
+
+* sense latch enable of the sixteen columns, a copy of ref, so the controller's output sees one gate
+xsense_refresh_b ref sense_refresh_b vddp vss bagel_rowdec_inv
+xsense_refresh sense_refresh_b sense_refresh vddp vss bagel_rowdec_inv wn=1u wp=2u
 
 * write select clock
 * the row latches open only in write and refresh cycles, so a read moves none of their sixteen
@@ -245,22 +255,22 @@ xpulse_b clk_b clk_write pd_b pulse_b vddp vss bagel_rowdec_nand3 wn=1.5u wp=2u
 xwrite_pulse pulse_b write_pulse vddp vss bagel_rowdec_inv wn=3u wp=4u
 
 * rows
-xrow0 select_b0 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
-xrow1 select_b1 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
-xrow2 select_b2 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
-xrow3 select_b3 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
-xrow4 select_b4 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
-xrow5 select_b5 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
-xrow6 select_b6 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
-xrow7 select_b7 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
-xrow8 select_b8 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
-xrow9 select_b9 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
-xrow10 select_b10 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
-xrow11 select_b11 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
-xrow12 select_b12 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
-xrow13 select_b13 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
-xrow14 select_b14 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
-xrow15 select_b15 fire_b write_pulse select_clock select_clock_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
+xrow0 select_b0 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl0 wwl0 vddp vwl vss bagel_rowdec_row
+xrow1 select_b1 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl1 wwl1 vddp vwl vss bagel_rowdec_row
+xrow2 select_b2 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl2 wwl2 vddp vwl vss bagel_rowdec_row
+xrow3 select_b3 fire_b0 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl3 wwl3 vddp vwl vss bagel_rowdec_row
+xrow4 select_b4 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl4 wwl4 vddp vwl vss bagel_rowdec_row
+xrow5 select_b5 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl5 wwl5 vddp vwl vss bagel_rowdec_row
+xrow6 select_b6 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl6 wwl6 vddp vwl vss bagel_rowdec_row
+xrow7 select_b7 fire_b1 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl7 wwl7 vddp vwl vss bagel_rowdec_row
+xrow8 select_b8 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl8 wwl8 vddp vwl vss bagel_rowdec_row
+xrow9 select_b9 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl9 wwl9 vddp vwl vss bagel_rowdec_row
+xrow10 select_b10 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl10 wwl10 vddp vwl vss bagel_rowdec_row
+xrow11 select_b11 fire_b2 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl11 wwl11 vddp vwl vss bagel_rowdec_row
+xrow12 select_b12 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl12 wwl12 vddp vwl vss bagel_rowdec_row
+xrow13 select_b13 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl13 wwl13 vddp vwl vss bagel_rowdec_row
+xrow14 select_b14 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl14 wwl14 vddp vwl vss bagel_rowdec_row
+xrow15 select_b15 fire_b3 write_pulse select_clock select_clock_b pd_i pd_hv_b rwl15 wwl15 vddp vwl vss bagel_rowdec_row
 
 * replica write wordline
 xreplica_write write_pulse vddp replica_in_b vddp vss bagel_rowdec_nand2 wn=1.2u wp=1.2u
