@@ -123,14 +123,14 @@ proc fet {name kind w l nf x y {pads none}} {
 load bagel_sa
 
 # rows are placed downward from the isolation row, and the bottom of the cell comes out at y = 0
-set yP 16.44
+set yP 14.48
 
 # isolation devices, loads and header in one row
-fet iso_rbl pmos 0.3 0.13 1 0.755 $yP top
-fet load_bit pmos 0.3 0.25 1 1.325 $yP
-fet head pmos 0.3 0.13 2 $centre $yP
-fet load_ref pmos 0.3 0.25 1 2.975 $yP
-fet iso_ref pmos 0.3 0.13 1 3.545 $yP top
+fet iso_rbl pmos 0.3 0.13 1 0.695 $yP top
+fet load_bit pmos 0.3 0.25 1 1.265 $yP
+fet head pmos 0.15 0.13 2 $centre $yP
+fet load_ref pmos 0.3 0.25 1 3.035 $yP
+fet iso_ref pmos 0.3 0.13 1 3.605 $yP top
 
 # above the row: sae in metal2 on the isolation gates, the vddp rail, rblref in metal3 and sae_late_b
 # in metal1 on the header's gates; buses of different layers side by side couple little
@@ -153,12 +153,18 @@ v m1 $centre $yP $yVddpTop 0.16
 rail $yVddpTop
 tap n 1.2 $yVddpTop 0.4 0.31
 rect nwell -0.35 [expr {$yP - 0.47}] [expr {$pitch + 0.35}] [expr {$yVddpTop + 0.4}]
+set sidePsd [list [expr {$yP - 0.33}] [expr {$yP + 0.33}]]
 
 # rbl comes down in metal3 from the array; the rblref bus runs in metal3 under the row, where the
 # isolation drain drops straight onto it and no other bus lies near
 set yRblref [expr {$yP - 0.66}]
 set rblrefDrop 4.05
-stack $cx(iso_rbl,0) $yP
+# rbl's cuts, their metal1 reaching toward the side only as far as the next cell's rblref allows
+set x $cx(iso_rbl,0)
+rect via1 [expr {$x - 0.1}] [expr {$yP - 0.1}] [expr {$x + 0.1}] [expr {$yP + 0.1}]
+rect m1 0.05 [expr {$yP - 0.105}] [expr {$x + 0.145}] [expr {$yP + 0.105}]
+rect m2 0.08 [expr {$yP - 0.1}] [expr {$x + 0.36}] [expr {$yP + 0.1}]
+v2 $x $yP
 rect m3 0.28 [expr {$yP - 0.15}] 0.6 [expr {$yP + 0.15}]
 rect m3 0.28 $yP 0.48 $height
 rect m1 $cx(iso_ref,1) [expr {$yP - 0.08}] [expr {$rblrefDrop + 0.08}] [expr {$yP + 0.08}]
@@ -184,8 +190,8 @@ fet pair_low_right nmos 0.5 0.3 2 3.315 $yU
 set lineLeft $gx(pair_top_left,1)
 set lineRight $gx(pair_top_right,0)
 
-# load gates run on into the upper row
-foreach x [list $lineLeft $lineRight] { poly $x $yP $yT 0.25 }
+# load gates run on into the upper row as narrow lines, which stay within the loads' longer gates
+foreach x [list $lineLeft $lineRight] { poly $x $yP $yT 0.13 }
 
 # bit and ref down to the upper drains
 foreach {name side} {bit 0 ref 1} {
@@ -233,8 +239,8 @@ foreach {drain line} [list $cx(pair_low_left,2) $lineLeft $cx(pair_low_right,0) 
 # tail device between the lower gate lines
 set yTail [expr {$yU - 1.02}]
 set ySaeLate [expr {$yTail + 0.47}]
-set yVssTail [expr {$yTail - 0.64}]
-fet tail nmos 0.5 0.13 2 $centre $yTail
+set yVssTail [expr {$yTail - 0.54}]
+fet tail nmos 0.3 0.13 2 $centre $yTail
 h poly $ySaeLate $gx(tail,0) $gx(tail,1) 0.3
 foreach x [list $gx(tail,0) $gx(tail,1)] { poly $x $yTail $ySaeLate }
 foreach i {0 2} { v1 $cx(tail,$i) $yTail }
@@ -248,9 +254,11 @@ rect via2 [expr {$centre - 0.1}] [expr {$yLateBus - 0.1}] [expr {$centre + 0.1}]
 bus m3 $yLateBus
 # a tab over ref's drain lane evens the coupling that bit's lower branch above takes from sae_late
 rect m3 1.5 $yLateBus 1.8 [expr {$yU + 0.1}]
+# the ladders meet the tail at the top of its drain pads, away from the rail
+set yLadder [expr {$yTail + 0.1}]
 foreach {row end} [list [expr {$cx(pair_low_left,1) - 0.05}] $cx(tail,0) [expr {$cx(pair_low_right,1) + 0.05}] $cx(tail,2)] {
-    v m1 $row $yT $yTail 0.16
-    h m1 $yTail $row $end 0.16
+    v m1 $row $yT $yLadder 0.16
+    h m1 $yLadder $row $end 0.16
 }
 v m1 $centre $yTail $yVssTail 0.16
 rail $yVssTail
@@ -282,35 +290,30 @@ foreach {line n p} [list $setLine $cx(set_n,0) $cx(set_p,0) $resetLine $cx(reset
     h m1 $ySetMid $line $out 0.16
 }
 
-# sense latch pmos in two rows of 0.3 um fingers, the hold devices on refresh at the inner ends of
-# the lower row; a hold finger beside a wider device's diffusion would sit too close to it
-set ySLA [expr {$yVddpSet - 1.1}]
-set ySLB [expr {$ySLA - 0.55}]
-set yMeet [expr {$ySLB - 0.45}]
+# sense latch pmos in one row of 0.3 um fingers, the hold devices on refresh at the inner ends
+set ySL [expr {$yVddpSet - 1.1}]
+set yMeet [expr {$ySL - 0.45}]
 set yRefresh [expr {$yMeet - 0.44}]
 set yDown [expr {$yRefresh - 0.44}]
 set ySLN [expr {$yDown - 0.34}]
-set yLink [expr {$ySLA + 0.5}]
-set ySetJog [expr {$ySLA + 0.93}]
-fet sdb_pa pmos 0.3 0.13 2 0.875 $ySLA
-fet sd_pa pmos 0.3 0.13 2 3.425 $ySLA
-fet sdb_pb pmos 0.3 0.13 3 1.13 $ySLB
-fet sd_pb pmos 0.3 0.13 3 3.17 $ySLB
+set yLink [expr {$ySL + 0.5}]
+set ySetJog [expr {$ySL + 0.93}]
+fet sdb_p pmos 0.3 0.13 3 1.13 $ySL
+fet sd_p pmos 0.3 0.13 3 3.17 $ySL
 fet sl_n nmos 0.15 0.13 6 $centre $ySLN
-rect nwell -0.35 [expr {$ySLB - 0.46}] [expr {$pitch + 0.35}] [expr {$ySetN - 0.46}]
-foreach x {0.365 0.875 1.385 2.915 3.425 3.935} { v m1 $x $ySLA $ySLB 0.16 }
+rect nwell -0.35 [expr {$ySL - 0.46}] [expr {$pitch + 0.35}] [expr {$ySetN - 0.46}]
 
-lappend sidePsd [expr {$ySLB - 0.45}] [expr {$ySLA + 0.45}]
+lappend sidePsd [expr {$ySL - 0.45}] [expr {$ySL + 0.45}]
 
 # sense latch gate lines, refresh joined between the rows
 set yJog [expr {($yMeet + $yRefresh) / 2}]
 foreach {top bottom} [list 0.62 $gx(sl_n,0) 1.13 $gx(sl_n,1) 3.17 $gx(sl_n,4) 3.68 $gx(sl_n,5)] {
-    poly $top $ySLA $yJog
+    poly $top $ySL $yJog
     h poly $yJog $top $bottom 0.13
     poly $bottom $yJog $ySLN
 }
 foreach {top bottom} [list 1.64 $gx(sl_n,2) 2.66 $gx(sl_n,3)] {
-    poly $top $ySLB $yRefresh
+    poly $top $ySL $yRefresh
     poly $bottom $ySLN $yRefresh
 }
 h poly $yRefresh 1.64 2.66 0.13
@@ -323,18 +326,18 @@ bus m2 $yRefresh
 foreach {from to} [list $setLine 1.13 $resetLine 3.17] {
     poly $from $ySetMid $ySetJog
     h poly $ySetJog $from $to 0.13
-    poly $to $ySetJog $ySLA
+    poly $to $ySetJog $ySL
 }
-foreach x {1.385 2.915} { v m1 $x $ySLA $yVddpSet 0.16 }
+foreach x {1.385 2.915} { v m1 $x $ySL $yVddpSet 0.16 }
 
 # sense latch drains
 foreach {a b} {0.875 1.895 2.405 3.425} {
-    v m1 $a $ySLB $yMeet 0.16
-    v m1 $b $ySLB $yMeet 0.16
+    v m1 $a $ySL $yMeet 0.16
+    v m1 $b $ySL $yMeet 0.16
     h m1 $yMeet $a $b 0.16
 }
 foreach {p n} [list 0.365 $cx(sl_n,1) 3.935 $cx(sl_n,5)] {
-    v m1 $p $ySLB $yDown 0.16
+    v m1 $p $ySL $yDown 0.16
     h m1 $yDown $p $n 0.16
     v m1 $n $yDown $ySLN 0.16
 }
@@ -342,10 +345,10 @@ foreach i {2 4} { v m1 $cx(sl_n,$i) $ySLN $yDown 0.16 }
 h m1 $yDown $cx(sl_n,2) $cx(sl_n,4) 0.16
 
 # cross coupling: sd_b above the pmos, sd below the nmos, which also takes it to its port
-v1 0.365 $ySLA
-v m2 0.365 $ySLA $yLink
+v1 0.365 $ySL
+v m2 0.365 $ySL $yLink
 h m2 $yLink 0.365 3.68
-poly 3.68 $ySLA $yLink
+poly 3.68 $ySL $yLink
 polycont 3.68 $yLink
 v1 3.68 $yLink
 
@@ -372,108 +375,98 @@ foreach {x out} [list $cx(sl_n,0) 0.2 $cx(sl_n,6) 4.1] {
 v m1 $centre $ySLN $yVssSL 0.16
 rail $yVssSL
 
-# read gates on vdd: a nand at each side, the output stage between them
-set sideLeft 0.77
-set sideRight [expr {$pitch - $sideLeft}]
-set yRGN [expr {$yVssSL - 0.65}]
-set yRGP [expr {$yRGN - 1.22}]
-fet set_gn nmos 0.3 0.13 2 $sideLeft $yRGN
-fet reset_gn nmos 0.3 0.13 2 $sideRight $yRGN
-fet q_n nmos 0.5 0.13 1 $centre $yRGN
-fet set_gp pmos 0.3 0.13 2 $sideLeft $yRGP
-fet reset_gp pmos 0.3 0.13 2 $sideRight $yRGP
-fet q_p pmos 1.0 0.13 1 $centre [expr {$yRGP - 0.35}]
-set yVdd [expr {$yRGP - 1.1}]
-set yRd [expr {$yRGN - 0.44}]
-set yOut [expr {$yRd - 0.44}]
+# q latch on vdd, its nmos row under the rail; each half of a row repeats the other, so that q_b and
+# q_i cross in the middle, and every gate line runs straight down into the pmos row
+set yLinkQ [expr {$yVssSL - 0.49}]
+set yQN [expr {$yLinkQ - 0.44}]
+set yQb [expr {$yQN - 0.44}]
+set yRd [expr {$yQb - 0.44}]
+set yMeetQ [expr {$yRd - 0.44}]
+set yQP [expr {$yMeetQ - 0.34}]
+set yVdd [expr {$yQP - 0.45}]
+fet qb_n nmos 0.3 0.13 2 0.815 $yQN
+fet qb_keep nmos 0.15 0.13 1 1.61 $yQN
+fet qi_keep nmos 0.15 0.13 1 2.69 $yQN
+fet qi_n nmos 0.3 0.13 2 3.485 $yQN
+fet qb_p pmos 0.3 0.13 3 1.13 $yQP
+fet qi_p pmos 0.3 0.13 3 3.17 $yQP
+lappend sidePsd [expr {$yQP - 0.45}] [expr {$yQP + 0.45}]
 
-# set and reset step to the nand inputs under the rail
-set yStep [expr {$yVssSL + 0.05}]
-foreach {from to} [list $gx(sl_n,1) $gx(set_gn,0) $gx(sl_n,4) $gx(reset_gn,1)] {
-    poly $from $ySLN $yStep
-    h poly $yStep $from $to 0.13
-    poly $to $yStep $yRGP
+# set and reset come straight down from the sense latch
+foreach {from to} [list $gx(sl_n,1) $gx(qb_n,1) $gx(sl_n,4) $gx(qi_n,0)] {
+    poly $from $ySLN $yVssSL
+    h poly $yVssSL $from $to 0.13
+    poly $to $yVssSL $yQN
 }
-foreach x [list $gx(set_gn,1) $gx(reset_gn,0)] {
-    poly $x $yRGN $yRGP
+
+# gate lines between the rows: rd, set, q_i, q_b, reset, rd
+foreach {n p} [list $gx(qb_n,0) 0.62 $gx(qb_n,1) 1.13 $gx(qb_keep,0) 1.64 \
+        $gx(qi_keep,0) 2.66 $gx(qi_n,0) 3.17 $gx(qi_n,1) 3.68] {
+    rect poly [expr {min($n, $p) - 0.065}] [expr {$yQP + 0.25}] [expr {max($n, $p) + 0.065}] [expr {$yQN - 0.23}]
+}
+foreach x {0.59 3.71} {
     polycont $x $yRd
     v1 $x $yRd
 }
 bus m2 $yRd
 
-# read gate outputs and supplies
-foreach {n p} [list $cx(set_gn,0) $cx(set_gp,1) $cx(reset_gn,2) $cx(reset_gp,1)] {
-    v m1 $n $yRGN $yOut 0.16
-    h m1 $yOut $n $p 0.16
-    v m1 $p $yOut $yRGP 0.16
+# q latch sources and drains; the footer's halves join in metal3, clear of q_i's link
+foreach x [list $cx(qb_n,0) $cx(qb_keep,1) $cx(qi_keep,0) $cx(qi_n,2)] { v m1 $x $yQN $yVssSL 0.16 }
+foreach x {0.875 3.425} { v m1 $x $yQP $yVdd 0.16 }
+foreach x [list $cx(qb_n,1) $cx(qi_n,1)] { stack $x $yQN 0 }
+h m3 $yQN $cx(qb_n,1) $cx(qi_n,1)
+foreach {a b} {0.365 1.385 2.915 3.935} {
+    v m1 $a $yQP $yMeetQ 0.16
+    v m1 $b $yQP $yMeetQ 0.16
+    h m1 $yMeetQ $a $b 0.16
 }
-foreach x [list $cx(set_gn,2) $cx(reset_gn,0) $cx(q_n,0)] { v m1 $x $yRGN $yVssSL 0.16 }
-foreach x [list $cx(set_gp,0) $cx(set_gp,2) $cx(reset_gp,0) $cx(reset_gp,2) $cx(q_p,0)] { v m1 $x $yRGP $yVdd 0.16 }
-foreach x [list $cx(set_gn,1) $cx(reset_gn,1)] {
-    rect m1 [expr {$x - 0.13}] [expr {$yRGN - 0.08}] [expr {$x + 0.13}] [expr {$yRGN + 0.28}]
-}
-v m1 $cx(q_n,1) $yRGN [expr {$yRGP - 0.35}] 0.16
-rect nwell -0.35 [expr {$yRGP - 1.1}] [expr {$pitch + 0.35}] [expr {$yRGN - 0.56}]
+
+# q_b meets its gate line in the middle, left of it and clear of q_i's drain, and q_i crosses above
+# the nmos row
+set xQb 2.55
+v m1 $cx(qb_n,2) $yQN $yQb 0.16
+v m1 1.895 $yQP $yQb 0.16
+h m1 $yQb $cx(qb_n,2) $xQb 0.16
+polycont $xQb $yQb
+v m1 $cx(qi_n,0) $yQN $yRd 0.16
+v m1 2.405 $yQP $yRd 0.16
+h m1 $yRd 2.405 $cx(qi_n,0) 0.16
+set xQi 1.505
+poly $gx(qb_keep,0) $yQN $yLinkQ
+polycont $xQi $yLinkQ
+v1 $xQi $yLinkQ
+h m2 $yLinkQ $xQi $cx(qi_n,0)
+v m1 $cx(qi_n,0) $yQN $yLinkQ 0.16
+v1 $cx(qi_n,0) $yLinkQ
+
+rect nwell -0.35 [expr {$yVdd - 0.1}] [expr {$pitch + 0.35}] [expr {$yQP + 0.46}]
 rail $yVdd
-tap n 1.3 $yVdd 0.4 0.31
-lappend sidePsd [expr {$yRGP - 0.45}] [expr {$yRGP + 0.45}]
 
-# q latch under the vdd rail; set_g and reset_g reach its gates through the rail in poly
-set yQP [expr {$yVdd - 0.65}]
-set yQN [expr {$yQP - 1.4}]
-set yVssBottom [expr {$yQN - 0.45}]
-set qLeft [expr {$sideLeft + 0.255}]
-set qRight [expr {$pitch - $qLeft}]
-fet q_ip pmos 0.3 0.13 2 $qLeft $yQP
-fet q_bp pmos 0.3 0.13 2 $qRight $yQP
-fet q_in nmos 0.3 0.13 2 $qLeft $yQN
-fet q_bn nmos 0.3 0.13 2 $qRight $yQN
-rect nwell -0.35 [expr {$yQP - 0.5}] [expr {$pitch + 0.35}] [expr {$yRGP - 1.1}]
+# output stage under the vdd rail, on q_b's gate line
+set yOut [expr {$yVdd - 0.58}]
+set yBranch [expr {$yVdd - 0.14}]
+set yVssBottom [expr {$yOut - 0.54}]
+fet q_n nmos 0.3 0.13 1 1.23 $yOut
+fet q_p pmos 0.6 0.13 1 2.66 $yOut
+# q_p's well stops short of the side, clear of the next cell's substrate tap
+rect nwell [expr {$cx(q_p,0) - 0.46}] [expr {$yOut - 0.61}] 4.05 [expr {$yVdd - 0.1}]
+poly 2.66 $yQP $yOut
+poly $gx(q_n,0) $yOut $yBranch
+h poly $yBranch $gx(q_n,0) 2.66 0.13
+v m1 $cx(q_p,1) $yOut $yVdd 0.16
+v m1 $cx(q_n,0) $yOut $yVssBottom 0.16
+h m1 $yOut $cx(q_n,1) $cx(q_p,0) 0.16
 rail $yVssBottom
-tap p $centre $yVssBottom 0.5 0.5
+tap p 0.35 $yVssBottom 0.5 0.5
 
-set yGateUp [expr {$yRGP - 0.66}]
-foreach {x gate} [list $cx(set_gp,1) $gx(q_ip,0) $cx(reset_gp,1) $gx(q_bp,1)] {
-    v m1 $x $yRGP $yGateUp 0.16
-    polycont $x $yGateUp
-    poly $gate $yGateUp $yQN
-}
-foreach x [list $gx(q_ip,1) $gx(q_bp,0)] { poly $x $yQP $yQN }
-foreach x [list $cx(q_ip,0) $cx(q_ip,2) $cx(q_bp,0) $cx(q_bp,2)] { v m1 $x $yQP $yVdd 0.16 }
-foreach x [list $cx(q_in,2) $cx(q_bn,0)] { v m1 $x $yQN $yVssBottom 0.16 }
-foreach x [list $cx(q_in,1) $cx(q_bn,1)] {
-    rect m1 [expr {$x - 0.18}] [expr {$yQN - 0.13}] [expr {$x + 0.18}] [expr {$yQN + 0.13}]
-}
-
-# q_i and q_b cross between the rows
-set yQb [expr {$yQP - 0.45}]
-set yQi [expr {$yQb - 0.45}]
-v m1 $cx(q_ip,1) $yQP $yQi 0.16
-h m1 $yQi $cx(q_in,0) $cx(q_ip,1) 0.16
-v m1 $cx(q_in,0) $yQi $yQN 0.16
-v m1 $cx(q_bp,1) $yQP $yQb 0.16
-h m1 $yQb $cx(q_bp,1) $cx(q_bn,2) 0.16
-v m1 $cx(q_bn,2) $yQb $yQN 0.16
-v1 $cx(q_in,0) $yQi
-h m2 $yQi $cx(q_in,0) $gx(q_bn,0)
-polycont $gx(q_bn,0) $yQi
-v1 $gx(q_bn,0) $yQi
-
-# q_b feeds the left nand and, through the rail, the output stage
-poly $gx(q_n,0) $yRGN $yQb
-h poly $yQb $gx(q_in,1) $gx(q_n,0) 0.13
-polycont 1.75 $yQb
-v1 1.75 $yQb
-v1 $cx(q_bn,2) $yQb
-h m2 $yQb 1.75 $cx(q_bn,2)
+# the pmos row leaves no room on the rail, so vdd's tap hangs under it
+set yTapVdd [expr {$yVdd - 0.3}]
+tap n 3.55 $yTapVdd 0.4 0.31
+v m1 3.55 $yTapVdd $yVdd 0.26
 
 # q down to its port
-set yQ [expr {$yRGP - 0.35}]
-stack $cx(q_p,1) $yQ 0
-v m3 $cx(q_p,1) $yQ [expr {$yVssBottom - 0.05}]
-v2 $cx(q_p,1) [expr {$yVssBottom - 0.05}]
-h m2 [expr {$yVssBottom - 0.05}] 1.895 $cx(q_p,1)
-rect m2 1.795 0 1.995 [expr {$yVssBottom - 0.05}]
+v1 1.895 $yOut
+rect m2 1.795 0 1.995 $yOut
 
 # the pSD of the pmos rows that come near the sides runs out to them, to join the next cell's
 set hints {}
@@ -500,10 +493,8 @@ tag rd m2 0.2 $yRd
 tag sd m3 4.195 0.1
 tag q m2 1.895 0.1
 tag sd_b m2 2.0 $yLink
-tag q_i m2 2.0 $yQi
-tag q_b m2 2.5 $yQb
-tag set_g m1 $cx(set_gp,1) $yGateUp
-tag reset_g m1 $cx(reset_gp,1) $yGateUp
+tag q_i m2 2.2 $yLinkQ
+tag q_b m1 2.0 $yQb
 tag set m1 [expr {($cx(set_n,0) + $cx(set_p,0)) / 2}] $ySetMid
 tag reset m1 [expr {($cx(reset_n,1) + $cx(reset_p,1)) / 2}] $ySetMid
 
