@@ -215,7 +215,7 @@ xreplica_idle replica_rbl vss replica_idle_mid vss sg13_lv_nmos w=1.95u l=0.8u n
 xreplica_sa replica_rbl vddp replica_sa vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * a mim stands in for the wire until the decoder is drawn. it is larger than a bitline's 15.4 ff, so
 * that sae waits until rblref is 100 mv below a stored 0 at ff and 1.08 v
-xreplica_rbl_wire replica_rbl vss cap_cmim w=3.9u l=3.9u
+xreplica_rbl_wire replica_rbl vss cap_cmim w=4.2u l=4.2u
 
 * replica bitline sense
 * a plain inverter, since a trip point above half of vddp would rest on a pmos near threshold at 1.08 v

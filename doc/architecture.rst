@@ -132,10 +132,12 @@ block            ports                                         supply
 bagel_array      wwl0..15 rwl0..15 wbl0..15 rbl0..15 rblref    array
                  vdd vss
 bagel_rowdec     ra0..3 rd wr ref clk pd wwl0..15 rwl0..15     vddp, VWL, VDD
-                 wen sae pclk vddp vwl vdd vss
+                 wen sae sae_late sae_late_b sense_refresh
+                 pclk vddp vwl vdd vss (changed)
 bagel_precharge  pclk rbl0..15 rblref vddp                     vddp
 bagel_wdrv       wclk d ref sd wen wbl vddp vss                vddp
-bagel_sa         rbl rblref sae rd sd q vddp vdd vss           vddp, VDD
+bagel_sa         rbl rblref sae sae_late sae_late_b rd         vddp, VDD
+                 refresh sd q vddp vdd vss (changed)
 bagel_power      clk pd clkg pdi vddp vdd vss                  VDD
 bagel_ctrl       clk pd ce we a0..3 ra0..3 rd wr ref ready     VDD
                  wclk (changed)
@@ -151,9 +153,9 @@ when the timer is due and when a request is served.
 The periphery runs from vddp behind a PMOS header in bagel_power. The
 controller, the CLK gate (clkg = CLK and not PD), the Q latches and drivers and
 the power-down devices stay on VDD. Every VDD gate that takes a signal from the
-vddp domain has a second input that is held low in power-down (rd in the Q
-latch's NAND gates), so no VDD gate sees a floating input with a path through
-it. The D pins feed delay cells on vddp, which only see their gate.
+vddp domain has a device in series that is held off in power-down (the rd
+footer under each of the Q latch's set and reset devices), so no VDD gate sees
+a floating input with a path through it. The D pins feed delay cells on vddp, which only see their gate.
 
 Refresh
 -------
@@ -191,18 +193,30 @@ Sense amplifier (changed)
 
 Each column has two PMOS isolation devices between rbl and rblref and two
 private nodes. While sae is low the private nodes follow rbl and rblref. sae
-turns the isolation off, and two gate delays later it enables the NMOS tail
-and the PMOS load header of a full CMOS cross-coupled latch between the
-private nodes, so the sixteen latches on the shared rblref never kick it
-back. The resolved nodes drive one inverter each and nothing else, because a
-gate latch loaded directly on them gave a hysteresis of some 20 mV toward the
-last decision. The inverters set and reset two SR latches: the sense latch
-(sd, vddp) on every read and refresh, and the Q latch (VDD, always on)
-through NAND gates also enabled by rd, so a refresh never changes Q. While
-both private nodes are high, between reads, both inverter outputs are low and
-both latches hold. When sae falls the private nodes are pulled up toward the
-precharging bitlines, which can only raise the losing node, so neither latch
-is flipped.
+turns the isolation off, and the row decoder's sae_late, two gate delays
+later, enables the NMOS tail (0.6 um) of a full CMOS cross-coupled latch
+between the private nodes, so the sixteen latches on the shared rblref never
+kick it back. sae_late_b opens the PMOS load header one gate after the tail.
+The three lines are buses across the sixteen columns, driven once in
+bagel_rowdec (changed), so no column carries its own delay chain. The
+resolved nodes drive one inverter each and nothing else, because a gate latch
+loaded directly on them gave a hysteresis of some 20 mV toward the last
+decision.
+
+The inverters' outputs, set and reset, write two static latches of the same
+form (changed). Each side's pull-down is the set or reset device on a footer,
+and its pull-up is a PMOS on the other latch node in series with a cut-off
+PMOS on set or reset, beside which a hold PMOS on the footer's enable keeps
+the latch static while the enable is low. The sense latch (sd, vddp) has one
+footer on refresh, a buffered copy of ref from the row decoder, so it is
+written only in refresh cycles, and a user read moves neither sd nor the
+write driver's input. The Q latch (VDD, always on) has a footer on rd on each
+side, so a refresh never changes Q and no read gate pulses in a read. A shared
+footer would join q_b and q_i while set and reset are both high for a moment,
+as they are in a refresh near balance, and could flip Q. While both private
+nodes are high, between reads, set and reset are low and both latches hold.
+When sae falls the private nodes are pulled up toward the precharging
+bitlines, which can only raise the losing node, so neither latch is flipped.
 A stored high is data 1: it discharges rbl below rblref, and sd and Q read 1.
 
 Sense timing (changed). A PMOS isolation device passes a bitline level only
@@ -217,7 +231,12 @@ in bagel_rowdec: three copies of the read stack, with their storage gates at
 vddp, on a copy of a read bitline that carries the drains of thirteen
 unselected cells, a sense amplifier input, a precharge device and a MIM
 capacitor for the 15.4 fF that a drawn read bitline carries. The replica
-read wordline likewise carries 17.9 fF, as a drawn one does. The replica RWL fires it with the selected row, so it falls at about
+read wordline likewise carries 17.9 fF, as a drawn one does. The read
+wordlines fire by groups of four rows, through a NAND of the fire signal and
+each group's high predecode (changed), so a read moves one group line of four
+row gates in place of a line to all sixteen. The replica RWL is driven
+through a NAND of the same size with the other three rows' gates as its
+load, so it fires with the selected row and keeps its lead. The replica bitline falls at about
 three times the rate of a stored high and tracks the cell current over
 process, supply and temperature. A plain inverter, whose trip point near half
 of vddp does not depend on a PMOS close to its threshold, senses the replica
@@ -225,9 +244,10 @@ and sets the SAE latch. The delay from that trip to SAE is counted in the
 window. RWL falls a few gate delays after SAE rises, so the bitlines stop
 discharging once the latch has sampled.
 
-Inside each sense amplifier, SAE turns the isolation devices off directly and
-enables the latch tail two gate delays later, so no latch draws current while
-it is still joined to rbl and to the shared rblref.
+SAE turns the isolation devices off directly, and sae_late enables the latch
+tails two gate delays later at the nearest and the farthest column alike, so
+no latch draws current while it is still joined to rbl and to the shared
+rblref.
 
 Power-down and wake (changed)
 -----------------------------
