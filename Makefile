@@ -38,7 +38,7 @@ doc/array_layout.png: build/layout/bagel_array.gds scripts/plot_layout.py
 
 doc/sa_layout.png: build/layout/bagel_sa.gds scripts/plot_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py \
-		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd size=240x1400
+		-rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd size=280x1000
 
 # datasheet curves, each from a run of the bench it names
 plots: ctrl layout

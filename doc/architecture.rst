@@ -302,7 +302,7 @@ block            size                 configuration and row
 bagel_precharge  81.7 um by 4.4 um    signoff/bagel_precharge.toml, a discharged rbl
                                       back within 50 mV of vddp at most 2.5 ns after
                                       the falling edge
-bagel_sa         4.3 um by 27.96 um   signoff/bagel_sa.toml, sense_offset within
+bagel_sa         4.3 um by 16.45 um   signoff/bagel_sa.toml, sense_offset within
                                       10 mV
 ===============  ===================  ==============================================
 
@@ -313,19 +313,21 @@ sense amplifier on Metal4 to the write driver, drawn with the column's
 assembly, so its coupling to them is not simulated until the column is
 extracted as a whole.
 
-The sense amplifier is one column in one tier. Its latch pair is split into
-0.5 um fingers on a common centroid in two rows with a dummy gate at each row
-end, and the isolation and load pairs are mirrored about the cell's centre.
-rblref is a shielded Metal2 bus across the cell. Each supply is a set of
-Metal1 rails that the column assembly joins.
+The sense amplifier is one column in one tier, in rows that follow the signal
+from the isolation devices at the top edge to the Q latch and output at the
+bottom, so each net runs between neighbouring rows and the buses (sae,
+sae_late, sae_late_b, rd, refresh, rblref) cross the cell on the rows of the
+gates they drive. Its latch pair is split into 0.5 um fingers on a common
+centroid in two rows, with the row ends and a dummy gate at each end on the
+tail's diffusion, and the isolation and load pairs are mirrored about the
+cell's centre. Each supply is a set of Metal1 rails that the column assembly
+joins.
 
-The macro simulates the drawn array and precharge row. It keeps the
-schematic sense amplifier with its estimated sae and rd wires, because the
-drawn cell's wire adds about 70 uA to the read current and loads rblref with
-some 105 fF more than the reference column can follow (doc/design_notes.rst).
-The replica bitline's capacitor is 3.9 um square, so that SAE rises when
-rblref is at least 100 mV below a stored 0 at ff and 1.08 V with the shielded
-array's 0.22 um reference.
+The macro simulates the drawn array, precharge row and sense amplifiers, and
+the estimated wires of the buses that they carry are gone. The replica
+bitline's capacitor is 4.2 um square, so that SAE rises when rblref is at
+least 100 mV below a stored 0 at ff and 1.08 V with the shielded array's
+0.22 um reference and the drawn cells' ref nodes on rblref.
 
 Error model
 -----------

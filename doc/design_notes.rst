@@ -556,174 +556,93 @@ Sense amplifier layout
 
 The sense amplifier is drawn by layout/bagel_sa.tcl from Magic's kit device
 generators as one column of cells/bagel_sa.spice at the 4.3 um pitch. The cell
-is 4.3 um by 27.96 um, so the column slice keeps 22.0 um of its 50 um for the
-4.4 um precharge row and the write driver. From the bottom edge the
-rows hold the output stage (the q latch and the read gates on vdd), the sense
-latch (its nmos, then its pmos in a vddp well of its own), the latch tail, the
-two rows of the pair, the set and reset inverters with the sae inverters
-beside them, the loads with the header, and the isolation devices, with the
-rblref bus at the top edge. The private nodes bit and ref therefore run only
-from the pair to the isolation devices, about 9 um, and neither sd nor sd_b
-passes beside them. Each supply is a set of horizontal Metal1 rails. The
-cell does not join them, so its configuration lists vdd, vss and vddp as
-joined by the level above, and the column assembly must strap them together.
+is 4.3 um by 16.45 um, and its nwells reach 0.35 um past each side, where they
+merge with the neighbour's. From the top edge the rows hold the sae_late_b bus
+(Metal1), a vddp rail and the sae bus (Metal2); one row of the isolation
+devices, the loads and the header; the rblref bus on Metal3 under that row;
+the latch pair in two rows; the tail between the pair's lower gate lines with
+sae_late on Metal3, and the set and reset inverters beside them; the sense
+latch with the refresh bus between its rows; the Q latch, with its rd footers
+in the nmos row; the vdd rail; and the output stage with a vss rail at the
+bottom edge. Each net therefore runs between neighbouring rows only, and no
+vertical lane carries a bus. The cell uses no Metal4, so the write bitline
+passes over it; a Metal4 line at x = 1.5 um to 1.7 um couples 0.018 fF to bit
+and 0.019 fF to ref.
 
 =========  ==================================================
 port       layer and place
 =========  ==================================================
 rbl        Metal3 at x = 0.38 um, entering at the top edge
-rblref     Metal2 bus across the cell near the top edge
-sae, rd    Metal2 buses across the cell
-vddp       Metal1 rails across the cell, three pieces
-vdd        Metal1 rails across the cell, two pieces
-vss        Metal1 rails across the cell, five pieces
+rblref     Metal3 bus under the isolation row
+sae        Metal2 bus near the top edge
+sae_late   Metal3 bus over the tail
+sae_late_b Metal1 bus at the top edge
+rd         Metal2 bus across the Q latch
+refresh    Metal2 bus across the sense latch
+vddp       Metal1 rails across the cell, two pieces
+vdd        Metal1 rail across the cell
+vss        Metal1 rails across the cell, three pieces
 q          Metal2 at x = 1.895 um, at the bottom edge
 sd         Metal3 at x = 4.195 um, at the bottom edge
 =========  ==================================================
 
-Benches probe bit, ref, set, reset, q_i, q_b and sd_b inside each instance,
-so these nets are labelled on metal in the top cell, as are the cell's other
-inner nets, and keep their names in the flat extraction.
+The rails of vddp and vss are not joined inside the cell, so its
+configuration lists the supplies as joined by the level above, and the column
+assembly must strap them. Benches probe bit, ref, set, reset, q_i, q_b
+and sd_b inside each instance, so these nets, and tail and head, are labelled
+on metal in the top cell and keep their names in the flat extraction.
 
-The latch pair is two rows of 0.5 um fingers on a common centroid (bit, ref in
-the first row, ref, bit in the second) with a dummy gate at each row end. Each
-dummy's gate is tied to the drain beside it, so that it is shorted and LVS
-drops it. The gates cross over between the rows, one in poly and one in
-Metal1. The isolation pair and the loads are mirrored about the cell's
-centre. The vertical Metal3 lanes are mirrored as well: set runs beside bit
-and reset beside ref up to their inverters, vddp shields take their places
-from there to the isolation row, and the tail runs between bit and ref over
-the pair. The rblref bus is Metal2 between two vddp tracks 0.8 um away, with a
-vddp Metal3 plate under the write bitline's Metal4 crossing at x = 1.50 to
-1.70 um. The cell uses no Metal4.
+The latch pair is 1.0 um by 0.3 um a side, split into 0.5 um fingers in two
+rows on a common centroid: bit's fingers top left and bottom right, ref's top
+right and bottom left. The row ends sit on the tail's diffusion, and a dummy
+gate beside each end reaches round to the tail strap, so the dummies are
+shorted, LVS drops them, and their diffusion loads neither bit nor ref, which
+hang on the bitlines while sae is low. Each upper gate line takes its net from
+a poly branch under the other side's drain lane, and each lower drain climbs
+in Metal2 over the far gate line. The isolation pair, the loads and the header
+(two 0.15 um fingers) are mirrored about the cell's centre, and a Metal3 tab
+over ref's drain lane evens sae_late's coupling to the two sides, which moves
+the offset by about 200 mV for each fF of difference. The Q latch's two halves
+repeat each other, so q_b and q_i cross in the middle and every gate line runs
+straight between its nmos and pmos rows, and each half keeps its own rd footer.
 
-Where the rows are not mirror images, three drawn trims keep bit and ref
-alike. The tail lane widens toward ref over the second pair row, because
-bit's Metal2 crossing runs under the tail lane. A tab of the sae bus reaches
-over bit's isolation drain to match the sae lane's coupling into ref. Bit's
-lane widens toward its shield, so that bit carries as much wire to the
-supplies and the header as ref does. Each trim was sized on the extraction and then checked on the
-offset bench. Ref's second-row drains join its lane at the second row's gate
-track, not along the vss rail above it.
+The extraction holds 46 devices against the schematic's 36: each pair side in
+two fingers counted as two devices, four shorted dummies, the tail, the
+header and the footers' halves in fingers. The wire below is the sum of the
+extracted capacitors on each net (`signoff extract signoff/bagel_sa.toml
+bagel_sa` on commit 05c5274), beside that of the first drawn cell, which the
+macro's read current could not carry.
 
-The extraction holds 51 devices against the schematic's 44: the pair in four
-fingers each side counted as two devices, four shorted dummies and the tail in
-two fingers. Sixteen cells therefore add 112 devices to a whole-macro bench.
-The wire below is the sum of the extracted capacitors on each net
-(`signoff extract signoff/bagel_sa.toml bagel_sa`, layout of commit ecbf377).
+==========  =============  ===============
+net         wire (fF)      first drawn
+                           cell (fF)
+==========  =============  ===============
+bit         2.27           6.47
+ref         2.30           6.59
+tail        1.84           1.76
+sd          1.83           7.00
+q_i         1.46           2.46
+sd_b        1.30           2.70
+set         1.27           7.36
+reset       1.28           7.20
+q_b         1.28           3.93
+rd          1.20           1.81
+refresh     1.17
+sae         1.16           3.91
+sae_late_b  1.04           3.15
+sae_late    0.77           2.75
+head        0.65           0.89
+rblref      0.60           1.36
+q           0.56           0.98
+rbl         0.49           1.25
+==========  =============  ===============
 
-======  =============  =============  =========
-net     one cell (fF)  sixteen cells  aim per
-                       (fF)           cell (fF)
-======  =============  =============  =========
-bit     6.47                          2.5
-ref     6.59                          2.5
-sae     3.91           62.6           1.5
-rd      1.81           28.9
-rblref  1.36           21.8           0.62
-rbl     1.25
-======  =============  =============  =========
+Bit and ref are within 1.3 % of each other. The first cell also carried
+sae_b (1.47 fF), set_g and reset_g (2.15 and 3.25 fF), whose devices the
+present schematic no longer has.
 
-Bit and ref are within 2 % of each other. While SAE is low each ref node is
-joined to rblref, so sixteen cells hang 105 fF of latch wire on rblref
-besides the 21.8 fF of bus, against 139 fF and 20.9 fF in the first layout.
-The aims for bit, ref, sae and rblref, and the rblref budget of 10 fF for
-sixteen cells, are not met. Of sae's wire, 1.76 fF is to vddp (the shields
-and the track above the bus) and 0.81 fF to sae_late_b, whose lane runs
-beside it. Of rblref's, 0.81 fF is to the vddp tracks, plate and well and
-0.19 fF to sae.
-
-The switching nets couple into bit and ref as follows (same extraction).
-
-==========================  ===========  ===========
-net                         to bit (fF)  to ref (fF)
-==========================  ===========  ===========
-sae                         0.129        0.134
-sae_b                       0.200        0.210
-sae_late                    0.198        0.177
-sae_late_b                  0.358        0.350
-tail                        0.576        0.589
-head                        0.075        0.154
-set to bit, reset to ref    0.919        0.956
-reset to bit, set to ref    0.068        0.103
-==========================  ===========  ===========
-
-Head is 0.079 fF apart because the header sits at the right end of the loads'
-row, so its link crosses under ref's lane and over ref's load gate with no
-counterpart on bit's side. The trims above take it up in the offset.
-
-======  ============  =================
-corner  sense_offset  with the sense
-        (mV)          pair fault (mV)
-======  ============  =================
-tt      0.79          24.40
-ss      -0.23         18.87
-ff      1.61          32.43
-sf      -0.15         19.09
-fs      1.67          31.72
-======  ============  =================
-
-The offsets are from `signoff run -j 1 signoff/bagel_sa.toml` at commit
-ecbf377 (DRC 0 errors, LVS match, SIGNOFF PASS), and the fault column from
-`signoff sim -j 1 signoff/bagel_sa.toml sense_offset` at each corner on a
-copy of the same commit with tests/faults/sense_pair_length.patch applied and
-`make layout` rerun. The row limit of 10 mV and the plan's budget of 2 mV are
-met at every corner, and the fault leaves the row at every corner.
-
-The bitline bench at ff and 1.08 V (`signoff sim -j 1 signoff/bagel_store.toml
-bitline --corner ff`, extracted array, precharge row and sense amplifier) was
-run on this cell at commit ecbf377 and on the first layout at commit e107ac7,
-which holds the same precharge row and reference column.
-
-============================================  ============  ===========
-bitline figure at ff, 1.08 V                  first layout  this cell
-============================================  ============  ===========
-margin_low_mv (read_margin_low_supply)        26.5          33.0
-margin_high_mv                                225.1         224.3
-dv_ref_mv, rblref's fall by SAE               27.0          34.8
-split_low_mv                                  35.6          43.9
-split_high_mv                                 124.8         125.3
-t_rwl_sae_ns                                  0.543         0.541
-t_margin_ns                                   0.742         0.722
-latch_input_glitch_mv                         24.4          18.6
-sd_disturb_mv                                 90.1          27.3
-read_errors                                   0             0
-============================================  ============  ===========
-
-The shorter latch nodes let rblref fall 7.8 mV further by the time SAE rises,
-and the low-side margin grows by 6.6 mV, but it stays far below the row's
-100 mV. Each run took about 7 minutes (411 s and 434 s of CPU). The margin
-needs the reference column and the SAE timing retuned as well, and less wire
-on ref than this cell has.
-
-The error model at tt and 85 C (`signoff sim signoff/bagel_store.toml model
---corner tt --at temp=85`, extracted array and sense amplifier) found the
-sense pair's systematic offset and the retention below on the first layout
-(commit 297e255) and on a copy of it with the sense pair fault applied. It
-has not been rerun on the present cell, and the macro now simulates the
-schematic cell (see below).
-
-=====================================  ==============  ===============
-model figure                           without fault   with fault
-=====================================  ==============  ===============
-pair offset (mV)                       0.00            40.01
-pair offset sigma (mV)                 9.89            10.51
-trip level (V)                         0.547           0.458
-retention, model (us)                  33 540          43 247
-retention, transistor search (us)      35 464          45 728
-=====================================  ==============  ===============
-
-The fault moves the pair offset by 40 mV and lowers the trip level by 89 mV,
-which lets a stored 1 decay further before it reads 0, so both retention
-figures grow by about 29 %.
-
-The sense bench ran on the extracted cell of commit ecbf377 with two mismatch
-samples (`signoff sim -j 1 signoff/bagel_store.toml sense --corner tt
---samples 2`, 115 s of CPU): 0 wrong decisions in the six reads of each. With
-59.7 mV to 60.3 mV applied between rbl7 and rblref at the instant SAE rose,
-the latch nodes of xsa7 were split by 57.5 mV to 59.2 mV at that instant,
-against 51.4 mV to 65.0 mV in the first layout, where the split was smaller
-whenever rbl7 sat above rblref.
+The offsets and the bitline, read-current and model figures of the macro
+with this cell are in the README and the datasheet, from the CI run.
 
 Latch offset of -93 mV in the first drawn cell
    The first cell passed LVS but decided only beyond -82 mV to -100 mV at
@@ -787,37 +706,109 @@ Offset of 22 mV once the sense latch moved
    since it switches as the isolation devices close.
 
 Drawn cell too costly for the macro
-   With the drawn cell in every whole-macro bench, read_power at tt read
-   263.0 uA (172.3 uA of it into vddp) against 192.9 uA with the schematic
-   cell and otherwise the same circuit (`signoff sim -j 1
-   signoff/bagel_store.toml read_power --corner tt`, drawn array and
-   precharge row, commit e53993b and a copy of it without the sense
-   amplifier's layout key). The cell's lanes run most of its height, so the
-   sae chain, the tail, the latch nodes, set, reset and the sense latch
-   switch some 30 fF more in each column every read. The ref nodes also keep
-   rblref loaded by about 105 fF while SAE is low, and the bitline bench's
-   margin_low_mv at ff and 1.08 V stayed at 33.0 mV. A third drawing with the
-   isolation devices, loads and pair in two adjacent bands (DRC and LVS
-   clean, not committed) still left 4.3 fF to 4.9 fF on bit and ref, of which
-   about 2.6 fF sits in the pair's two rows of fingers (1.07 fF of it bit to
-   ref, where one row's gate crossing runs under the other's Metal1 bar),
-   and its offset was 3.4 mV to 5.4 mV. A retune for the drawn cell's loads
-   (reference read device 0.52 um, replica capacitor 4.5 um square, the
-   array bench with the drawn precharge row and sense amplifiers, not
-   committed) met the bitline row at 122.0 mV, but the array bench fell to
-   83.4 mV at ss and 96.2 mV at sf whatever the reference width: its two
-   sides add up to the swing between the worst 0 and the weak high 0.5 ns
-   after RWL, about 170 mV at ss with the drawn cell against 224 mV with the
-   schematic, because the drawn latch node and the pair dummies' diffusion
-   (about 2 um2 on each side) load each rbl. The macro therefore simulates the
-   schematic sense amplifier with its estimated sae and rd wires, and the
-   drawn cell is signed off on its own (signoff/bagel_sa.toml). It enters
-   the macro once its whole switched wire, not only the latch nodes, is a
-   fraction of today's, which needs the pair re-routed with single
-   perpendicular crossings and the isolation devices under the rblref bus.
-   A tap drawn under a gate's poly endcap in that attempt made Magic take
-   the device for a varactor, write ThickGateOx and hang in ext2spice, so
-   signoff's extraction timed out; taps are kept clear of poly.
+   The first drawn cell, 4.3 um by 27.96 um, passed DRC, LVS and its offset
+   row on its own, but in every whole-macro bench read_power at tt read
+   264.1 uA against the limit of 200 uA (`signoff sim -j 1
+   signoff/bagel_store.toml read_power --corner tt` on commit 04fd3d1 with
+   the cell's layout key), against 196 uA with the schematic cell. Its lanes
+   ran most of its height, so the sae chain, the tail, the latch nodes, set,
+   reset, the read gates and the sense latch switched 47 fF of wire in each
+   column every read, and its ref nodes hung about 105 fF on rblref while SAE
+   was low (bitline bench margin_low_mv 33.0 mV at ff and 1.08 V).
+
+   Two earlier attempts did not mend it. A third drawing with the isolation
+   devices, loads and pair in two adjacent bands left 4.3 fF to 4.9 fF on bit
+   and ref (not committed). A retune of the reference read device (0.52 um)
+   and the replica capacitor (4.5 um) met the bitline row at 122.0 mV, but
+   the array bench with the drawn cells fell to 83.4 mV at ss and 96.2 mV at
+   sf, because the latch node and the pair dummies' diffusion (about 2 um2 a
+   side) loaded each rbl.
+
+   Fix, in three parts. First, the circuit switches less in a read: the
+   tail and header chain moved into the row decoder as shared buses, the
+   sense latch is written only in refresh cycles, the Q latch is written
+   through rd footers with no read gates, the tail, header, sense latch
+   pull-ups and output stage shrank, and the read wordlines fire by groups
+   of four rows. Second, the cell was redrawn in rows that follow the signal
+   flow, 16.45 um tall, with the pair's dummies on the tail's diffusion, so
+   bit and ref carry 2.3 fF and no other switching net more than 1.9 fF.
+   Third, the replica capacitor grew from 3.9 um to 4.2 um square for the
+   drawn ref nodes. These read-current figures at tt come from copies of the
+   composed read_power deck (not committed), averaged from 100 ns to 140 ns:
+
+   ==============================================================  ===========
+   circuit                                                         read (uA)
+   ==============================================================  ===========
+   first cell's schematic, estimated sae and rd wires              196.2
+   shared tail chain and refresh-gated sense latch, schematic      187.0
+   the same with each cell net loaded to a drawn-wire budget       211.6
+   (bit, ref, set, reset, sd, q_b 2.5 fF; others 1.5 fF)
+   Q latch on rd footers without read gates                        205.1
+   smaller tail, header, sense latch pull-ups and output stage     198.0
+   read wordlines fired by groups of four rows                     195.6
+   row decoder's tail and header drivers scaled to the buses       193.5
+   ==============================================================  ===========
+
+   A replica sense inverter cut off once SAE is latched was also tried and
+   saved nothing (212.3 uA against 211.6 uA), so it was not kept. With the
+   redrawn cell in every bench, read_power at tt read 186.8 uA with the
+   3.9 um replica capacitor and 187.6 uA with the 4.2 um one, with 0 errors
+   (signoff sim on the tree of commit 05c5274, whole window). The bitline
+   bench at ff and 1.08 V gave margin_low_mv 103.3 mV with the 3.9 um
+   capacitor and 114.7 mV with 4.2 um (169.6 mV and 185.7 mV at ss).
+
+Q latch flipped by a refresh near balance
+   In the plan the Q latch's two pull-downs shared one rd footer. In a
+   refresh whose bitline sits near rblref, set and reset are both high for up
+   to 0.85 ns (fs, 1.32 V, 85 C), and the shared footer then joins q_b and
+   q_i through the two set devices. Small decks with the kit's mismatch
+   models flipped Q in 59 of 200 samples at balance and 4 of 100 at 1 mV
+   (design review, eighth reading). Each side now has its own footer, and
+   the same decks flipped none of 200 samples. The sense latch keeps one
+   footer, because sd is written again in every refresh.
+
+Replica fired ahead of the grouped read wordlines
+   With the read wordlines fired by group NANDs, the replica's own inverter
+   drove one NOR input instead of seventeen and its wordline led the real
+   rows, which cut the time from RWL to SAE by 6 % to 22 % and the read
+   margin with it (design review, eighth reading). The replica is now driven
+   through a NAND of the group size with three rows' gates as its load, and
+   the rowdec bench gave RWL to SAE of 0.67 ns (tt), 1.115 ns (ss), 0.49 ns
+   (ff), 0.805 ns (sf) and 0.63 ns (fs), against 0.67, 1.09, 0.495, 0.78 and
+   0.635 ns before the change.
+
+Controller's refresh output late with the sense latches on it
+   With each sense latch's footer and hold devices on ref, and the
+   controller's refresh port loaded to 75 fF in the flow's constraints, the
+   flow gave -0.0535 ns of slack at the slow corner on that output (0.016 ns
+   before). The row decoder now buffers ref into sense_refresh for the
+   sixteen columns, so the controller's output keeps its load.
+
+A cut that Magic did not paint
+   A via2 painted 0.19 um wide gave no cut, so sd floated in LVS. Cuts are
+   painted 0.2 um square.
+
+PMOS of different widths on one contact
+   A 0.6 um pull-up sharing a contact with a 0.3 um hold device broke Gat.d
+   by 0.04 um. The sense latch pull-ups are 0.3 um, in one row with the hold
+   devices.
+
+Buses 0.21 um apart
+   sae and sae_late_b on parallel Metal2 tracks 0.21 um apart coupled
+   1.05 fF. sae_late_b runs on Metal1 and rblref on Metal3, since buses on
+   different layers side by side couple little.
+
+pSD steps at the cell's sides
+   Steps in pSD near the sides broke pSD.b where cells abut. A MASKHINTS_PSD
+   property runs the pSD of those PMOS rows out to the sides, and three
+   abutted cells are DRC clean.
+
+Negative coupling from a spacing error
+   A via pad 0.045 um from q_p's source made Magic write a q_b to vdd
+   coupling of -1.55 fF, which the netlist drops, so q_b read 1.27 fF in
+   place of about 1.9 fF. Every metal spacing error is cleared before the
+   extraction's figures are read, and the extraction is checked for
+   negative capacitors.
 
 Error model
 -----------

@@ -11,8 +11,9 @@ built with the plan for the corners, the layout, the error model and the
 refresh timer. The table of the fifth reading also holds two repairs that
 followed the first whole signoff run (5.1 and 5.2). The sixth reading took
 the signed-off macro (cells, benches, the drawn array with its extraction and
-rule script, the error model, the controller and its flow), and the seventh
-the plan for drawing the periphery. No
+rule script, the error model, the controller and its flow), the seventh the
+plan for drawing the periphery, and the eighth two changes to the sense path
+that brought the drawn sense amplifier into the macro. No
 finding was simulated by the readers except where the table says so, so each
 figure is an estimate until the named bench has run. The benches print the
 figures named in the last column; the results table in the README gives what
@@ -526,3 +527,81 @@ plan for the drawn periphery, in that order.
      - A 2.5 ns restore bound, the fault regenerated with the reference, and
        the crossing stated in the design notes.
      - bagel_precharge restore row; lvs fault of bagel_array
+
+Eighth reading
+--------------
+
+The eighth reading took two changes to the sense path before they were
+built: the tail chain shared from the row decoder with the sense latch
+written only in refresh cycles, and then the Q latch on rd footers, the
+smaller devices and the grouped read fire. Each reader had the specification
+and the changed plan, and ran small decks of a few devices where the table
+says so. Line 8.1 is a finding made on the macro as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 8.1
+     - read_current was met on the schematic sense amplifier, while the drawn
+       cell drew 264 uA in the macro and no whole-macro bench simulated it.
+     - serious
+     - Every whole-macro bench and the model simulate the drawn cell, which
+       was redrawn and whose circuit was changed to switch less.
+     - read_power; model
+   * - 8.2
+     - The read-current budget of the first change added up to 202 uA, and a
+       recount gave 213 uA to 218 uA with the drawn-wire budgets.
+     - serious
+     - The second change: Q latch without read gates, smaller devices,
+       grouped read fire, scaled drivers.
+     - read_power
+   * - 8.3
+     - With the sense latch idle in reads, the pattern's one refresh wrote
+       row 0 from the latches' power-up state, so a write-back that could not
+       pull sd low could pass.
+     - serious
+     - A second refresh writes row 1 while the latches hold row 0, its
+       inverse, and row 1 is read back.
+     - pattern at every corner
+   * - 8.4
+     - The isolation devices' turn-off kicks rblref and moves the decision
+       toward a 1, up to 8.6 mV at ff and 1.32 V in a deck with the wire
+       budgets, which a cell on its own sources does not see.
+     - minor
+     - The margins are read at the latch's private nodes in the bitline
+       bench, with sixteen drawn cells on rblref.
+     - bitline (split_low_mv, split_high_mv)
+   * - 8.5
+     - A copy of each column's chain, sixteen times the size, is 15 ps to
+       60 ps later than the chain it replaces, and the block benches had no
+       source for sae_late and sae_late_b.
+     - minor
+     - The row decoder drives the buses; sense_offset takes them from a copy
+       of its drivers loaded with fifteen more columns.
+     - rowdec; sense_offset
+   * - 8.6
+     - The rowdec bench, the controller's slack with more load on ref, and
+       the array's checks were not in the list.
+     - minor
+     - All run in CI; ref is buffered in the row decoder for the columns.
+     - rowdec; flow; bagel_array
+   * - 8.7
+     - A shared rd footer joins q_b and q_i while set and reset are both high
+       in a refresh near balance, and flipped Q in up to 59 of 200 mismatch
+       samples at fs (decks of the Q latch).
+     - serious
+     - One footer for each side.
+     - the same decks (0 of 200); wake; pattern
+   * - 8.8
+     - With grouped read fire the replica's wordline led the real rows, and
+       RWL to SAE fell by 6 % to 22 % (decks of the row decoder).
+     - serious
+     - The replica is driven through a NAND of the group size with three
+       rows' gates as its load.
+     - rowdec (RWL to SAE); bitline
