@@ -404,39 +404,43 @@ finds the level, moving by its span at most twice until it holds both
 decisions.
 
 The figures below come from `signoff sim signoff/bagel_store.toml model
---corner tt --at temp=85` on the extracted array with the schematic
-periphery, without and with the planted sense pair fault
-(tests/faults/sense_pair_length.patch). The leakage, C_sn and sigma_kTC come
-from the extracted cell, sigma_offset and the pair offset from the schematic
-pair, the rest from the column fixture.
+--corner tt --at temp=85` on the extracted array, precharge row and sense
+amplifiers with the schematic row decoder, write drivers and power block:
+without the fault from the CI run of commit 76785df, and with the planted
+sense pair fault (tests/faults/sense_pair_length.patch) from a copy of that
+commit with the patch applied. The leakage, C_sn and sigma_kTC come from the
+extracted cell, sigma_offset and the pair offset from the extracted pair with
+its fingers merged, sigma_cell from 200 mismatch copies of the extracted
+cell, and the rest from the column fixture.
 
-===========================  ===============  ========================
-figure                       no fault         sense pair fault
-===========================  ===============  ========================
-i_leak at V_0 (pA)           0.962            0.962
-of it storage gate (pA)      0.814            0.814
-write-device channel (pA)    0.146            0.146
-write-device junction (pA)   0.002            0.002
-C_sn (fF)                    15.62            15.62
-sigma_kTC (mV)               0.580            0.580
-sqrt(kT/C) (mV)              0.563            0.563
-sigma_offset (mV)            9.89             12.83
-pair offset (mV)             0.00             46.3
-V_0 (V)                      1.108            1.108
-V_trip (V)                   0.663            0.603
-A_latch                      0.81             0.82
-sigma_sn (mV)                12.2             15.6
-t_ret, model, P 0.5 (us)     22 254           27 900
-t_ret, model, P 1e-6 (us)    17 294           20 947
-t_ret, transistors (us)      21 046           29 501
-last bracket (us)            19 904 - 22 254  27 900 - 31 193
-difference (%)               5.7              -5.4
-===========================  ===============  ========================
+===============================  ===============  ========================
+figure                           no fault         sense pair fault
+===============================  ===============  ========================
+i_leak at V_0 (pA)               0.945            0.945
+of it storage gate (pA)          0.797            0.797
+write-device channel (pA)        0.146            0.146
+write-device junction (pA)       0.002            0.002
+C_sn (fF)                        15.67            15.67
+sigma_kTC (mV)                   0.579            0.579
+sqrt(kT/C) (mV)                  0.562            0.562
+sigma_offset (mV)                9.89             10.51
+pair offset (mV)                 0.00             40.01
+sigma_cell (mV)                  29.03            28.88
+V_0 (V)                          1.105            1.105
+V_trip (V)                       0.611            0.581
+A_latch                          1.01             0.99
+sigma_sn (mV)                    30.6             30.8
+t_ret, model, P 0.5 (us)         27 123           30 102
+t_ret, model, P 1e-6 (us)        14 494           16 734
+P 1e-6 without sigma_cell (us)   22 712           25 126
+last bracket (us)                27 123 - 27 890  29 274 - 30 102
+difference (%)                   -2.75            2.83
+===============================  ===============  ========================
 
 The leakage at 0, 25 and 55 C, with the read path held at 85 C, gives
-retentions of 115 ms, 89 ms and 57 ms at tt. The model bench takes about
-5 CPU-minutes at tt, most of it in the transistor holds and staircases
-(about 65 s and 45 s a run).
+retentions of 171 ms, 131 ms and 78 ms at tt. The model bench took about
+6 minutes at tt on one core, most of it in the transistor holds and
+staircases.
 
 scripts/plot_error.py draws doc/bit_error.png from a run of this bench: the
 model's P_error and V_sn against hold with the transistor holds on both.

@@ -23,7 +23,8 @@ bit cell                  sg13_hv_nmos write device (W 0.3 um, L 1.0 um),
 cell pitch                4.3 um by 4.3 um
 array with edge dummies   84.9 um by 77.4 um (layout/bagel_array.tcl)
 sense amplifier           one latch per column with matched isolation devices
-                          on rbl and rblref, no trim
+                          on rbl and rblref, no trim; 4.3 um by 16.45 um
+                          (layout/bagel_sa.tcl)
 controller                bagel_ctrl, synthesised to the kit's standard cells
 ========================  ===================================================
 
@@ -73,16 +74,19 @@ In a read cycle the controller registers the address at the rising edge, the
 read wordline rises once the decode has settled, and a replica row and
 bitline time the sense enable (SAE). Each column's latch compares its read
 bitline with rblref, the line that the reference column discharges at about
-half the rate of a stored high, and sets the Q latch. Q is valid 3.53 ns
-after the rising edge at the slow corner (access bench, CI run, extracted
-array and precharge row) and stays until the next read. At
-the falling edge the read wordline falls and the bitlines are precharged.
+half the rate of a stored high, and sets the Q latch. Q is valid 3.84 ns
+after the rising edge at the CLK pin at ss, 1.08 V and 0 C, with the address
+at the 1.5 ns setup limit and Q on a kit flop's D pin and 8 fF (access bench,
+CI run, extracted array, precharge row and sense amplifiers), and stays until
+the next read. At the falling edge the read wordline falls and the bitlines
+are precharged.
 
 In a write cycle the data flops take D at the rising edge. At the falling
 edge the write window opens, the write bitlines are driven from the flops,
 and a self-timed pulse raises the write wordline to VWL for 1.54 ns (ff)
-to 2.02 ns (ss) (rowdec bench in the CI run, schematic row decoder). The bitlines return low after the wordline has fallen, so a
-stopped clock never leaves a wordline high or a bitline driven.
+to 2.02 ns (ss) (rowdec bench in the CI run, schematic row decoder). The
+bitlines return low after the wordline has fallen, so a stopped clock never
+leaves a wordline high or a bitline driven.
 
 A refresh cycle reads a row into the sense latches only, without touching Q,
 and writes it back in the low phase. The controller raises a refresh request
@@ -97,14 +101,15 @@ controller is held in reset and every write wordline is held low. The array
 contents are lost, and Q keeps the last word read. PD must change only while
 CLK is low and at least 1.0 ns before the next rising edge. READY rises at
 the first rising edge that samples PD low, 5.35 ns to 5.75 ns after PD falls
-(wake bench at every corner, signoff sim of commit 36b3459, extracted array
-and precharge row).
+(wake bench at every corner, CI run, extracted array, precharge row and
+sense amplifiers).
 
 .. image:: read_waveforms.png
    :width: 80%
 
-The read above is the first read of the bitline bench at tt (signoff sim,
-extracted array): column 1 holds a high 100 mV below VDD and column 0 a low.
+The read above is the first read of the bitline bench at tt (`make plots`
+on commit 8ecfcd0, extracted array, precharge row and sense amplifiers):
+column 1 holds a high 100 mV below VDD and column 0 a low.
 rbl1 falls faster than rblref, rbl0 stays at the precharge level, and both
 latches resolve when SAE rises.
 
@@ -151,9 +156,10 @@ Reference level of the read bitline
    about half the rate of a stored high. A vss shield runs between each
    read bitline and its write bitline, and beside rblref, so no switching
    line couples more than 0.91 fF into either. The array bench on the
-   extracted array gives at least 111 mV between rbl and rblref on both
-   sides at every corner, and SAE waits until rblref is at least 119 mV below
-   a stored low at ff and 1.08 V.
+   extracted array gives at least 110 mV between rbl and rblref on both
+   sides at every corner (CI run), and in the macro with the drawn sense
+   amplifiers SAE waits until rblref is 114.7 mV below a stored low at ff
+   and 1.08 V (bitline bench, CI run).
 
 .. image:: hold_ff.png
    :width: 80%
@@ -171,39 +177,38 @@ devices. The parameters come from simulations of the extracted cell, the
 sense amplifier pair and one column that the model bench runs at the corner
 it is given.
 
-The figures below come from the model bench in the CI run of commit 9eb08b5,
-`signoff sim signoff/bagel_store.toml model --corner tt --at temp=85`
-(extracted array and precharge row, schematic sense amplifier).
+The figures below come from the model bench at tt and 85 C in the CI run of
+commit 76785df (extracted array, precharge row and sense amplifiers).
 
 ==================================  ====================  =================
 parameter at tt and 85 C            value                 circuit
 ==================================  ====================  =================
-leakage of a stored high, I_leak    0.95 pA               extracted cell
+leakage of a stored high, I_leak    0.94 pA               extracted cell
 storage capacitance, C_sn           15.7 fF               extracted cell
 kT/C noise, sigma_kTC               0.58 mV (.noise       extracted cell
                                     estimate)
-sense offset, sigma_offset          9.9 mV                schematic pair
-cell trip spread, sigma_cell        29.1 mV               extracted cell,
+sense offset, sigma_offset          9.9 mV                extracted pair
+cell trip spread, sigma_cell        29.0 mV               extracted cell,
                                                           200 mismatch
                                                           copies
-trip level, V_trip                  0.628 V               column
-retention at P = 0.5                25.48 ms              model
-retention at P = 1e-6               13.25 ms              model
-retention at P = 1e-6 without the   21.22 ms              model
+trip level, V_trip                  0.611 V               column
+retention at P = 0.5                27.12 ms              model
+retention at P = 1e-6               14.49 ms              model
+retention at P = 1e-6 without the   22.71 ms              model
 cell's mismatch
-retention measured, last hold read  24.78 ms              column on
+retention measured, last hold read  27.12 ms              column on
 correctly                                                 transistors
-retention measured, first hold      25.48 ms              column on
+retention measured, first hold      27.89 ms              column on
 read wrongly                                              transistors
 ==================================  ====================  =================
 
 The transistor search bisects until its bracket is at most 4 % wide (2.8 %
 in this run, six column runs). The model's retention is judged against the
-end of the bracket farther from it, 24.78 ms, and lies 2.8 % above it. The
+end of the bracket farther from it, 27.89 ms, and lies 2.75 % below it. The
 cell's mismatch (sigma_cell, the storage level at which each of 200 mismatch
 copies of the extracted cell draws the nominal cell's read current at the
 trip level) is the largest term of the spread, so it brings the retention at
-1e-6 from 21.22 ms to 13.25 ms and leaves the median unchanged. At ff and
+1e-6 from 22.71 ms to 14.49 ms and leaves the median unchanged. At ff and
 85 C a stored high in a column on transistors still read correctly after
 7.5 ms and failed after 11.5 ms (retention bench, ff, CI run), so the
 10 us of the specification and the 100 us stretch goal are both held with a
@@ -216,56 +221,53 @@ Results
 -------
 
 Every figure below names the run that made it and the circuit it was
-simulated on: extracted (the drawn array and precharge row, capacitance
-extracted, with the other blocks as schematics), the schematic, the routed
-controller or the model. The CI run is the run of ``.ci/run`` on a clean
-clone of commit 9eb08b5. In it the wake bench at sf, the standby bench and
-one sense sample at ss stopped with "timestep too small", so those benches
-were run again with gear integration on commit 36b3459 (signoff sim, every
-corner of the row), and their figures come from that run.
+simulated on: extracted (the drawn array, precharge row and sense
+amplifiers, capacitance extracted, with the other blocks as schematics), the
+schematic, the routed controller or the model. The CI run is the run of
+``.ci/run`` on a clean clone of commit 76785df.
 
 ===============================  ===========  =========================  ====================  ==================
 quantity                         limit        figure                     run                   circuit
 ===============================  ===========  =========================  ====================  ==================
-checkerboard and inverse, 33     0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted
-reads and a refresh
-access time, CLK to Q            5 ns         3.53 ns at ss              CI run, access        extracted
+checkerboard and inverse,        0 errors     0 at tt, ss, ff, sf, fs    CI run, pattern       extracted
+35 reads and two
+refreshes
+access time, CLK to Q            5 ns         3.84 ns at ss              CI run, access        extracted
 retention, stored high after     0 errors     0 at ff                    CI run, retention     extracted
 10 us
 longest hold read correctly      100 us       7.5 ms at ff               CI run, retention     extracted,
 (stretch)                                                                                      one column
-sense, 60 mV from rblref, 40     0 wrong      0 at tt and at ss          36b3459, sense        extracted array,
-mismatch samples                                                                               schematic sense
-                                                                                               amplifier
-sense amplifier offset           10 mV        -0.05 mV to 0.13 mV        CI run, sense_offset  schematic
-                                              -0.23 mV to 1.67 mV        CI run, bagel_sa      extracted sense
-                                                                                               amplifier
-wake, PD low to READY            20 ns        5.35 ns (ff) to 5.75 ns    36b3459, wake         extracted
+sense, 60 mV from rblref, 40     0 wrong      0 at tt and at ss          CI run, sense         extracted
+mismatch samples
+sense amplifier offset           10 mV        0.01 mV (ss) to 0.36 mV    CI run, sense_offset  extracted sense
+                                              (ff)                       in bagel_store and    amplifier
+                                                                         bagel_sa
+wake, PD low to READY            20 ns        5.35 ns (ff) to 5.75 ns    CI run, wake          extracted
                                               (ss)
-read current, both rails         200 uA       196.3 uA at tt, every      CI run, read_power    extracted
+read current, both rails         200 uA       187.6 uA at tt, every      CI run, read_power    extracted
                                               line switching
-power-down current, 85 C         1 uA (tt)    0.203 uA at tt             36b3459, standby      extracted
-                                              (0.170 uA, clock stopped)
-                                              1.18 uA at ff              standby at ff,        extracted array
-                                              (1.15 uA, clock stopped)   fdc2e92
-read margin, rbl to rblref       100 mV       111.0 mV (ss) to           CI run, bagel_array   extracted array
-                                              236.6 mV (ff)
-read margin at 1.08 V, ff        100 mV       119.2 mV                   CI run, bitline       extracted
-precharge of a discharged rbl    2.5 ns       0.56 ns (ff) to 1.14 ns    CI run,               extracted
+power-down current, 85 C         1 uA (tt)    0.198 uA at tt             CI run, standby       extracted
+                                              (0.165 uA, clock stopped)
+                                              1.15 uA at ff              standby at ff,        extracted
+                                              (1.11 uA, clock stopped)   76785df
+read margin, rbl to rblref       100 mV       110.3 mV (ss) to           CI run, bagel_array   extracted array
+                                              239.4 mV (ff)
+read margin at 1.08 V, ff        100 mV       114.7 mV                   CI run, bitline       extracted
+precharge of a discharged rbl    2.5 ns       0.55 ns (ff) to 1.13 ns    CI run,               extracted
                                               (ss)                       bagel_precharge       precharge row
-model against transistors,       25 %         2.8 % against 24.78 ms     CI run, model at tt   model, extracted
-retention at tt and 85 C                      (bracket 24.78 ms to       and 85 C
-                                              25.48 ms)
+model against transistors,       25 %         2.75 % against 27.89 ms    CI run, model at tt   model, extracted
+retention at tt and 85 C                      (bracket 27.12 ms to       and 85 C
+                                              27.89 ms)
 controller logic bench           0 failures   0 in 16 466 Q checks and   CI run, logic         RTL
                                               507 refreshes
 controller, route violations     0            0                          CI run, flow          routed controller
 controller slack, slow / fast    0 ns         0.016 ns / 0.033 ns        CI run, flow          routed controller
 ===============================  ===========  =========================  ====================  ==================
 
-The 3 ns stretch goal for access time is not met (3.53 ns at ss). The
+The 3 ns stretch goal for access time is not met (3.84 ns at ss). The
 power-down limit is stated at tt and 85 C. At ff, whose corner is at 85 C,
-the macro draws 1.18 uA in power-down with the clock running and 1.15 uA with
+the macro draws 1.15 uA in power-down with the clock running and 1.11 uA with
 it stopped (`signoff sim signoff/bagel_store.toml standby --corner ff` on
-commit fdc2e92, extracted array), almost six times the tt figure. The
+commit 76785df, extracted array, precharge row and sense amplifiers). The
 figures of the block benches, at every corner and at the crossings of the
 operating range, are in the design notes.

@@ -569,22 +569,22 @@ vertical lane carries a bus. The cell uses no Metal4, so the write bitline
 passes over it; a Metal4 line at x = 1.5 um to 1.7 um couples 0.018 fF to bit
 and 0.019 fF to ref.
 
-=========  ==================================================
-port       layer and place
-=========  ==================================================
-rbl        Metal3 at x = 0.38 um, entering at the top edge
-rblref     Metal3 bus under the isolation row
-sae        Metal2 bus near the top edge
-sae_late   Metal3 bus over the tail
-sae_late_b Metal1 bus at the top edge
-rd         Metal2 bus across the Q latch
-refresh    Metal2 bus across the sense latch
-vddp       Metal1 rails across the cell, two pieces
-vdd        Metal1 rail across the cell
-vss        Metal1 rails across the cell, three pieces
-q          Metal2 at x = 1.895 um, at the bottom edge
-sd         Metal3 at x = 4.195 um, at the bottom edge
-=========  ==================================================
+==========  ==================================================
+port        layer and place
+==========  ==================================================
+rbl         Metal3 at x = 0.38 um, entering at the top edge
+rblref      Metal3 bus under the isolation row
+sae         Metal2 bus near the top edge
+sae_late    Metal3 bus over the tail
+sae_late_b  Metal1 bus at the top edge
+rd          Metal2 bus across the Q latch
+refresh     Metal2 bus across the sense latch
+vddp        Metal1 rails across the cell, two pieces
+vdd         Metal1 rail across the cell
+vss         Metal1 rails across the cell, three pieces
+q           Metal2 at x = 1.895 um, at the bottom edge
+sd          Metal3 at x = 4.195 um, at the bottom edge
+==========  ==================================================
 
 The rails of vddp and vss are not joined inside the cell, so its
 configuration lists the supplies as joined by the level above, and the column
@@ -1195,11 +1195,11 @@ benches therefore use the coarsest print step that their measurements allow
 and give ngspice a larger maximum step where the circuit is quiet.
 
 Device evaluation takes about 90% of each whole-macro run, so its cost
-follows the device count. The macro is now 3143 MOS devices (array 800, row
-decoder 725, sense amplifiers 704, write drivers 544, controller 334, power
-19, precharge 17) against 3783 with the kit-cell write driver, and the
-whole-macro benches add 578 for the capture flops. The pattern bench is
-69 cycles (703 ns) against 101.
+follows the device count. As the whole-macro benches simulate it, the macro
+is 4019 MOS devices (the extracted array 1026, row decoder 761, the sixteen
+extracted sense amplifiers 736 with their fingers and dummies, write drivers
+544, controller 916, power 19, precharge 17), and the benches add 578 for
+the capture flops. The pattern bench runs 753 ns.
 
 =====================================  ==========  ============  ===========
 pattern run (ngspice rusage)           iterations  time points   analysis
@@ -1262,3 +1262,23 @@ points) and 229 CPU-minutes of analysis, wake 22.5, read_power 13.8, access
 6.6 and standby 2.9. Gear in the wake, standby and sense decks adds about
 40 % to those three benches.
 
+The clean-clone CI run of 76785df, with the drawn sense amplifiers in every
+whole-macro bench and a 753 ns pattern, ran on a 2.0 GHz host on which one
+Newton iteration of the whole macro takes 48 ms with nothing beside it and
+about 57 ms with eight runs on eight cores, twice the figure above. The five
+pattern runs took 95 055 to 101 266 transient iterations and 5571 s to
+5853 s of analysis each, 474 CPU-minutes together; the five wake runs took
+57.5 CPU-minutes, read_power 21.1, access 14.1 and standby 9.7. The run took
+8314 s (139 minutes) from ``make clean`` to the verdict and 883 CPU-minutes in all (the
+shell's ``times`` for its children), more than twice the 200 CPU-minutes
+that a two-core CI machine allows.
+
+Pattern and read_power at their time-outs on a slower host
+   The first clean-clone run of 8ecfcd0 on that host stopped all five
+   pattern runs at the bench's 80 minutes, before their ends, and
+   read_power took 25 of its default 30 minutes (28 412 iterations in
+   1518 s). Copies of the access deck cut to 25 ns took 1276 iterations in
+   70.4 s with the extracted sense amplifiers and 63.2 s with their
+   schematic, so the drawn cell adds about 11 % to each iteration and the
+   host the rest. Fix: the configuration sets patience = 2, which doubles
+   every bench's time-out; no bench's stimulus, step or tolerance changed.

@@ -548,11 +548,10 @@ says so. Line 8.1 is a finding made on the macro as built.
      - fix
      - test or run
    * - 8.1
-     - read_current was met on the schematic sense amplifier, while the drawn
-       cell drew 264 uA in the macro and no whole-macro bench simulated it.
+     - read_current was met on the schematic sense amplifier; the drawn cell
+       drew 264 uA in the macro, which no whole-macro bench simulated.
      - serious
-     - Every whole-macro bench and the model simulate the drawn cell, which
-       was redrawn and whose circuit was changed to switch less.
+     - Every macro bench simulates the drawn cell, redrawn to switch less.
      - read_power; model
    * - 8.2
      - The read-current budget of the first change added up to 202 uA, and a

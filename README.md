@@ -60,51 +60,48 @@ already high. The array contents are lost in power-down.
 
 Every row of the specification's limits is listed below with the figure that
 `signoff run signoff/bagel_store.toml` printed for it in the CI run of commit
-9eb08b5 on a clean clone, except where the table names a later run. The array
-and the precharge row are drawn (layout/bagel_array.tcl,
-layout/bagel_precharge.tcl), and every bench that holds them simulates their
-extraction (capacitance only). The sense amplifier is drawn too
-(layout/bagel_sa.tcl) and signed off on its own, but the macro's benches
-simulate its schematic, because the drawn cell adds about 70 uA to the read
-current (doc/design_notes.rst). The other blocks are simulated as their
-schematics with estimated wire loads.
-
-In that CI run the wake bench at sf, the standby bench and one of the 40 sense
-samples at ss stopped with "timestep too small", and the planted priority
-fault no longer applied to the retimed controller, so bagel_store ended with
-SIGNOFF FAIL. The three decks now integrate with gear, as the pattern deck
-does, and the fault was regenerated. The rows of those benches are given from
-`signoff sim` runs of commit 36b3459 (gear), which hold the whole bench at the
-row's corners. `signoff/pending`, the list of rows and parts not yet met or
-built, is empty.
+76785df on a clean clone. The array, the precharge row and the sense
+amplifier are drawn (layout/bagel_array.tcl, layout/bagel_precharge.tcl,
+layout/bagel_sa.tcl), and every whole-macro bench and the error model
+simulate their extraction (capacitance only). The row decoder, the write
+drivers and the power block are simulated as their schematics with estimated
+wire loads, and the controller as its synthesised netlist of kit cells.
+`signoff/pending`, the list of rows and parts not yet met or built, is empty.
 
 | row | limit | figure | corners | circuit | met? |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | 0 bits in 33 reads and a refresh | tt | extracted array and precharge | yes |
-| function | 0 bits | 0 bits at every corner | tt ss ff sf fs | extracted array and precharge | yes |
-| access_time | at most 5 ns | 3.53 ns | ss | extracted array and precharge | yes |
-| access_time_stretch | at most 3 ns | 3.53 ns | ss | extracted array and precharge | no (stretch) |
-| retention | 0 bits | 0 bits | ff | extracted array and precharge | yes |
-| retention_stretch | at least 100 us | 7.50 ms | ff | extracted array and precharge, one column | yes (stretch) |
-| sense_tt | 0 decisions, 40 samples | 0 in 40 samples, run of 36b3459 | tt | extracted array and precharge, schematic sense amplifier | yes |
-| sense_ss | 0 decisions, 40 samples | 0 in 40 samples, run of 36b3459 | ss | extracted array and precharge, schematic sense amplifier | yes |
-| wake_time | at most 20 ns | 5.50 (tt), 5.75 (ss), 5.35 (ff), 5.60 (sf), 5.45 ns (fs), run of 36b3459 | every corner | extracted array and precharge | yes |
-| wake_function | 0 bits | 0 at every corner, run of 36b3459 | every corner | extracted array and precharge | yes |
-| read_current | at most 200 uA | 196.3 uA (VDD 196.3 uA, of it 113.8 uA through the header; VWL below 0.1 nA), rows 5 and 10 with inverse words | tt | extracted array and precharge | yes |
-| standby_current | at most 1 uA | 0.203 uA with the clock running, 0.170 uA with it stopped, run of 36b3459 | tt, 85 C | extracted array and precharge | yes |
-| model_agreement | at most 25 % | 2.8 % (model 25.48 ms against 24.78 ms, the end of the transistor bracket 24.78 ms to 25.48 ms farther from it) | tt, 85 C | model, extracted array and precharge | yes |
+| function_tt | 0 bits | 0 bits in 35 reads and two refreshes | tt | extracted array, precharge and sense amplifiers | yes |
+| function | 0 bits | 0 bits at every corner | tt ss ff sf fs | extracted array, precharge and sense amplifiers | yes |
+| access_time | at most 5 ns | 3.84 ns | ss | extracted array, precharge and sense amplifiers | yes |
+| access_time_stretch | at most 3 ns | 3.84 ns | ss | extracted array, precharge and sense amplifiers | no (stretch) |
+| retention | 0 bits | 0 bits | ff | extracted array, precharge and sense amplifiers | yes |
+| retention_stretch | at least 100 us | 7.50 ms (failed after 11.5 ms) | ff | extracted array, precharge and sense amplifiers, one column | yes (stretch) |
+| sense_tt | 0 decisions, 40 samples | 0 in 40 samples | tt | extracted array, precharge and sense amplifiers | yes |
+| sense_ss | 0 decisions, 40 samples | 0 in 40 samples | ss | extracted array, precharge and sense amplifiers | yes |
+| wake_time | at most 20 ns | 5.50 (tt), 5.75 (ss), 5.35 (ff), 5.60 (sf), 5.45 ns (fs) | every corner | extracted array, precharge and sense amplifiers | yes |
+| wake_function | 0 bits | 0 at every corner | every corner | extracted array, precharge and sense amplifiers | yes |
+| read_current | at most 200 uA | 187.6 uA (VDD 187.6 uA, of it 109.1 uA through the header; VWL below 0.1 nA), rows 5 and 10 with inverse words | tt | extracted array, precharge and sense amplifiers | yes |
+| standby_current | at most 1 uA | 0.198 uA with the clock running, 0.165 uA with it stopped | tt, 85 C | extracted array, precharge and sense amplifiers | yes |
+| model_agreement | at most 25 % | 2.75 % (model 27.12 ms against 27.89 ms, the end of the transistor bracket 27.12 ms to 27.89 ms farther from it) | tt, 85 C | model, extracted array, precharge and sense amplifiers | yes |
 | logic_bench | 0 checks | 0 failures in 16 466 Q checks and 507 refreshes | tt | RTL | yes |
 | logic_reset | 0 outputs | 0 | tt | RTL | yes |
 | flow_violations | 0 | 0 | slow and fast Liberty | routed controller | yes |
 | flow_slack_slow | at least 0 ns | 0.016 ns | slow Liberty | routed controller | yes |
 | flow_slack_fast | at least 0 ns | 0.033 ns | fast Liberty | routed controller | yes |
 
-The read current is met with 3.7 uA to spare. The read_power bench reads rows
-5 and 10, whose addresses differ in every bit, holding 0x5555 and 0xaaaa, so
-every address, decoder, bitline, data and Q line switches in every cycle. The
-controller's flags and refresh timer and the row decoder's write-select
-latches were reclocked to bring it from 210.0 uA to this figure
-(doc/design_notes.rst, read current with every line switching).
+The read_power bench reads rows 5 and 10, whose addresses differ in every
+bit, holding 0x5555 and 0xaaaa, so every address, decoder, bitline, data and
+Q line switches in every cycle. The sense amplifiers take their tail and
+header drive from the row decoder on shared buses (sae_late, sae_late_b),
+write their sense latch only in refresh cycles, and write the Q latch through
+footers on rd; the row decoder fires the read wordlines in groups of four
+rows (doc/architecture.rst, sense amplifier).
+
+The access time is from the CLK pin to Q on a kit flop's D pin and 8 fF at
+ss, 1.08 V and 0 C, with the address launched at the 1.5 ns setup limit. In
+the same run SAE rose 2.93 ns after the CLK pin's edge, when every stored
+high had taken its bitline at least 315.0 mV below rblref and every stored
+low stood at least 198.5 mV above it.
 
 The project adds rows of its own in the same configuration, and each drawn
 block has a configuration of its own (kind analog), which requires zero DRC
@@ -114,17 +111,17 @@ extraction. These figures are from the same CI run.
 | configuration | row | limit | figure | corners | met? |
 |---|---|---|---|---|---|
 | bagel_store | rowdec_wordlines | 0 missing or stray wordlines | 0 | every corner | yes |
-| bagel_store | sense_offset (schematic) | within 10 mV | -0.05 mV to 0.13 mV | every corner | yes |
-| bagel_store | read_margin_low_supply | at least 100 mV | 119.2 mV | ff at 1.08 V | yes |
+| bagel_store | sense_offset (extracted) | within 10 mV | 0.01 mV (ss) to 0.36 mV (ff) | every corner | yes |
+| bagel_store | read_margin_low_supply | at least 100 mV | 114.7 mV | ff at 1.08 V | yes |
 | bagel_store | wordline_power_down_cold | 0 errors | 0 | ff at 0 C | yes |
 | bagel_array | drc, lvs | 0 errors, match | 0 errors, match | | yes |
-| bagel_array | read_margin | at least 100 mV | 111.0 mV (ss) to 236.6 mV (ff) | every corner | yes |
+| bagel_array | read_margin | at least 100 mV | 110.3 mV (ss) to 239.4 mV (ff) | every corner | yes |
 | bagel_array | latchup_ties (LU.b) | 0 areas | 0 | | yes |
 | bagel_array | wide-line spacing, four rows | 0 violations | 0 | | yes |
 | bagel_precharge | drc, lvs | 0 errors, match | 0 errors, match | | yes |
-| bagel_precharge | restore | at most 2.5 ns | 0.56 ns (ff) to 1.14 ns (ss) | every corner | yes |
+| bagel_precharge | restore | at most 2.5 ns | 0.55 ns (ff) to 1.13 ns (ss) | every corner | yes |
 | bagel_sa | drc, lvs | 0 errors, match | 0 errors, match | | yes |
-| bagel_sa | sense_offset (extracted) | within 10 mV | -0.23 mV (ss) to 1.67 mV (fs) | every corner | yes |
+| bagel_sa | sense_offset (extracted) | within 10 mV | 0.01 mV (ss) to 0.36 mV (ff) | every corner | yes |
 
 Five planted faults are caught: an address buffer of the row decoder wired
 to the wrong pin (rowdec_wordlines), the reference column's read device drawn
@@ -132,39 +129,41 @@ at the bit cell's width (lvs of bagel_array), one device of the sense latch
 pair at 0.8 um instead of 1.0 um in both the schematic and the layout script
 (sense_offset, which LVS cannot see), a refresh row counter that wraps after
 row 14 (logic_bench), and a refresh request that a served refresh clears
-before the timer sets it (logic_bench, 334 failures). The sense pair fault
-also moves the error model at tt and 85 C: its pair offset from 0 to 40.0 mV,
-its trip level from 0.628 V to 0.620 V and its retention from 25.48 ms to
-26.29 ms (`signoff sim signoff/bagel_store.toml model --corner tt --at
-temp=85` on a copy with the patch applied, against the CI run).
+before the timer sets it (logic_bench, 334 failures). The sense pair
+fault also moves the error model at tt and 85 C: its pair offset from 0 to
+40.0 mV, its trip level from 0.611 V to 0.581 V and its retention from
+27.12 ms to 30.10 ms (`signoff sim signoff/bagel_store.toml model --corner tt
+--at temp=85` on a copy of commit 76785df with the patch applied, against the
+CI run).
 
 The sense bench sets the column under test 60 mV above and below rblref
 through a bench source (a follower on rblref with a step behind 50 ohm),
 because a cell set near threshold cannot hold a defined difference under
-mismatch (about 28 mV of storage-device sigma). The column's sixteen cells,
-its precharge device and wire stay in place, and the dummy column makes
-rblref. Each sample prints the difference at the instant SAE rises and the
-split that the latch's private nodes see then, and gives no decision figure
-outside 55 mV to 65 mV. A real cell holding the level that gives 60 mV at SAE
-hands its latch a split of only 13.7 mV at ff and 1.08 V (bitline bench, CI
-run), because the sense bench's follower copies SAE's kick on rblref onto
-the column under test.
+mismatch (about 29 mV of storage-device sigma). The column's sixteen cells,
+its precharge device, its drawn sense amplifier and wire stay in place, and
+the dummy column makes rblref. Each sample prints the difference at the
+instant SAE rises and the split that the latch's private nodes see then, and
+gives no decision figure outside 55 mV to 65 mV. A real cell holding the
+level that gives 60 mV at SAE hands its latch a split of only 26.2 mV at ff
+and 1.08 V (bitline bench, CI run), because the sense bench's follower
+copies SAE's kick on rblref onto the column under test.
 
-The error model (model/) measures its parameters at the corner it is run at
-and compares its median retention with a one-column transistor hold, which
-it bisects until the bracket is at most 4 % wide, and judges the difference
-against the end of the bracket farther from the model. Its spread at the
-trip level holds the kT/C noise, the sense offset and the mismatch of the
-cell's own devices (29.1 mV at tt and 85 C, the largest term), which brings
-the retention at a bit-error probability of 1e-6 from 21.22 ms to 13.25 ms
-(CI run). The model is described under Error model in the architecture
-document. `make plot-error` draws doc/bit_error.png from a run of the model
-bench at tt and 85 C.
+The error model (model/) measures its parameters at the corner it is run at,
+on the extracted cell, the extracted sense pair and one column of the
+extracted blocks, and compares its median retention with a one-column
+transistor hold, which it bisects until the bracket is at most 4 % wide, and
+judges the difference against the end of the bracket farther from the model.
+Its spread at the trip level holds the kT/C noise, the sense offset and the
+mismatch of the cell's own devices (29.0 mV at tt and 85 C, the largest
+term), which brings the retention at a bit-error probability of 1e-6 from
+22.71 ms to 14.49 ms (CI run). The model is described under Error model in
+the architecture document. `make plot-error` draws doc/bit_error.png from a
+run of the model bench at tt and 85 C.
 
-The CI run of 9eb08b5 took about 66 minutes on 8 cores to the verdict of
-bagel_store; the shell's CPU times were not printed, because `make check`
-failed. The block benches (bitline, cell_leak, cell_core, rowdec, rowdec_pd,
-wdrv, power) are run one corner at a time with `make sim-NAME CORNER=...` and
+The CI run of 76785df took 8314 s (139 minutes) on 8 cores of a 2.0 GHz host and
+883 CPU-minutes in all, 474 of them in the five pattern runs (design
+notes, simulation time). The block benches (bitline, cell_leak, cell_core,
+rowdec, rowdec_pd, wdrv, power) are run one corner at a time with `make sim-NAME CORNER=...` and
 at the crossings of the specification's ranges with `make crossings`; their
 figures are in doc/design_notes.rst, which also records the run time of each
 whole-macro bench. No feedback amplifier or self-biased block is in the
