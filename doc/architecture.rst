@@ -439,8 +439,8 @@ difference (%)                   -2.75            2.83
 
 The leakage at 0, 25 and 55 C, with the read path held at 85 C, gives
 retentions of 171 ms, 131 ms and 78 ms at tt. The model bench took about
-6 minutes at tt on one core, most of it in the transistor holds and
-staircases.
+6 minutes at tt on one core in the `make plot-error` run on commit 8ecfcd0,
+most of it in the transistor holds and staircases.
 
 scripts/plot_error.py draws doc/bit_error.png from a run of this bench: the
 model's P_error and V_sn against hold with the transistor holds on both.

@@ -217,6 +217,10 @@ wide margin.
 .. image:: bit_error.png
    :width: 80%
 
+The curves above are drawn by `make plot-error` from a run of the same bench
+on commit 8ecfcd0 (extracted array, precharge row and sense amplifiers),
+whose circuits are those of the CI run and whose figures are the same.
+
 Results
 -------
 

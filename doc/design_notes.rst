@@ -1269,9 +1269,9 @@ about 57 ms with eight runs on eight cores, twice the figure above. The five
 pattern runs took 95 055 to 101 266 transient iterations and 5571 s to
 5853 s of analysis each, 474 CPU-minutes together; the five wake runs took
 57.5 CPU-minutes, read_power 21.1, access 14.1 and standby 9.7. The run took
-8314 s (139 minutes) from ``make clean`` to the verdict and 883 CPU-minutes in all (the
-shell's ``times`` for its children), more than twice the 200 CPU-minutes
-that a two-core CI machine allows.
+8314 s (139 minutes) from ``make clean`` to the verdict and 883 CPU-minutes
+in all (the shell's ``times`` for its children), more than four times the
+200 CPU-minutes that a two-core CI machine allows.
 
 Pattern and read_power at their time-outs on a slower host
    The first clean-clone run of 8ecfcd0 on that host stopped all five

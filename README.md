@@ -139,11 +139,11 @@ CI run).
 The sense bench sets the column under test 60 mV above and below rblref
 through a bench source (a follower on rblref with a step behind 50 ohm),
 because a cell set near threshold cannot hold a defined difference under
-mismatch (about 29 mV of storage-device sigma). The column's sixteen cells,
-its precharge device, its drawn sense amplifier and wire stay in place, and
-the dummy column makes rblref. Each sample prints the difference at the
-instant SAE rises and the split that the latch's private nodes see then, and
-gives no decision figure outside 55 mV to 65 mV. A real cell holding the
+mismatch (sigma_cell 29.0 mV at tt and 85 C in the model bench, CI run). The
+column's sixteen cells, its precharge device, its drawn sense amplifier and
+wire stay in place, and the dummy column makes rblref. Each sample prints
+the difference at the instant SAE rises and the split that the latch's
+private nodes see then, and gives no decision figure outside 55 mV to 65 mV. A real cell holding the
 level that gives 60 mV at SAE hands its latch a split of only 26.2 mV at ff
 and 1.08 V (bitline bench, CI run), because the sense bench's follower
 copies SAE's kick on rblref onto the column under test.
