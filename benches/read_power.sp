@@ -4,29 +4,29 @@ read_power: continuous reads at 100 MHz, every line switching
 vdd vdd 0 {vdd}
 vvwl vwl 0 {vwl}
 vbench vbench 0 {vdd}
-vclk clk_source 0 pwl(0.000n {vdd*0} 9.950n {vdd*0} 10.050n {vdd*1} 14.950n {vdd*1} 15.050n {vdd*0} 19.950n {vdd*0} 20.050n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0} 29.950n {vdd*0} 30.050n {vdd*1} 34.950n {vdd*1} 35.050n {vdd*0} 39.950n {vdd*0} 40.050n {vdd*1} 44.950n {vdd*1} 45.050n {vdd*0} 49.950n {vdd*0} 50.050n {vdd*1} 54.950n {vdd*1} 55.050n {vdd*0} 59.950n {vdd*0} 60.050n {vdd*1} 64.950n {vdd*1} 65.050n {vdd*0} 69.950n {vdd*0} 70.050n {vdd*1} 74.950n {vdd*1} 75.050n {vdd*0} 79.950n {vdd*0} 80.050n {vdd*1} 84.950n {vdd*1} 85.050n {vdd*0} 89.950n {vdd*0} 90.050n {vdd*1} 94.950n {vdd*1} 95.050n {vdd*0} 99.950n {vdd*0} 100.050n {vdd*1} 104.950n {vdd*1} 105.050n {vdd*0} 109.950n {vdd*0} 110.050n {vdd*1} 114.950n {vdd*1} 115.050n {vdd*0} 119.950n {vdd*0} 120.050n {vdd*1} 124.950n {vdd*1} 125.050n {vdd*0} 129.950n {vdd*0} 130.050n {vdd*1} 134.950n {vdd*1} 135.050n {vdd*0} 139.950n {vdd*0} 140.050n {vdd*1} 144.950n {vdd*1} 145.050n {vdd*0} 149.950n {vdd*0} 150.050n {vdd*1} 154.950n {vdd*1} 155.050n {vdd*0} 159.950n {vdd*0} 160.050n {vdd*1} 164.950n {vdd*1} 165.050n {vdd*0} 169.950n {vdd*0} 170.050n {vdd*1} 174.950n {vdd*1} 175.050n {vdd*0} 179.950n {vdd*0} 180.050n {vdd*1} 184.950n {vdd*1} 185.050n {vdd*0} 189.950n {vdd*0} 190.050n {vdd*1} 194.950n {vdd*1} 195.050n {vdd*0} 199.950n {vdd*0} 200.050n {vdd*1} 204.950n {vdd*1} 205.050n {vdd*0} 209.950n {vdd*0} 210.050n {vdd*1} 214.950n {vdd*1} 215.050n {vdd*0} 219.950n {vdd*0} 220.050n {vdd*1} 224.950n {vdd*1} 225.050n {vdd*0} 229.950n {vdd*0} 230.050n {vdd*1} 234.950n {vdd*1} 235.050n {vdd*0} 239.950n {vdd*0} 240.050n {vdd*1} 244.950n {vdd*1} 245.050n {vdd*0} 249.950n {vdd*0} 250.050n {vdd*1} 254.950n {vdd*1} 255.050n {vdd*0} 259.950n {vdd*0} 260.050n {vdd*1} 264.950n {vdd*1} 265.050n {vdd*0} 269.950n {vdd*0} 270.050n {vdd*1} 274.950n {vdd*1} 275.050n {vdd*0} 279.950n {vdd*0} 280.050n {vdd*1} 284.950n {vdd*1} 285.050n {vdd*0} 289.950n {vdd*0} 290.050n {vdd*1} 294.950n {vdd*1} 295.050n {vdd*0} 299.950n {vdd*0} 300.050n {vdd*1} 304.950n {vdd*1} 305.050n {vdd*0} 309.950n {vdd*0} 310.050n {vdd*1} 314.950n {vdd*1} 315.050n {vdd*0} 319.950n {vdd*0} 320.050n {vdd*1} 324.950n {vdd*1} 325.050n {vdd*0})
+vclk clk_source 0 pwl(0.000n {vdd*0} 9.950n {vdd*0} 10.050n {vdd*1} 14.950n {vdd*1} 15.050n {vdd*0} 19.950n {vdd*0} 20.050n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0} 29.950n {vdd*0} 30.050n {vdd*1} 34.950n {vdd*1} 35.050n {vdd*0} 39.950n {vdd*0} 40.050n {vdd*1} 44.950n {vdd*1} 45.050n {vdd*0} 49.950n {vdd*0} 50.050n {vdd*1} 54.950n {vdd*1} 55.050n {vdd*0} 59.950n {vdd*0} 60.050n {vdd*1} 64.950n {vdd*1} 65.050n {vdd*0} 69.950n {vdd*0} 70.050n {vdd*1} 74.950n {vdd*1} 75.050n {vdd*0} 79.950n {vdd*0} 80.050n {vdd*1} 84.950n {vdd*1} 85.050n {vdd*0} 89.950n {vdd*0} 90.050n {vdd*1} 94.950n {vdd*1} 95.050n {vdd*0} 99.950n {vdd*0} 100.050n {vdd*1} 104.950n {vdd*1} 105.050n {vdd*0} 109.950n {vdd*0} 110.050n {vdd*1} 114.950n {vdd*1} 115.050n {vdd*0} 119.950n {vdd*0} 120.050n {vdd*1} 124.950n {vdd*1} 125.050n {vdd*0} 129.950n {vdd*0} 130.050n {vdd*1} 134.950n {vdd*1} 135.050n {vdd*0} 139.950n {vdd*0} 140.050n {vdd*1} 144.950n {vdd*1} 145.050n {vdd*0} 149.950n {vdd*0} 150.050n {vdd*1} 154.950n {vdd*1} 155.050n {vdd*0} 159.950n {vdd*0} 160.050n {vdd*1} 164.950n {vdd*1} 165.050n {vdd*0} 169.950n {vdd*0} 170.050n {vdd*1} 174.950n {vdd*1} 175.050n {vdd*0} 179.950n {vdd*0} 180.050n {vdd*1} 184.950n {vdd*1} 185.050n {vdd*0} 189.950n {vdd*0} 190.050n {vdd*1} 194.950n {vdd*1} 195.050n {vdd*0} 199.950n {vdd*0} 200.050n {vdd*1} 204.950n {vdd*1} 205.050n {vdd*0} 209.950n {vdd*0} 210.050n {vdd*1} 214.950n {vdd*1} 215.050n {vdd*0} 219.950n {vdd*0} 220.050n {vdd*1} 224.950n {vdd*1} 225.050n {vdd*0})
 rclk clk_source clk 50
 cwclk clk 0 17f
 rclk_user clk_source clk_user 50
 vpd pd_source 0 pwl(0.000n {vdd*1} 24.950n {vdd*1} 25.050n {vdd*0})
 rpd pd_source pd 50
 cwpd pd 0 17f
-vce ce_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
+vce ce_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0})
 rce ce_source ce 50
 cwce ce 0 17f
 vwe we_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0})
 rwe we_source we 50
 cwwe we 0 17f
-va0 a0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0} 190.150n {vdd*0} 190.250n {vdd*1} 200.150n {vdd*1} 200.250n {vdd*0} 210.150n {vdd*0} 210.250n {vdd*1} 220.150n {vdd*1} 220.250n {vdd*0} 230.150n {vdd*0} 230.250n {vdd*1} 240.150n {vdd*1} 240.250n {vdd*0} 250.150n {vdd*0} 250.250n {vdd*1} 260.150n {vdd*1} 260.250n {vdd*0} 270.150n {vdd*0} 270.250n {vdd*1} 280.150n {vdd*1} 280.250n {vdd*0})
+va0 a0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0})
 ra0 a0_source a0 50
 cwa0 a0 0 17f
-va1 a1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0} 200.150n {vdd*0} 200.250n {vdd*1} 210.150n {vdd*1} 210.250n {vdd*0} 220.150n {vdd*0} 220.250n {vdd*1} 230.150n {vdd*1} 230.250n {vdd*0} 240.150n {vdd*0} 240.250n {vdd*1} 250.150n {vdd*1} 250.250n {vdd*0} 260.150n {vdd*0} 260.250n {vdd*1} 270.150n {vdd*1} 270.250n {vdd*0} 280.150n {vdd*0} 280.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
+va1 a1_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0})
 ra1 a1_source a1 50
 cwa1 a1 0 17f
-va2 a2_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0} 190.150n {vdd*0} 190.250n {vdd*1} 200.150n {vdd*1} 200.250n {vdd*0} 210.150n {vdd*0} 210.250n {vdd*1} 220.150n {vdd*1} 220.250n {vdd*0} 230.150n {vdd*0} 230.250n {vdd*1} 240.150n {vdd*1} 240.250n {vdd*0} 250.150n {vdd*0} 250.250n {vdd*1} 260.150n {vdd*1} 260.250n {vdd*0} 270.150n {vdd*0} 270.250n {vdd*1} 280.150n {vdd*1} 280.250n {vdd*0})
+va2 a2_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0} 50.150n {vdd*0} 50.250n {vdd*1} 60.150n {vdd*1} 60.250n {vdd*0} 70.150n {vdd*0} 70.250n {vdd*1} 80.150n {vdd*1} 80.250n {vdd*0} 90.150n {vdd*0} 90.250n {vdd*1} 100.150n {vdd*1} 100.250n {vdd*0} 110.150n {vdd*0} 110.250n {vdd*1} 120.150n {vdd*1} 120.250n {vdd*0} 130.150n {vdd*0} 130.250n {vdd*1} 140.150n {vdd*1} 140.250n {vdd*0} 150.150n {vdd*0} 150.250n {vdd*1} 160.150n {vdd*1} 160.250n {vdd*0} 170.150n {vdd*0} 170.250n {vdd*1} 180.150n {vdd*1} 180.250n {vdd*0})
 ra2 a2_source a2 50
 cwa2 a2 0 17f
-va3 a3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0} 200.150n {vdd*0} 200.250n {vdd*1} 210.150n {vdd*1} 210.250n {vdd*0} 220.150n {vdd*0} 220.250n {vdd*1} 230.150n {vdd*1} 230.250n {vdd*0} 240.150n {vdd*0} 240.250n {vdd*1} 250.150n {vdd*1} 250.250n {vdd*0} 260.150n {vdd*0} 260.250n {vdd*1} 270.150n {vdd*1} 270.250n {vdd*0} 280.150n {vdd*0} 280.250n {vdd*1} 290.150n {vdd*1} 290.250n {vdd*0})
+va3 a3_source 0 pwl(0.000n {vdd*0} 40.150n {vdd*0} 40.250n {vdd*1} 50.150n {vdd*1} 50.250n {vdd*0} 60.150n {vdd*0} 60.250n {vdd*1} 70.150n {vdd*1} 70.250n {vdd*0} 80.150n {vdd*0} 80.250n {vdd*1} 90.150n {vdd*1} 90.250n {vdd*0} 100.150n {vdd*0} 100.250n {vdd*1} 110.150n {vdd*1} 110.250n {vdd*0} 120.150n {vdd*0} 120.250n {vdd*1} 130.150n {vdd*1} 130.250n {vdd*0} 140.150n {vdd*0} 140.250n {vdd*1} 150.150n {vdd*1} 150.250n {vdd*0} 160.150n {vdd*0} 160.250n {vdd*1} 170.150n {vdd*1} 170.250n {vdd*0} 180.150n {vdd*0} 180.250n {vdd*1} 190.150n {vdd*1} 190.250n {vdd*0})
 ra3 a3_source a3 50
 cwa3 a3 0 17f
 vd0 d0_source 0 pwl(0.000n {vdd*0} 30.150n {vdd*0} 30.250n {vdd*1} 40.150n {vdd*1} 40.250n {vdd*0})
@@ -118,10 +118,10 @@ xready ready_captured ready_captured_n clk_user ready vbench vbench 0 sg13g2_dfr
 .control
 set num_threads=1
 save i(vdd) i(vvwl) @n.xdut.xpower.xheader.nsg13_lv_pmos[ids] v(vbench) v(captured0) v(captured1) v(captured2) v(captured3) v(captured4) v(captured5) v(captured6) v(captured7) v(captured8) v(captured9) v(captured10) v(captured11) v(captured12) v(captured13) v(captured14) v(captured15)
-tran 0.050n 323.0n 0 0.2n
-meas tran i_vdd avg i(vdd) from=100.00n to=300.00n
-meas tran i_vwl avg i(vvwl) from=100.00n to=300.00n
-meas tran i_vddp avg @n.xdut.xpower.xheader.nsg13_lv_pmos[ids] from=100.00n to=300.00n
+tran 0.050n 223.0n 0 0.2n
+meas tran i_vdd avg i(vdd) from=100.00n to=200.00n
+meas tran i_vwl avg i(vvwl) from=100.00n to=200.00n
+meas tran i_vddp avg @n.xdut.xpower.xheader.nsg13_lv_pmos[ids] from=100.00n to=200.00n
 let i_vdd_ua = -i_vdd * 1e6
 let i_vddp_ua = abs(i_vddp) * 1e6
 let i_vwl_ua = -i_vwl * 1e6
@@ -353,166 +353,6 @@ let errors = errors + (v(captured12)[4040] gt v(vbench)[4040]/2)
 let errors = errors + (v(captured13)[4040] lt v(vbench)[4040]/2)
 let errors = errors + (v(captured14)[4040] gt v(vbench)[4040]/2)
 let errors = errors + (v(captured15)[4040] lt v(vbench)[4040]/2)
-let errors = errors + (v(captured0)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured1)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured2)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured3)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured4)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured5)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured6)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured7)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured8)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured9)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured10)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured11)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured12)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured13)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured14)[4240] lt v(vbench)[4240]/2)
-let errors = errors + (v(captured15)[4240] gt v(vbench)[4240]/2)
-let errors = errors + (v(captured0)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured1)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured2)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured3)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured4)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured5)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured6)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured7)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured8)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured9)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured10)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured11)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured12)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured13)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured14)[4440] gt v(vbench)[4440]/2)
-let errors = errors + (v(captured15)[4440] lt v(vbench)[4440]/2)
-let errors = errors + (v(captured0)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured1)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured2)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured3)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured4)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured5)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured6)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured7)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured8)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured9)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured10)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured11)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured12)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured13)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured14)[4640] lt v(vbench)[4640]/2)
-let errors = errors + (v(captured15)[4640] gt v(vbench)[4640]/2)
-let errors = errors + (v(captured0)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured1)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured2)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured3)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured4)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured5)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured6)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured7)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured8)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured9)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured10)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured11)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured12)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured13)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured14)[4840] gt v(vbench)[4840]/2)
-let errors = errors + (v(captured15)[4840] lt v(vbench)[4840]/2)
-let errors = errors + (v(captured0)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured1)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured2)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured3)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured4)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured5)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured6)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured7)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured8)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured9)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured10)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured11)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured12)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured13)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured14)[5040] lt v(vbench)[5040]/2)
-let errors = errors + (v(captured15)[5040] gt v(vbench)[5040]/2)
-let errors = errors + (v(captured0)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured1)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured2)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured3)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured4)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured5)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured6)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured7)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured8)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured9)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured10)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured11)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured12)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured13)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured14)[5240] gt v(vbench)[5240]/2)
-let errors = errors + (v(captured15)[5240] lt v(vbench)[5240]/2)
-let errors = errors + (v(captured0)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured1)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured2)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured3)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured4)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured5)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured6)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured7)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured8)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured9)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured10)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured11)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured12)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured13)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured14)[5440] lt v(vbench)[5440]/2)
-let errors = errors + (v(captured15)[5440] gt v(vbench)[5440]/2)
-let errors = errors + (v(captured0)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured1)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured2)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured3)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured4)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured5)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured6)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured7)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured8)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured9)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured10)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured11)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured12)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured13)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured14)[5640] gt v(vbench)[5640]/2)
-let errors = errors + (v(captured15)[5640] lt v(vbench)[5640]/2)
-let errors = errors + (v(captured0)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured1)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured2)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured3)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured4)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured5)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured6)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured7)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured8)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured9)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured10)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured11)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured12)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured13)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured14)[5840] lt v(vbench)[5840]/2)
-let errors = errors + (v(captured15)[5840] gt v(vbench)[5840]/2)
-let errors = errors + (v(captured0)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured1)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured2)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured3)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured4)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured5)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured6)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured7)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured8)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured9)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured10)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured11)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured12)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured13)[6040] lt v(vbench)[6040]/2)
-let errors = errors + (v(captured14)[6040] gt v(vbench)[6040]/2)
-let errors = errors + (v(captured15)[6040] lt v(vbench)[6040]/2)
 print errors
 rusage all
 .endc

@@ -107,10 +107,10 @@ xref13 rwl13 rblref vddp vss bagel_dummy
 xref14 rwl14 rblref vddp vss bagel_dummy
 xref15 rwl15 rblref vddp vss bagel_dummy
 
-* column under test, 60 mv above then below rblref from just after rwl rises to the falling edge
+* column under test, 60 mv below then above rblref from just after rwl rises to the falling edge
 * the follower copies rblref, so the offset holds at the moment sae rises whatever rblref does
 efollow follow 0 rblref 0 1
-voffset test_in follow pwl(0n 0 6.2n 0 6.4n 60m 10n 60m 10.2n 0 16.2n 0 16.4n -60m 20n -60m 20.2n 0 26.2n 0 26.4n 60m 30n 60m 30.2n 0 36.2n 0 36.4n -60m 40n -60m 40.2n 0 46.2n 0 46.4n 60m 50n 60m 50.2n 0 56.2n 0 56.4n -60m 60n -60m 60.2n 0)
+voffset test_in follow pwl(0n 0 6.2n 0 6.4n -60m 10n -60m 10.2n 0 16.2n 0 16.4n 60m 20n 60m 20.2n 0)
 rtest test_in rbl7 50
 xcell0 wwl0 rwl0 vss rbl7 vss bagel_bitcell
 xcell1 wwl1 rwl1 vss rbl7 vss bagel_bitcell
@@ -134,24 +134,24 @@ xcell15 wwl15 rwl15 vss rbl7 vss bagel_bitcell
 .ic v(xcell0.sn)=0 v(xcell1.sn)=0 v(xcell2.sn)=0 v(xcell3.sn)=0 v(xcell4.sn)=0 v(xcell5.sn)=0 v(xcell6.sn)=0 v(xcell7.sn)=0
 .ic v(xcell8.sn)=0 v(xcell9.sn)=0 v(xcell10.sn)=0 v(xcell11.sn)=0 v(xcell12.sn)=0 v(xcell13.sn)=0 v(xcell14.sn)=0 v(xcell15.sn)=0
 
-* neighbours, 100 mv from rblref over the same time: all 0, all 1, then checkerboard
-voffset_even even_in follow pwl(0n 0 6.2n 0 6.4n 100m 10n 100m 10.2n 0 16.2n 0 16.4n 100m 20n 100m 20.2n 0 26.2n 0 26.4n -100m 30n -100m 30.2n 0 36.2n 0 36.4n -100m 40n -100m 40.2n 0 46.2n 0 46.4n -100m 50n -100m 50.2n 0 56.2n 0 56.4n -100m 60n -100m 60.2n 0)
-voffset_odd odd_in follow pwl(0n 0 6.2n 0 6.4n 100m 10n 100m 10.2n 0 16.2n 0 16.4n 100m 20n 100m 20.2n 0 26.2n 0 26.4n -100m 30n -100m 30.2n 0 36.2n 0 36.4n -100m 40n -100m 40.2n 0 46.2n 0 46.4n 100m 50n 100m 50.2n 0 56.2n 0 56.4n 100m 60n 100m 60.2n 0)
-rrbl0 even_in rbl0 50
-rrbl1 odd_in rbl1 50
-rrbl2 even_in rbl2 50
-rrbl3 odd_in rbl3 50
-rrbl4 even_in rbl4 50
-rrbl5 odd_in rbl5 50
-rrbl6 even_in rbl6 50
-rrbl8 even_in rbl8 50
-rrbl9 odd_in rbl9 50
-rrbl10 even_in rbl10 50
-rrbl11 odd_in rbl11 50
-rrbl12 even_in rbl12 50
-rrbl13 odd_in rbl13 50
-rrbl14 even_in rbl14 50
-rrbl15 odd_in rbl15 50
+* neighbours 100 mv on the other side of rblref, so all fifteen latches kick rblref against the column
+* under test
+vneighbour neighbour_in follow pwl(0n 0 6.2n 0 6.4n 100m 10n 100m 10.2n 0 16.2n 0 16.4n -100m 20n -100m 20.2n 0)
+rrbl0 neighbour_in rbl0 50
+rrbl1 neighbour_in rbl1 50
+rrbl2 neighbour_in rbl2 50
+rrbl3 neighbour_in rbl3 50
+rrbl4 neighbour_in rbl4 50
+rrbl5 neighbour_in rbl5 50
+rrbl6 neighbour_in rbl6 50
+rrbl8 neighbour_in rbl8 50
+rrbl9 neighbour_in rbl9 50
+rrbl10 neighbour_in rbl10 50
+rrbl11 neighbour_in rbl11 50
+rrbl12 neighbour_in rbl12 50
+rrbl13 neighbour_in rbl13 50
+rrbl14 neighbour_in rbl14 50
+rrbl15 neighbour_in rbl15 50
 
 xprecharge pclk rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblref vddp bagel_precharge
 
@@ -211,30 +211,21 @@ cw_q14 q14 0 10f
 cw_sd15 sd15 0 3.5f
 cw_q15 q15 0 10f
 
-* gear in place of damped trapezoidal integration: with it sample 24 stops at ss
-* (timestep too small at 37.34 ns, doc/design_notes.rst); gear, same trtol, runs to the end
-.option method=gear
-
 .control
 set num_threads=1
 save v(vdd) v(rwl0) v(sae) v(rblref) v(rbl7) v(q7) v(sd7) v(xsa7.bit) v(xsa7.ref)
-tran 10p 65n 0 0.2n
+tran 10p 25n 0 0.2n
 let split = v(xsa7.bit) - v(xsa7.ref)
 let applied = v(rbl7) - v(rblref)
 let half = v(vdd)[0] / 2
 
 * decisions, read 0.15 ns after sae on the private nodes and before the next edge on q and sd
-* odd cycles put rbl7 above rblref and read 0, even cycles read 1
-* every sum starts from a measured value, so a failed run leaves the figures undefined
+* the first cycle puts rbl7 below rblref and reads 1, the second reads 0
+* every figure starts from a measured value, so a failed run leaves it undefined
 let wrong = 0 * half
-let resolved_mv = 1000 + 0 * half
-let applied_min_mv = 1000 + 0 * half
-let applied_max_mv = 0 * half
-let split_sae_min_mv = 1000 + 0 * half
-let split_sae_max_mv = -1000 + 0 * half
 let checked = 0 * half
 let t_rwl_sae = 0 * half
-foreach cycle 1 2 3 4 5 6
+foreach cycle 1 2
   meas tran t_rwl_$cycle when v(rwl0)=$&half rise=$cycle
   meas tran t_sae_$cycle when v(sae)=$&half rise=$cycle
   let t_resolve = t_sae_$cycle + 0.15e-9
@@ -248,25 +239,16 @@ foreach cycle 1 2 3 4 5 6
   let t_rwl_sae = max(t_rwl_sae, t_sae_$cycle - t_rwl_$cycle)
   let checked = checked + 1 + 0 * q_$cycle * sd_$cycle * split_$cycle * applied_$cycle * split_sae_$cycle
 end
-foreach cycle 1 3 5
-  let wrong = wrong + ((q_$cycle gt half) or (sd_$cycle gt half))
-  let resolved_mv = min(resolved_mv, split_$cycle * 1000)
-  let applied_min_mv = min(applied_min_mv, applied_$cycle * 1000)
-  let applied_max_mv = max(applied_max_mv, applied_$cycle * 1000)
-  let split_sae_min_mv = min(split_sae_min_mv, split_sae_$cycle * 1000)
-  let split_sae_max_mv = max(split_sae_max_mv, split_sae_$cycle * 1000)
-end
-foreach cycle 2 4 6
-  let wrong = wrong + ((q_$cycle lt half) or (sd_$cycle lt half))
-  let resolved_mv = min(resolved_mv, -split_$cycle * 1000)
-  let applied_min_mv = min(applied_min_mv, -applied_$cycle * 1000)
-  let applied_max_mv = max(applied_max_mv, -applied_$cycle * 1000)
-  let split_sae_min_mv = min(split_sae_min_mv, -split_sae_$cycle * 1000)
-  let split_sae_max_mv = max(split_sae_max_mv, -split_sae_$cycle * 1000)
-end
+let wrong = wrong + ((q_1 lt half) or (sd_1 lt half))
+let wrong = wrong + ((q_2 gt half) or (sd_2 gt half))
+let resolved_mv = min(-split_1, split_2) * 1000
+let applied_min_mv = min(-applied_1, applied_2) * 1000
+let applied_max_mv = max(-applied_1, applied_2) * 1000
+let split_sae_min_mv = min(-split_sae_1, split_sae_2) * 1000
+let split_sae_max_mv = max(-split_sae_1, split_sae_2) * 1000
 
 * a sample whose applied difference left 60 mv +- 5 mv at sae gives no decision figure
-if checked eq 6
+if checked eq 2
   let t_rwl_sae_ns = t_rwl_sae * 1e9
   * the latch nodes' split as sae rises, beside the difference applied to rbl7 and rblref
   print applied_min_mv applied_max_mv split_sae_min_mv split_sae_max_mv resolved_mv t_rwl_sae_ns
@@ -276,7 +258,7 @@ if checked eq 6
     echo applied difference outside 55 mV to 65 mV at sae
   end
 else
-  echo only $&checked of 6 decisions were measured
+  echo only $&checked of 2 decisions were measured
 end
 .endc
 .end

@@ -66,8 +66,8 @@ First reading
      - serious
      - Matched isolation on both latch inputs; the rblref load of sixteen
        latch sides counted in the dummy cell.
-     - sense, sixteen latches on one rblref, neighbours at all 0, all 1 and
-       checkerboard
+     - sense, sixteen latches on one rblref, the fifteen neighbours on the
+       other side of rblref from the column under test
    * - 1.6
      - PD raised at the falling edge of a read forces Q low before the user
        samples it.
@@ -231,7 +231,7 @@ Fourth reading
      - serious
      - The tail and the latch loads are enabled two gates after the
        isolation devices turn off.
-     - sense (neighbours all 0, all 1 and checkerboard); wake, whose words
+     - sense (neighbours on the other side of rblref); wake, whose words
        after each wake are a lone one and a lone zero (0x0010 and 0xFFEF),
        at every corner
    * - 4.4
@@ -281,9 +281,9 @@ corners, layout, model and refresh work, in that order.
        let a regenerating latch's edge through in one or two steps.
      - serious
      - Damped trapezoidal integration with trtol=1, set once in the
-       configuration's simulator options. The pattern bench alone sets gear
-       integration, with its reason in the deck: with the damped trapezoidal
-       setting it stopped at ss on the extracted array at 542.6 ns.
+       configuration's simulator options. The wake and standby benches set
+       gear integration, with the reason in each deck, because the damped
+       trapezoidal setting stopped them at sf and at tt and 85 C.
      - every whole-macro bench and every sense sample at every corner that
        judges it, in signoff run
    * - 5.2

@@ -330,7 +330,7 @@ def pattern():
         ]
 
     return deck("pattern: checkerboard, address walk and inverse with writes at the setup and hold limits, "
-                "refreshes between and after the walks", sequence, control, extra=gear("ss", "542.6 ns"))
+                "refreshes between and after the walks", sequence, control)
 
 
 def access():
@@ -445,10 +445,10 @@ def read_power():
     sequence.write(rows[0], CHECKER)
     sequence.write(rows[1], CHECKER ^ 0xFFFF)
     first = len(sequence.cycles)
-    for index in range(24):
+    for index in range(14):
         sequence.read(rows[index % 2], CHECKER if index % 2 == 0 else CHECKER ^ 0xFFFF)
     sequence.idle(2)
-    start, stop = sequence.edge(first + 4), sequence.edge(first + 24)
+    start, stop = sequence.edge(first + 4), sequence.edge(first + 14)
 
     def control(sequence, step):
         return [

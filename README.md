@@ -136,12 +136,14 @@ fault also moves the error model at tt and 85 C: its pair offset from 0 to
 --at temp=85` on a copy of commit 76785df with the patch applied, against the
 CI run).
 
-The sense bench sets the column under test 60 mV above and below rblref
-through a bench source (a follower on rblref with a step behind 50 ohm),
+The sense bench sets the column under test 60 mV below and then above
+rblref through a bench source (a follower on rblref with a step behind 50 ohm),
 because a cell set near threshold cannot hold a defined difference under
 mismatch (sigma_cell 29.0 mV at tt and 85 C in the model bench, CI run). The
 column's sixteen cells, its precharge device, its drawn sense amplifier and
-wire stay in place, and the dummy column makes rblref. Each sample prints
+wire stay in place, and the dummy column makes rblref. The other fifteen
+columns sit 100 mV on the other side of rblref, so their latches kick rblref
+against the column under test. Each sample prints
 the difference at the instant SAE rises and the split that the latch's
 private nodes see then, and gives no decision figure outside 55 mV to 65 mV. A real cell holding the
 level that gives 60 mV at SAE hands its latch a split of only 26.2 mV at ff
