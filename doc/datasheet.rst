@@ -178,7 +178,7 @@ sense amplifier pair and one column that the model bench runs at the corner
 it is given.
 
 The figures below come from the model bench at tt and 85 C in the CI run of
-commit 76785df (extracted array, precharge row and sense amplifiers).
+commit a0e8f37 (extracted array, precharge row and sense amplifiers).
 
 ==================================  ====================  =================
 parameter at tt and 85 C            value                 circuit
@@ -228,7 +228,7 @@ Every figure below names the run that made it and the circuit it was
 simulated on: extracted (the drawn array, precharge row and sense
 amplifiers, capacitance extracted, with the other blocks as schematics), the
 schematic, the routed controller or the model. The CI run is the run of
-``.ci/run`` on a clean clone of commit 76785df.
+``.ci/run`` on a clean clone of commit a0e8f37.
 
 ===============================  ===========  =========================  ====================  ==================
 quantity                         limit        figure                     run                   circuit
@@ -248,7 +248,7 @@ sense amplifier offset           10 mV        0.01 mV (ss) to 0.36 mV    CI run,
                                                                          bagel_sa
 wake, PD low to READY            20 ns        5.35 ns (ff) to 5.75 ns    CI run, wake          extracted
                                               (ss)
-read current, both rails         200 uA       187.6 uA at tt, every      CI run, read_power    extracted
+read current, both rails         200 uA       188.5 uA at tt, every      CI run, read_power    extracted
                                               line switching
 power-down current, 85 C         1 uA (tt)    0.198 uA at tt             CI run, standby       extracted
                                               (0.165 uA, clock stopped)

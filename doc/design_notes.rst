@@ -1302,8 +1302,8 @@ Check over CI's two hours
      trapezoidal integration. In the CI run of 76785df its six reads (all
      neighbours alike, all opposite and checkerboard, each on both sides)
      resolved with at least 53.4 mV at tt and 54.2 mV at ss, both in a case
-     with the neighbours opposite. 40 samples at tt and 40
-     at ss gave 0 wrong decisions and at least 53.9 mV and 54.6 mV resolved
+     with the neighbours opposite. 40 samples at tt and 40 at ss gave 0
+     wrong decisions and at least 53.9 mV and 54.6 mV resolved
      (`signoff sim signoff/bagel_store.toml sense --samples 40`). Sample 24
      at ss, which had stopped at 37.34 ns in the longer deck without gear,
      took 2379 iterations, and 2854 with gear.
@@ -1314,3 +1314,22 @@ Check over CI's two hours
    again at 31.48 ns (timestep too small, trouble with node pd). A larger
    vntol was tried on a 150 ns copy of the pattern at tt and saved only
    5 % of the iterations at 1e-4, so the tolerances stay.
+
+   The clean-clone CI run of a0e8f37, with these three changes, passed in 6677
+   s and 706 CPU-minutes (the shell's ``times`` for its children). The
+   specification's verdict came after 5371 s. The five pattern runs took 4220
+   s to 4482 s of analysis each with eight runs on eight cores (361
+   CPU-minutes together), the 80 sense samples about 50 s each, and the five
+   wake runs about 13.5 minutes each. The bitline run, started when the
+   pattern runs ended, was the last, at 17.4 minutes. Every row's figure
+   equalled that of the run of 76785df except read_current, 188.5 uA over the
+   ten cycles against 187.6 uA over twenty. The faults then took 1125 s, and
+   again most of it went to the five rowdec runs of the row decoder fault, two
+   at a time. That fault is therefore aimed at wordline_power_down_cold, whose
+   one rowdec_pd run at ff and 0 C writes row 5 (ra2 high) and raises PD in
+   the write. With the patch applied it finds wwl5 low when PD rises in both
+   of its cases and prints 2 errors, in 84 s (`signoff sim
+   signoff/bagel_store.toml rowdec_pd --corner ff --at temp=0` on a copy of
+   a0e8f37). That takes about 17 minutes off the check, which still spends
+   about 700 CPU-minutes on this host, three and a half times the 200 that a
+   two-core CI machine allows.

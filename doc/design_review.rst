@@ -300,10 +300,11 @@ corners, layout, model and refresh work, in that order.
      - A decoder fault aimed at the pattern row adds a whole pattern run in
        series after every other check.
      - serious
-     - The fault is aimed at the rowdec bench, which walks all sixteen
-       addresses on the decoder alone, through the project's row
-       rowdec_wordlines.
-     - rowdec_wordlines at every corner; the ra2 fault caught there
+     - The fault is aimed at the decoder's power-down bench, one run at ff
+       and 0 C, whose write to row 5 needs ra2, through the project's row
+       wordline_power_down_cold. Aimed at rowdec_wordlines, its five rowdec
+       runs added about 19 minutes after the specification's verdict.
+     - wordline_power_down_cold; the ra2 fault caught there
    * - 5.4
      - A write driver built on a latch stores the next word (open in the
        high phase) or reopens inside the WWL pulse (open in the low phase).

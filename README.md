@@ -60,7 +60,7 @@ already high. The array contents are lost in power-down.
 
 Every row of the specification's limits is listed below with the figure that
 `signoff run signoff/bagel_store.toml` printed for it in the CI run of commit
-76785df on a clean clone. The array, the precharge row and the sense
+a0e8f37 on a clean clone. The array, the precharge row and the sense
 amplifier are drawn (layout/bagel_array.tcl, layout/bagel_precharge.tcl,
 layout/bagel_sa.tcl), and every whole-macro bench and the error model
 simulate their extraction (capacitance only). The row decoder, the write
@@ -80,7 +80,7 @@ wire loads, and the controller as its synthesised netlist of kit cells.
 | sense_ss | 0 decisions, 40 samples | 0 in 40 samples | ss | extracted array, precharge and sense amplifiers | yes |
 | wake_time | at most 20 ns | 5.50 (tt), 5.75 (ss), 5.35 (ff), 5.60 (sf), 5.45 ns (fs) | every corner | extracted array, precharge and sense amplifiers | yes |
 | wake_function | 0 bits | 0 at every corner | every corner | extracted array, precharge and sense amplifiers | yes |
-| read_current | at most 200 uA | 187.6 uA (VDD 187.6 uA, of it 109.1 uA through the header; VWL below 0.1 nA), rows 5 and 10 with inverse words | tt | extracted array, precharge and sense amplifiers | yes |
+| read_current | at most 200 uA | 188.5 uA (VDD 188.5 uA, of it 109.1 uA through the header; VWL below 0.1 nA), rows 5 and 10 with inverse words, ten cycles | tt | extracted array, precharge and sense amplifiers | yes |
 | standby_current | at most 1 uA | 0.198 uA with the clock running, 0.165 uA with it stopped | tt, 85 C | extracted array, precharge and sense amplifiers | yes |
 | model_agreement | at most 25 % | 2.75 % (model 27.12 ms against 27.89 ms, the end of the transistor bracket 27.12 ms to 27.89 ms farther from it) | tt, 85 C | model, extracted array, precharge and sense amplifiers | yes |
 | logic_bench | 0 checks | 0 failures in 16 466 Q checks and 507 refreshes | tt | RTL | yes |
@@ -124,7 +124,8 @@ extraction. These figures are from the same CI run.
 | bagel_sa | sense_offset (extracted) | within 10 mV | 0.01 mV (ss) to 0.36 mV (ff) | every corner | yes |
 
 Five planted faults are caught: an address buffer of the row decoder wired
-to the wrong pin (rowdec_wordlines), the reference column's read device drawn
+to the wrong pin (wordline_power_down_cold, whose write to row 5 needs that
+address bit), the reference column's read device drawn
 at the bit cell's width (lvs of bagel_array), one device of the sense latch
 pair at 0.8 um instead of 1.0 um in both the schematic and the layout script
 (sense_offset, which LVS cannot see), a refresh row counter that wraps after
@@ -136,19 +137,19 @@ fault also moves the error model at tt and 85 C: its pair offset from 0 to
 --at temp=85` on a copy of commit 76785df with the patch applied, against the
 CI run).
 
-The sense bench sets the column under test 60 mV below and then above
-rblref through a bench source (a follower on rblref with a step behind 50 ohm),
+The sense bench sets the column under test 60 mV below and then above rblref
+through a bench source (a follower on rblref with a step behind 50 ohm),
 because a cell set near threshold cannot hold a defined difference under
 mismatch (sigma_cell 29.0 mV at tt and 85 C in the model bench, CI run). The
 column's sixteen cells, its precharge device, its drawn sense amplifier and
 wire stay in place, and the dummy column makes rblref. The other fifteen
 columns sit 100 mV on the other side of rblref, so their latches kick rblref
-against the column under test. Each sample prints
-the difference at the instant SAE rises and the split that the latch's
-private nodes see then, and gives no decision figure outside 55 mV to 65 mV. A real cell holding the
-level that gives 60 mV at SAE hands its latch a split of only 26.2 mV at ff
-and 1.08 V (bitline bench, CI run), because the sense bench's follower
-copies SAE's kick on rblref onto the column under test.
+against the column under test. Each sample prints the difference at the
+instant SAE rises and the split that the latch's private nodes see then, and
+gives no decision figure outside 55 mV to 65 mV. A real cell holding the level
+that gives 60 mV at SAE hands its latch a split of only 26.2 mV at ff and 1.08
+V (bitline bench, CI run), because the sense bench's follower copies SAE's
+kick on rblref onto the column under test.
 
 The error model (model/) measures its parameters at the corner it is run at,
 on the extracted cell, the extracted sense pair and one column of the
@@ -162,14 +163,17 @@ term), which brings the retention at a bit-error probability of 1e-6 from
 the architecture document. `make plot-error` draws doc/bit_error.png from a
 run of the model bench at tt and 85 C.
 
-The CI run of 76785df took 8314 s (139 minutes) on 8 cores of a 2.0 GHz host and
-883 CPU-minutes in all, 474 of them in the five pattern runs (design
-notes, simulation time). The block benches (bitline, cell_leak, cell_core,
-rowdec, rowdec_pd, wdrv, power) are run one corner at a time with `make sim-NAME CORNER=...` and
-at the crossings of the specification's ranges with `make crossings`; their
-figures are in doc/design_notes.rst, which also records the run time of each
-whole-macro bench. No feedback amplifier or self-biased block is in the
-macro, so no stability or start-up row applies.
+The CI run of a0e8f37 took 6677 s (111 minutes) on 8 cores of a 2.0 GHz host
+and 706 CPU-minutes in all, 361 of them in the five pattern runs. Of its 1125
+s of planted faults after the specification's verdict, most went to the row
+decoder fault's five rowdec runs, and that fault is now caught on the one
+rowdec_pd run (design notes, simulation time). The block benches (bitline,
+cell_leak, cell_core, rowdec, rowdec_pd, wdrv, power) are run one corner at a
+time with `make sim-NAME CORNER=...` and at the crossings of the
+specification's ranges with `make crossings`; their figures are in
+doc/design_notes.rst, which also records the run time of each whole-macro
+bench. No feedback amplifier or self-biased block is in the macro, so no
+stability or start-up row applies.
 
 ## Building and testing
 
