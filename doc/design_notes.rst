@@ -1285,35 +1285,38 @@ Pattern and read_power at their time-outs on a slower host
 
 Check over CI's two hours
    The project's CI stopped the check of e1e42d7 at its limit of 7200 s, and
-   the clean-clone run of 76785df on the 2.0 GHz host took 8314 s. In that
-   run the five pattern runs took 93 to 98 minutes each with gear, the 80
-   sense samples 199 CPU-minutes (about 150 s each, 65 ns of six reads with
-   gear), and the faults 1158 s after the verdict of the specification, most
-   of it the row decoder fault's five rowdec runs, two at a time. Fix, each
-   part run before it was taken:
+   the clean-clone run of 76785df on the 2.0 GHz host took 8314 s. In that run
+   the five pattern runs took 93 to 98 minutes each with gear, the 80 sense
+   samples 199 CPU-minutes (about 150 s each, 65 ns of six reads with gear),
+   and the faults 1158 s after the verdict of the specification, most of it
+   the row decoder fault's five rowdec runs, two at a time. Fix, each part run
+   before it was taken:
 
    * The pattern deck runs with the configuration's damped trapezoidal
-     integration. Copies of the CI's composed decks of 76785df without the
-     gear line ran to their ends at all five corners with 0 errors in 35
-     reads and 0 wordline errors, in 73 104 to 77 212 iterations against
-     95 301 to 101 779 with gear.
-   * The sense bench reads twice in 25 ns, once on each side, with the
-     fifteen neighbours on the other side of rblref, and runs with damped
-     trapezoidal integration. In the CI run of 76785df its six reads (all
-     neighbours alike, all opposite and checkerboard, each on both sides)
-     resolved with at least 53.4 mV at tt and 54.2 mV at ss, both in a case
-     with the neighbours opposite. 40 samples at tt and 40 at ss gave 0
-     wrong decisions and at least 53.9 mV and 54.6 mV resolved
-     (`signoff sim signoff/bagel_store.toml sense --samples 40`). Sample 24
-     at ss, which had stopped at 37.34 ns in the longer deck without gear,
-     took 2379 iterations, and 2854 with gear.
+     integration. Copies of the CI's composed decks of 76785df (extracted
+     array, precharge row and sense amplifiers) without the gear line ran to
+     their ends at all five corners with 0 errors in 35 reads and 0 wordline
+     errors, in 73 104 to 77 212 iterations against 95 301 to 101 779 with
+     gear.
+   * The sense bench reads twice in 25 ns, once on each side, with the fifteen
+     neighbours on the other side of rblref, and runs with damped trapezoidal
+     integration. In the CI run of 76785df its six reads (all neighbours
+     alike, all opposite and checkerboard, each on both sides) resolved with
+     at least 53.4 mV at tt and 54.2 mV at ss, both in a case with the
+     neighbours opposite. 40 samples at tt and 40 at ss gave 0 wrong decisions
+     and at least 53.9 mV and 54.6 mV resolved (`signoff sim
+     signoff/bagel_store.toml sense --samples 40` on the deck of a0e8f37,
+     extracted array, precharge row and sense amplifiers). Sample 24 at ss,
+     which had stopped at 37.34 ns in the longer deck without gear, took 2379
+     iterations, and 2854 with gear.
    * The read_power bench averages ten read cycles after four, as the
      requirement's case does, so it runs 223 ns in place of 323 ns.
 
-   The wake deck keeps gear. Its copy at sf without the gear line stopped
-   again at 31.48 ns (timestep too small, trouble with node pd). A larger
-   vntol was tried on a 150 ns copy of the pattern at tt and saved only
-   5 % of the iterations at 1e-4, so the tolerances stay.
+   The wake deck keeps gear. A copy of its composed deck of 76785df at sf
+   (extracted) without the gear line stopped again at 31.48 ns (timestep too
+   small, trouble with node pd). A larger vntol was tried on a 150 ns copy of
+   the pattern at tt (extracted) and saved only 5 % of the iterations at 1e-4,
+   so the tolerances stay.
 
    The clean-clone CI run of a0e8f37, with these three changes, passed in 6677
    s and 706 CPU-minutes (the shell's ``times`` for its children). The
@@ -1328,8 +1331,8 @@ Check over CI's two hours
    at a time. That fault is therefore aimed at wordline_power_down_cold, whose
    one rowdec_pd run at ff and 0 C writes row 5 (ra2 high) and raises PD in
    the write. With the patch applied it finds wwl5 low when PD rises in both
-   of its cases and prints 2 errors, in 84 s (`signoff sim
-   signoff/bagel_store.toml rowdec_pd --corner ff --at temp=0` on a copy of
-   a0e8f37). That takes about 17 minutes off the check, which still spends
+   of its cases and prints 2 errors, in 84 s (schematic row decoder, `signoff
+   sim signoff/bagel_store.toml rowdec_pd --corner ff --at temp=0` on a copy
+   of a0e8f37). That takes about 17 minutes off the check, which still spends
    about 700 CPU-minutes on this host, three and a half times the 200 that a
    two-core CI machine allows.
